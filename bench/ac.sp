@@ -1,0 +1,55 @@
+kobnc gain and input match
+.include ../spice/coil.spice
+.include ../spice/kobnc.spice
+.include fixture.spice
+.include pins_static.spice
+
+* supply and 50 ohm source
+vdd vdd 0 {vdd}
+vsource src 0 dc 0 ac 1
+rsource src rf_in 50
+
+.control
+set num_threads=1
+op
+let op_reference = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let op_cg = i(l.xdut.xlp1.ls)
+let op_cs = i(l.xdut.xlp2.ls)
+.endc
+.include kobnc_op.ctl
+.control
+* sweep the band in 10 MHz steps
+ac lin 291 0.1e9 3e9
+let band_low = 0.3e9
+let band_high = 2.5e9
+
+* differential gain from the pad
+let band_value = vdb(outp, outn) - vdb(rf_in)
+let band_sign = -1
+.endc
+.include measure/band.ctl
+.control
+let gain_min_db = band_result
+
+* reflection at the pad
+let s11_pad = v(rf_in)
+let s11_source = v(src)
+.endc
+.include measure/s11.ctl
+.control
+let band_value = s11_db
+let band_sign = 1
+.endc
+.include measure/band.ctl
+.control
+let s11_max_db = band_result
+
+* report
+if $?meas_error
+  echo "error: ac: no figures, see the errors above"
+else
+  echo "gain_min_db = $&gain_min_db"
+  echo "s11_max_db = $&s11_max_db"
+end
+.endc
+.end

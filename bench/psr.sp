@@ -1,0 +1,37 @@
+kobnc supply rejection
+.include ../spice/coil.spice
+.include ../spice/kobnc.spice
+.include fixture.spice
+.include pins_static.spice
+
+* ripple on the supply, source at rest
+vdd vdd 0 dc {vdd} ac 1
+vsource src 0 dc 0
+rsource src rf_in 50
+
+.control
+set num_threads=1
+op
+let op_reference = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let op_cg = i(l.xdut.xlp1.ls)
+let op_cs = i(l.xdut.xlp2.ls)
+.endc
+.include kobnc_op.ctl
+.control
+* sweep from 1 MHz to 2.5 GHz
+ac dec 20 1e6 2.5e9
+let band_value = vdb(outp, outn) - vdb(vdd)
+let band_low = 1e6
+let band_high = 2.5e9
+let band_sign = 1
+.endc
+.include measure/band.ctl
+.control
+* report
+if $?meas_error
+  echo "error: psr: no figures, see the errors above"
+else
+  echo "gain_max_db = $&band_result"
+end
+.endc
+.end

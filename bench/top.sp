@@ -1,0 +1,133 @@
+kobnc whole circuit from power-up
+.include ../spice/coil.spice
+.include ../spice/kobnc.spice
+.include fixture.spice
+
+* timeline, s
+.param t_ramp = 10u
+.param t_settled = 12u
+.param t_vpd = 12.5u
+.param t_sense = 13.5u
+.param t_copy = 14u
+.param t_buffer = 14.04u
+.param t_end = 14.12u
+.csparam t_settled = {t_settled}
+.csparam t_vpd = {t_vpd}
+.csparam t_sense = {t_sense}
+.csparam t_copy = {t_copy}
+.csparam t_buffer = {t_buffer}
+.csparam t_end = {t_end}
+
+* supply ramp and code pins that follow it
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vcode0 code0_drive 0 pwl(0 0 {t_ramp} {vdd*(pd_code - 2*floor(pd_code/2))})
+vcode1 code1_drive 0 pwl(0 0 {t_ramp} {vdd*(floor(pd_code/2) - 2*floor(pd_code/4))})
+vcode2 code2_drive 0 pwl(0 0 {t_ramp} {vdd*(floor(pd_code/4) - 2*floor(pd_code/8))})
+vcode3 code3_drive 0 pwl(0 0 {t_ramp} {vdd*(floor(pd_code/8) - 2*floor(pd_code/16))})
+vpdoff pd_off_drive 0 0
+
+* bus steps 01, 10, 11, then 00, with 1 ns edges
+vsel0 bus_sel0_drive 0 pwl(0 0 {t_settled} 0 {t_settled+1n} {vdd} {t_vpd} {vdd} {t_vpd+1n} 0
++ {t_sense} 0 {t_sense+1n} {vdd} {t_copy} {vdd} {t_copy+1n} 0)
+vsel1 bus_sel1_drive 0 pwl(0 0 {t_vpd} 0 {t_vpd+1n} {vdd} {t_copy} {vdd} {t_copy+1n} 0)
+
+* tester holds the bus at 0.9 V through 100 ohm while it reads the current copy
+vholdctl holdctl 0 pwl(0 0 {t_sense} 0 {t_sense+1n} 1 {t_copy} 1 {t_copy+1n} 0)
+vhold hold 0 0.9
+shold abus holdmeter holdctl 0 tester_switch
+vholdmeter holdmeter holdr 0
+rhold holdr hold 100
+.model tester_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+* buffer on after the tone is measured
+vbuf buf_en_drive 0 pwl(0 0 {t_buffer} 0 {t_buffer+1n} {vdd})
+
+* 1.0 GHz tone at -30 dBm available from 50 ohm
+vsource src 0 dc 0 sin(0 20m 1e9 {t_copy})
+rsource src rf_in 50
+
+.control
+set num_threads=1
+save v(rf_in) v(outp) v(outn) v(bufp) v(bufn) v(abus) v(xdut.vpd) i(vdd) i(vholdmeter)
+save l.xdut.xlp1.ls#branch l.xdut.xlp2.ls#branch
+save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+tran 0.1n $&t_end 0 50n
+
+* settling of the reference
+let settle_current = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let settle_startup = @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+let settle_design = 50u
+let settle_final_time = t_settled
+.endc
+.include measure/settle.ctl
+.control
+* operating point once settled
+let op_reference = settle_final
+let op_cg = 0
+let op_cs = 0
+meas tran op_cg find l.xdut.xlp1.ls#branch at=$&t_settled
+meas tran op_cs find l.xdut.xlp2.ls#branch at=$&t_settled
+.endc
+.include kobnc_op.ctl
+.control
+* supply current, buffer and bus off
+let idd_current = i(vdd)
+let idd_from = t_settled - 0.5u
+let idd_to = t_settled
+.endc
+.include measure/idd.ctl
+.control
+* bus readings at the end of each step
+let bus_vpd = 0
+let bus_vpd_node = 0
+let bus_sense = 0
+let bus_outp = 0
+let bus_copy = 0
+let bus_cs = 0
+meas tran bus_vpd find v(abus) at=$&t_vpd
+meas tran bus_vpd_node find v(xdut.vpd) at=$&t_vpd
+meas tran bus_sense find v(abus) at=$&t_sense
+meas tran bus_outp find v(outp) at=$&t_sense
+meas tran bus_copy find i(vholdmeter) at=$&t_copy
+meas tran bus_cs find l.xdut.xlp2.ls#branch at=$&t_copy
+echo "bus: V_pd $&bus_vpd V at abus, $&bus_vpd_node V in the core"
+echo "bus: CG drain $&bus_sense V at abus, $&bus_outp V at outp"
+echo "bus: CS copy $&bus_copy A from abus, CS branch $&bus_cs A"
+let bus_ok = (abs(bus_vpd - bus_vpd_node) lt 10m) and (abs(bus_sense - bus_outp) lt 20m)
+let bus_ok = bus_ok and (abs(bus_copy/abs(bus_cs)*50 - 1) lt 0.3)
+
+* tone through the LNA, then through the buffer
+let tone_freq = 1e9
+let tone_in = v(rf_in)
+let tone_out = v(outp) - v(outn)
+let tone_from = t_copy + 20n
+let tone_to = t_buffer
+.endc
+.include measure/tone.ctl
+.control
+let gain_db = tone_gain_db
+let tone_in = v(outp) - v(outn)
+let tone_out = v(bufp) - v(bufn)
+let tone_from = t_end - 20n
+let tone_to = t_end
+.endc
+.include measure/tone.ctl
+.control
+let buffer_db = tone_gain_db
+echo "buffer: $&buffer_db dB from outp-outn to bufp-bufn into 100 ohm"
+let buffer_ok = (buffer_db gt -12) and (buffer_db lt 0)
+
+* report
+if $?meas_error
+  echo "error: top: no figures, see the errors above"
+else
+  echo "settle_us = $&settle_us"
+  echo "idd_ma = $&idd_ma"
+  if bus_ok and buffer_ok
+    echo "gain_db = $&gain_db"
+  else
+    echo "error: top: the buffer or the bus reading is outside its window, so gain_db is withheld"
+  end
+end
+.endc
+.end

@@ -1,0 +1,22 @@
+Band worst of a sweep that stops short
+* expect-error band: the sweep does not span the band
+* absent gain_min_db
+vin in 0 dc 0 ac 1
+rload in 0 1k
+.control
+set num_threads=1
+ac lin 191 0.1e9 2e9
+let band_value = vdb(in)
+let band_low = 0.3e9
+let band_high = 2.5e9
+let band_sign = -1
+.endc
+.include ../../bench/measure/band.ctl
+.control
+if $?meas_error
+  echo "error: no figures"
+else
+  echo "gain_min_db = $&band_result"
+end
+.endc
+.end

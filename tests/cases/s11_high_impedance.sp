@@ -1,0 +1,23 @@
+Reflection of a 150 ohm input
+* expect s11_max_db -6.0206 0.002
+vsource src 0 dc 0 ac 1
+rsource src pad 50
+rload pad 0 150
+.control
+set num_threads=1
+ac lin 291 0.1e9 3e9
+let s11_pad = v(pad)
+let s11_source = v(src)
+.endc
+.include ../../bench/measure/s11.ctl
+.control
+let band_value = s11_db
+let band_low = 0.3e9
+let band_high = 2.5e9
+let band_sign = 1
+.endc
+.include ../../bench/measure/band.ctl
+.control
+echo "s11_max_db = $&band_result"
+.endc
+.end

@@ -1,0 +1,23 @@
+Tone gain over a window past the run
+* expect-error tone: the window lies outside the run
+* absent gain_db
+vin in 0 sin(0 0.01 1e9)
+rin in 0 1k
+.control
+set num_threads=1
+tran 2p 30n 0 5p
+let tone_in = v(in)
+let tone_out = v(in)
+let tone_freq = 1e9
+let tone_from = 20n
+let tone_to = 40n
+.endc
+.include ../../bench/measure/tone.ctl
+.control
+if $?meas_error
+  echo "error: no figures"
+else
+  echo "gain_db = $&tone_gain_db"
+end
+.endc
+.end
