@@ -1,0 +1,36 @@
+* Analog test bus
+.subckt kobnc_bus abus bus_sel0 bus_sel1 vpd outp vb2 vdd vss
+
+* Invert the selects
+XMinv0n sel0_bar bus_sel0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMinv0p sel0_bar bus_sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMinv1n sel1_bar bus_sel1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMinv1p sel1_bar bus_sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Sense resistor from outp
+* 100 kohm in four 25 kohm segments, so outp sees about 1 fF
+XRsense1 outp sense1 vss sky130_fd_pr__res_high_po w=0.35 l=24.2
+XRsense2 sense1 sense2 vss sky130_fd_pr__res_high_po w=0.35 l=24.2
+XRsense3 sense2 sense3 vss sky130_fd_pr__res_high_po w=0.35 l=24.2
+XRsense4 sense3 sense vss sky130_fd_pr__res_high_po w=0.35 l=24.2
+
+* CS bias current copy
+* Same size as the CS bias mirror diode, 150 uA near 0.8 V
+XMcopy copy vb2 vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.18 as=2.18 pd=16.6 ps=16.6
+
+* Select by bus_sel0
+* Two switches in series drop under 0.17 V at 150 uA at ss
+XMvpdn vpd bus_sel0 low vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XMvpdp vpd sel0_bar low vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
+XMsensen sense sel0_bar high vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XMsensep sense bus_sel0 high vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
+XMcopyn copy bus_sel0 high vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XMcopyp copy sel0_bar high vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
+
+* Select by bus_sel1
+* With 00 the node low floats, so abus is high impedance
+XMlown low sel1_bar abus vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XMlowp low bus_sel1 abus vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
+XMhighn high bus_sel1 abus vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XMhighp high sel1_bar abus vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
+.ends kobnc_bus
