@@ -2,28 +2,29 @@
 .subckt kobnc_bias vdd vss ib1 ib2 ibd ibuf vcas
 
 * reference pair
-* 50 uA at 30 uA/um, core device length
-XMref nmid1 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=2.26 ps=2.26
-* four times XMref, so gm of XMref near 0.82/Rb
-XMdegen nmid2 ngate nsource vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=4 ad=1.22 as=1.22 pd=3.13 ps=3.13
-XRb nsource vss vss sky130_fd_pr__res_high_po w=1.41 l=7.2
+* Run the pair at four times Iref, because the threshold offset of a single 1.68 um device moves Iref by about 20% (one sigma).
+* 200 uA at 30 uA/um, core device length
+XMdiode nmid1 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=4 ad=1.22 as=1.22 pd=3.13 ps=3.13
+* 16 times the width of XMdiode at a quarter of its current, so Rb drops about 0.2 V
+XMdegen nmid2 ngate nsource vss sky130_fd_pr__nfet_01v8 w=107.52 l=0.15 nf=64 ad=15.8 as=15.8 pd=20.5 ps=20.5
+XRb nsource vss vss sky130_fd_pr__res_high_po w=1.41 l=15.9
 
-* Bias both cascodes from ngate in weak inversion, so the pair drains sit near 0.25 V without a separate bias.
-XMcascref ngate ngate nmid1 vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=15.2 as=15.2 pd=11.1 ps=11.1
-XMcascdegen pgate ngate nmid2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=15.2 as=15.2 pd=11.1 ps=11.1
+* Bias both cascodes from ngate in weak inversion, so the pair drains sit near 0.22 V without a separate bias.
+XMcascref ngate ngate nmid1 vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=29.7 as=29.7 pd=16.9 ps=16.9
+XMcascdegen pgate ngate nmid2 vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.97 as=7.97 pd=8.19 ps=8.19
 
 * pfet mirror
-* 10 units of 5 uA at 1.4 uA/um
-XMmirref pmid1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=10 ad=5.58 as=5.58 pd=6.69 ps=6.69
-XMcpref ngate pcasc pmid1 vdd sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=10 ad=5.58 as=5.58 pd=6.69 ps=6.69
-XMmirdiode pmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=10 ad=5.58 as=5.58 pd=6.69 ps=6.69
-XMcpdiode pgate pcasc pmid2 vdd sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=10 ad=5.58 as=5.58 pd=6.69 ps=6.69
+* 4 to 1, 7 um fingers at 0.71 uA/um, L=1 for matching
+XMmirref pmid1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=40 ad=41.6 as=41.6 pd=18.9 ps=18.9
+XMcpref ngate pcasc pmid1 vdd sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=40 ad=41.6 as=41.6 pd=18.9 ps=18.9
+XMmirdiode pmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=10 ad=11.2 as=11.2 pd=10.2 ps=10.2
+XMcpdiode pgate pcasc pmid2 vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 ad=11.2 as=11.2 pd=10.2 ps=10.2
 
 * The pfet cascode gate comes from a resistor divider, never from the loop, because a loop-fed gate lets the reference lock at zero.
-XMcpbias pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=2 ad=1.52 as=1.52 pd=4.37 ps=4.37
-* about 0.25 V across the mirror devices
-XRcptop pdiode pcasc vss sky130_fd_pr__res_high_po w=0.35 l=28
-XRcpbottom pcasc vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+XMcpbias pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=3.38 ps=3.38
+* 4 uA, about 0.25 V across the mirror devices
+XRcptop pdiode pcasc vss sky130_fd_pr__res_high_po w=0.35 l=70
+XRcpbottom pcasc vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * start-up
 * XMstart pulls pgate to vss. Tying it between pgate and ngate instead can hold the loop at a low-current point.
@@ -33,27 +34,28 @@ XMsense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 a
 XMstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1 ps=1
 
 * output mirrors
-XMmir1 mid1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=20 ad=10.7 as=10.7 pd=9.59 ps=9.59
-XMcasc1 ib1 pcasc mid1 vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=20 ad=10.7 as=10.7 pd=9.59 ps=9.59
-XMmir2 mid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.5 nf=30 ad=15.7 as=15.7 pd=12.5 ps=12.5
-XMcasc2 ib2 pcasc mid2 vdd sky130_fd_pr__pfet_01v8 w=105 l=0.5 nf=30 ad=15.7 as=15.7 pd=12.5 ps=12.5
-XMmirdac middac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 nf=4 ad=2.54 as=2.54 pd=4.95 ps=4.95
-XMcascdac ibd pcasc middac vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 nf=4 ad=2.54 as=2.54 pd=4.95 ps=4.95
-XMmirbuf midbuf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=10 ad=5.58 as=5.58 pd=6.69 ps=6.69
-XMcascbuf ibuf pcasc midbuf vdd sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=10 ad=5.58 as=5.58 pd=6.69 ps=6.69
+XMmir1 mid1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=20 ad=21.3 as=21.3 pd=13.1 ps=13.1
+XMcasc1 ib1 pcasc mid1 vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=20 ad=21.3 as=21.3 pd=13.1 ps=13.1
+XMmir2 mid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=210 l=1 nf=30 ad=31.5 as=31.5 pd=16 ps=16
+XMcasc2 ib2 pcasc mid2 vdd sky130_fd_pr__pfet_01v8 w=210 l=0.5 nf=30 ad=31.5 as=31.5 pd=16 ps=16
+XMmirdac middac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=5.07 as=5.07 pd=8.45 ps=8.45
+XMcascdac ibd pcasc middac vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=4 ad=5.07 as=5.07 pd=8.45 ps=8.45
+XMmirbuf midbuf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=10 ad=11.2 as=11.2 pd=10.2 ps=10.2
+XMcascbuf ibuf pcasc midbuf vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 ad=11.2 as=11.2 pd=10.2 ps=10.2
 
 * cascode gate output
-XMmircas midcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.5 nf=5 ad=3.04 as=3.04 pd=5.24 ps=5.24
-XMcasccas vcas pcasc midcas vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.5 nf=5 ad=3.04 as=3.04 pd=5.24 ps=5.24
-* 14 kohm, about 0.35 V at 25 uA
-XRcas vcas casdiode vss sky130_fd_pr__res_high_po w=0.69 l=30
-* 25 uA at 12.5 uA/um, Vgs near 0.8 V
-XMvcas casdiode casdiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XMmircas midcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=10 ad=11.2 as=11.2 pd=10.2 ps=10.2
+XMcasccas vcas pcasc midcas vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 ad=11.2 as=11.2 pd=10.2 ps=10.2
+* 5.6 kohm, about 0.28 V at 50 uA
+XRcas vcas casdiode vss sky130_fd_pr__res_high_po w=0.69 l=10.7
+* XMref runs on a mirrored copy of the reference current, so its own threshold offset moves vcas and never Iref.
+* 50 uA at 30 uA/um, core device length
+XMref casdiode casdiode vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=2.26 ps=2.26
 
 * estimated wire loads
-Cwpgate pgate vss 20f
-Cwngate ngate vss 10f
-Cwpcasc pcasc vss 10f
+Cwpgate pgate vss 40f
+Cwngate ngate vss 20f
+Cwpcasc pcasc vss 20f
 Cwib1 ib1 vss 20f
 Cwib2 ib2 vss 20f
 Cwibd ibd vss 20f
