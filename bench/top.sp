@@ -126,7 +126,7 @@ else
   if bus_ok and buffer_ok
     echo "gain_db = $&gain_db"
   else
-    echo "error: top: the buffer or the bus reading is outside its window, so gain_db is withheld"
+    echo "top: gain_db withheld, since the buffer or a bus reading is outside its window"
   end
 end
 .endc
