@@ -51,6 +51,8 @@ set num_threads=1
 save v(rf_in) v(outp) v(outn) v(bufp) v(bufn) v(abus) v(xdut.vpd) i(vdd) i(vholdmeter)
 save l.xdut.xlp1.ls#branch l.xdut.xlp2.ls#branch
 save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+* Tighten the step control, since the default tolerances read the tone gain 0.7 dB high.
+option trtol=1 reltol=1e-4 chgtol=1e-16
 tran 0.1n $&t_end 0 50n
 
 * settling of the reference
@@ -93,8 +95,27 @@ meas tran bus_cs find l.xdut.xlp2.ls#branch at=$&t_copy
 echo "bus: V_pd $&bus_vpd V at abus, $&bus_vpd_node V in the core"
 echo "bus: CG drain $&bus_sense V at abus, $&bus_outp V at outp"
 echo "bus: CS copy $&bus_copy A from abus, CS branch $&bus_cs A"
-let bus_ok = (abs(bus_vpd - bus_vpd_node) lt 10m) and (abs(bus_sense - bus_outp) lt 20m)
-let bus_ok = bus_ok and (abs(bus_copy/abs(bus_cs)*50 - 1) lt 0.3)
+let window_value = abs(bus_vpd - bus_vpd_node)
+let window_low = 0
+let window_high = 10m
+set window_name = bus_vpd_error
+.endc
+.include measure/window.ctl
+.control
+let window_value = abs(bus_sense - bus_outp)
+let window_high = 20m
+set window_name = bus_sense_error
+.endc
+.include measure/window.ctl
+.control
+* the CS mirror runs at 1/50 of the CS branch
+let window_value = abs(bus_copy)/abs(bus_cs)*50
+let window_low = 0.7
+let window_high = 1.3
+set window_name = bus_copy_ratio
+.endc
+.include measure/window.ctl
+.control
 
 * tone through the LNA, then through the buffer
 let tone_freq = 1e9
@@ -114,8 +135,13 @@ let tone_to = t_end
 .include measure/tone.ctl
 .control
 let buffer_db = tone_gain_db
-echo "buffer: $&buffer_db dB from outp-outn to bufp-bufn into 100 ohm"
-let buffer_ok = (buffer_db gt -12) and (buffer_db lt 0)
+let window_value = buffer_db
+let window_low = -12
+let window_high = 0
+set window_name = buffer_gain_db
+.endc
+.include measure/window.ctl
+.control
 
 * report
 if $?meas_error
@@ -123,10 +149,10 @@ if $?meas_error
 else
   echo "settle_us = $&settle_us"
   echo "idd_ma = $&idd_ma"
-  if bus_ok and buffer_ok
-    echo "gain_db = $&gain_db"
-  else
+  if $?window_fail
     echo "top: gain_db withheld, since the buffer or a bus reading is outside its window"
+  else
+    echo "gain_db = $&gain_db"
   end
 end
 .endc

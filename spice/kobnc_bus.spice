@@ -1,5 +1,5 @@
 * Analog test bus
-.subckt kobnc_bus abus bus_sel0 bus_sel1 vpd outp vb2 vdd vss
+.subckt kobnc_bus abus bus_sel0 bus_sel1 vpd outp vb2 vcas vdd vss
 
 * Invert the selects
 XMinv0n sel0_bar bus_sel0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -15,8 +15,11 @@ XRsense3 sense2 sense3 vss sky130_fd_pr__res_high_po w=0.35 l=24.2
 XRsense4 sense3 sense vss sky130_fd_pr__res_high_po w=0.35 l=24.2
 
 * CS bias current copy
-* Same size as the CS bias mirror diode, 150 uA near 0.8 V
-XMcopy copy vb2 vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.18 as=2.18 pd=16.6 ps=16.6
+* The same units and cascode as the core's CS bias mirror, so the copy sees the mirror's own drain voltage.
+XMcopya copymid vb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcopyb copymid vb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcopyca copy vcas copymid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcopycb copy vcas copymid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Select by bus_sel0
 * Two switches in series drop under 0.17 V at 150 uA at ss

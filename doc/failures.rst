@@ -1,0 +1,33 @@
+Design failures
+===============
+
+Each entry is a failure met while the circuit was designed, with its cause and the fix.
+
+Bias reference lost its current under mismatch
+-----------------------------------------------
+
+In the first cut of the bias reference, the loop devices were 1.68/0.15 um and 6.72/0.15 um. Under
+the kit's mismatch model the reference current fell to 31 uA (38% low) in the second of ten samples
+of the supply-rejection bench at tt, so the operating-point check withheld every figure. The cause was
+the threshold offset of the small loop pair against a drop of only about 0.1 V across Rb. The fix
+takes the diode that the benches read out of the loop, runs the loop pair at 200 uA with a 16 times
+wider degenerated device, and lengthens the pfet mirrors to L = 1 um. The reference now spreads by
+about 3% (one sigma) over 40 samples.
+
+Bus current copy read 42% high
+------------------------------
+
+The analog bus copied the CS bias current with a bare 7.5/0.15 um nfet from vb2. At tt it read
+222 uA against 156 uA expected (I2/50), because its drain sat near 0.9 V while the core's mirror
+diode sits behind a cascode near 0.3 V, and a 0.15 um device has strong drain-induced barrier
+lowering. The fix gives the copy the same unit devices and the same cascode (gate on vcas) as the
+core's mirror.
+
+Tone gain read 0.7 dB high in the transient
+-------------------------------------------
+
+The whole-circuit testbench first read 17.70 dB at 1 GHz and tt, while the small-signal sweep of the
+same netlist gave 17.04 dB. The cause was ngspice's default step control, which let the 1 GHz tone
+pass with too few points per period. The testbench now sets trtol=1, reltol=1e-4 and chgtol=1e-16
+before the transient, and reads 17.03 dB. Halving trtol again or a tenfold tighter reltol moves the
+figure by under 0.01 dB.
