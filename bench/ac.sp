@@ -2,6 +2,9 @@ kobnc gain and input match
 .include ../spice/coil.spice
 .include ../spice/kobnc.spice
 .include fixture.spice
+
+* tester on the buffer, 100 ohm differential
+rtester bufp bufn 100
 .include pins_static.spice
 
 * supply and 50 ohm source
@@ -46,7 +49,7 @@ let s11_max_db = band_result
 
 * report
 if $?meas_error
-  echo "error: ac: no figures, see the errors above"
+  echo "no figure: ac: no figures, see the errors above"
 else
   echo "gain_min_db = $&gain_min_db"
   echo "s11_max_db = $&s11_max_db"

@@ -9,8 +9,7 @@ cpad rf_in 0 150f
 cmixp outp 0 300f
 cmixn outn 0 300f
 
-* tester on the buffer and the bus
-rtester bufp bufn 100
+* tester on the bus
 cbus abus 0 1p
 
 * pin drivers, 1 kohm each

@@ -2,6 +2,9 @@ kobnc noise figure
 .include ../spice/coil.spice
 .include ../spice/kobnc.spice
 .include fixture.spice
+
+* tester on the buffer, 100 ohm differential
+rtester bufp bufn 100
 .include pins_static.spice
 
 * supply and noiseless 50 ohm source
@@ -35,7 +38,7 @@ let band_sign = 1
 .control
 * report
 if $?meas_error
-  echo "error: noise: no figures, see the errors above"
+  echo "no figure: noise: no figures, see the errors above"
 else
   echo "nf_max_db = $&band_result"
 end

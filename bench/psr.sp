@@ -2,6 +2,9 @@ kobnc supply rejection
 .include ../spice/coil.spice
 .include ../spice/kobnc.spice
 .include fixture.spice
+
+* tester on the buffer, 100 ohm differential
+rtester bufp bufn 100
 .include pins_static.spice
 
 * ripple on the supply, source at rest
@@ -29,7 +32,7 @@ let band_sign = 1
 .control
 * report
 if $?meas_error
-  echo "error: psr: no figures, see the errors above"
+  echo "no figure: psr: no figures, see the errors above"
 else
   echo "gain_max_db = $&band_result"
 end

@@ -3,6 +3,9 @@ kobnc whole circuit from power-up
 .include ../spice/kobnc.spice
 .include fixture.spice
 
+* tester on the buffer, 100 ohm differential
+rtester bufp bufn 100
+
 * timeline, s
 .param t_ramp = 10u
 .param t_settled = 12u
@@ -95,6 +98,9 @@ meas tran bus_cs find l.xdut.xlp2.ls#branch at=$&t_copy
 echo "bus: V_pd $&bus_vpd V at abus, $&bus_vpd_node V in the core"
 echo "bus: CG drain $&bus_sense V at abus, $&bus_outp V at outp"
 echo "bus: CS copy $&bus_copy A from abus, CS branch $&bus_cs A"
+let bus_vpd_error_mv = abs(bus_vpd - bus_vpd_node)*1e3
+let bus_sense_error_mv = abs(bus_sense - bus_outp)*1e3
+let bus_copy_ratio = abs(bus_copy)/abs(bus_cs)*50
 let window_value = abs(bus_vpd - bus_vpd_node)
 let window_low = 0
 let window_high = 10m
@@ -109,7 +115,7 @@ set window_name = bus_sense_error
 .include measure/window.ctl
 .control
 * the CS mirror runs at 1/50 of the CS branch
-let window_value = abs(bus_copy)/abs(bus_cs)*50
+let window_value = bus_copy_ratio
 let window_low = 0.7
 let window_high = 1.3
 set window_name = bus_copy_ratio
@@ -145,10 +151,14 @@ set window_name = buffer_gain_db
 
 * report
 if $?meas_error
-  echo "error: top: no figures, see the errors above"
+  echo "no figure: top: no figures, see the errors above"
 else
   echo "settle_us = $&settle_us"
   echo "idd_ma = $&idd_ma"
+  echo "buffer_gain_db = $&buffer_db"
+  echo "bus_vpd_error_mv = $&bus_vpd_error_mv"
+  echo "bus_sense_error_mv = $&bus_sense_error_mv"
+  echo "bus_copy_ratio = $&bus_copy_ratio"
   if $?window_fail
     echo "top: gain_db withheld, since the buffer or a bus reading is outside its window"
   else

@@ -37,7 +37,7 @@ proc figure {output name} {
 
 proc has_error {output text} {
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|window):} $line] && [string first $text $line] >= 0} {
+        if {[regexp -nocase {^\s*(error|no figure|window):} $line] && [string first $text $line] >= 0} {
             return 1
         }
     }

@@ -4,11 +4,11 @@
 let band_freq = real(frequency)
 let band_cover = (vecmin(band_freq) le band_low*(1+1e-9)) and (vecmax(band_freq) ge band_high*(1-1e-9))
 if band_cover eq 0
-  echo "error: band: the sweep does not span the band"
+  echo "no figure: band: the sweep does not span the band"
   set meas_error
 end
 if abs(band_sign) ne 1
-  echo "error: band: band_sign must be 1 (greatest) or -1 (least)"
+  echo "no figure: band: band_sign must be 1 (greatest) or -1 (least)"
   set meas_error
 end
 

@@ -2,7 +2,7 @@
 .control
 * check the window
 if idd_from ge idd_to or idd_from lt vecmin(time) or idd_to gt vecmax(time)
-  echo "error: idd: the window lies outside the run"
+  echo "no figure: idd: the window lies outside the run"
   set meas_error
 end
 

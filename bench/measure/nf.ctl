@@ -2,7 +2,7 @@
 .control
 * check the source resistance
 if nf_source_ohm le 0
-  echo "error: nf: the source resistance must be above zero"
+  echo "no figure: nf: the source resistance must be above zero"
   set meas_error
 else
   * refer to a source at 290 K

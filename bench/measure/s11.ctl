@@ -2,7 +2,7 @@
 .control
 * check the source amplitude
 if vecmin(mag(s11_source)) le 0
-  echo "error: s11: the source amplitude must be above zero"
+  echo "no figure: s11: the source amplitude must be above zero"
   set meas_error
 else
   * reflect against the source resistance

@@ -4,7 +4,7 @@
 let settle_half = -1
 meas tran settle_half when settle_current=$&settle_design*0.5 rise=1
 if settle_half lt 0
-  echo "error: settle: the reference never reaches half its design current"
+  echo "no figure: settle: the reference never reaches half its design current"
   set meas_error
 end
 
@@ -14,12 +14,12 @@ let settle_startup_final = 0
 meas tran settle_final find settle_current at=$&settle_final_time
 meas tran settle_startup_final find settle_startup at=$&settle_final_time
 if abs(settle_final) le 0
-  echo "error: settle: no reference current at the end of the window"
+  echo "no figure: settle: no reference current at the end of the window"
   set meas_error
   let settle_final = 1
 end
 if abs(settle_startup_final) ge 0.01*abs(settle_final)
-  echo "error: settle: the start-up device still carries 1% or more of the reference current"
+  echo "no figure: settle: the start-up device still carries 1% or more of the reference current"
   set meas_error
 end
 
@@ -28,7 +28,7 @@ let settle_error = abs(settle_current/settle_final - 1)
 let settle_time = -1
 meas tran settle_time when settle_error=0.02 cross=last from=0 to=$&settle_final_time
 if settle_time lt 0
-  echo "error: settle: no crossing of the 2% band"
+  echo "no figure: settle: no crossing of the 2% band"
   set meas_error
 end
 let settle_us = settle_time*1e6

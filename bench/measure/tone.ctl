@@ -3,11 +3,11 @@
 * check the window
 let tone_periods = (tone_to - tone_from)*tone_freq
 if abs(tone_periods - floor(tone_periods + 0.5)) gt 1e-3 or tone_periods lt 1
-  echo "error: tone: the window must hold a whole number of periods"
+  echo "no figure: tone: the window must hold a whole number of periods"
   set meas_error
 end
 if tone_from lt vecmin(time) or tone_to gt vecmax(time)
-  echo "error: tone: the window lies outside the run"
+  echo "no figure: tone: the window lies outside the run"
   set meas_error
 end
 
@@ -32,7 +32,7 @@ meas tran tone_out_si integ tone_out_s from=$&tone_from to=$&tone_to
 let tone_in_amp = sqrt(tone_in_ci^2 + tone_in_si^2)
 let tone_out_amp = sqrt(tone_out_ci^2 + tone_out_si^2)
 if tone_in_amp le 0
-  echo "error: tone: no tone at the input"
+  echo "no figure: tone: no tone at the input"
   set meas_error
   let tone_in_amp = 1
 end

@@ -14,7 +14,7 @@ let band_sign = -1
 .include ../../bench/measure/band.ctl
 .control
 if $?meas_error
-  echo "error: no figures"
+  echo "no figure: no figures"
 else
   echo "gain_min_db = $&band_result"
 end

@@ -13,7 +13,7 @@ let idd_to = 1u
 .include ../../bench/measure/idd.ctl
 .control
 if $?meas_error
-  echo "error: no figures"
+  echo "no figure: no figures"
 else
   echo "idd_ma = $&idd_ma"
 end

@@ -14,7 +14,7 @@ let nf_source_ohm = 0
 .include ../../bench/measure/nf.ctl
 .control
 if $?meas_error
-  echo "error: no figures"
+  echo "no figure: no figures"
 else
   echo "nf_max_db = $&nf_db"
 end

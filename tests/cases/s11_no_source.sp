@@ -13,7 +13,7 @@ let s11_source = v(src)
 .include ../../bench/measure/s11.ctl
 .control
 if $?meas_error
-  echo "error: no figures"
+  echo "no figure: no figures"
 else
   echo "s11_max_db = $&s11_db"
 end

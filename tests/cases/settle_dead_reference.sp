@@ -17,7 +17,7 @@ let settle_final_time = 11u
 .include ../../bench/measure/settle.ctl
 .control
 if $?meas_error
-  echo "error: no figures"
+  echo "no figure: no figures"
 else
   echo "settle_us = $&settle_us"
 end

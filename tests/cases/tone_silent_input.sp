@@ -17,7 +17,7 @@ let tone_to = 30n
 .include ../../bench/measure/tone.ctl
 .control
 if $?meas_error
-  echo "error: no figures"
+  echo "no figure: no figures"
 else
   echo "gain_db = $&tone_gain_db"
 end

@@ -32,7 +32,7 @@ set window_name = above
 .include ../../bench/measure/window.ctl
 .control
 if $?window_fail
-  echo "error: window: last is outside its window"
+  echo "no figure: window: last is outside its window"
 end
 .endc
 .end

@@ -1,0 +1,77 @@
+* kobnc LNA core
+.subckt kobnc_core rf_in outp outn pk1 pk2 vdd vss ib1 ib2 ibd vcas code0 code1 code2 code3 pd_off vpd vb2
+
+* CG input device
+* 2 mA at 42 uA/um, gm+gmb near 20 mS
+XM1 outp g1 rf_in vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+* R1, 190 ohm
+XR1a outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
+XR1b outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
+
+* M1 gate bias
+* M1 has 16 replica fingers, not 20, because its drain sits 0.45 V above the
+* replica's and DIBL adds about 25% to its current.
+XM1r ib1 ib1 src1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Lin's 23.6 ohm scaled to 100 uA
+XRsrc1 src1 vss vss sky130_fd_pr__res_high_po w=2.85 l=2.88
+XRg1 ib1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* gate decoupling, 4.4 pF
+XCg1a g1 vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCg1b g1 vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCg1c g1 vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* CS device
+* Cc2, 4.4 pF
+XCc2a g2 rf_in sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCc2b g2 rf_in sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCc2c g2 rf_in sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XRg2 vb2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=60
+* 7.5 mA at 19 uA/um, g3 small and compressive
+XM2_1 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+XM2_2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+XM2_3 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+XM2_4 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+* cascode
+XMcas outn vcas d2 vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100 ad=58.0 as=59.16 pd=429.0 ps=437.58
+XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* R2, 48 ohm
+XR2a outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
+XR2b outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
+XR2c outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
+XR2d outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
+XR2e outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
+XR2f outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
+
+* CS bias mirror
+* Copy M2 and its cascode at 1:50, so the diode drain sits at M2's drain voltage.
+XMb2a db2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb2b db2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb2ca ib2 vcas db2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb2cb ib2 vcas db2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The link keeps ib2 and vb2 as separate pins on one net.
+XRb2 ib2 vb2 vss sky130_fd_pr__res_high_po w=1.41 l=2
+
+* outn padding
+* Make R2*C2 equal R1*C1, so supply ripple reaches both outputs as common mode.
+XCpada outn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCpadb outn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+
+* post-distortion device
+XCpd gpd outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRpd vpd gpd vss sky130_fd_pr__res_high_po w=0.35 l=60
+* IC below 1 at the top code
+XMpd outn gpd vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.3 nf=18 ad=7.83 as=8.7 pd=59.22 ps=65.8
+
+* V_pd DAC
+Xdac vdd vss ibd code0 code1 code2 code3 pd_off vpd kobnc_dac
+
+* estimated wire loads
+Cwrf_in rf_in vss 10f
+Cwg2 g2 vss 5f
+Cwoutp outp vss 8f
+Cwoutn outn vss 10f
+Cwd2 d2 vss 5f
+Cwgpd gpd vss 3f
+Cwpk1 pk1 vss 3f
+Cwpk2 pk2 vss 3f
+.ends kobnc_core
