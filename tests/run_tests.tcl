@@ -108,6 +108,34 @@ foreach deck [lsort [glob -directory $cases *.sp]] {
     }
 }
 
+# run the Tcl cases, each printing one line a check
+foreach script [lsort [glob -nocomplain -directory $cases *.tcl]] {
+    set name [file rootname [file tail $script]]
+    set status [catch {exec timeout 120 tclsh [file tail $script] < /dev/null 2>@1} output]
+    set checks 0
+    foreach line [split $output \n] {
+        if {[regexp {^check (\S+): (pass|fail)(.*)$} $line -> check verdict detail]} {
+            incr checks
+            if {$verdict eq "pass"} {
+                incr passed
+                puts "test $name/$check: pass"
+            } elseif {"$name/$check" in $misses} {
+                incr failed
+                incr listed
+                puts "test $name/$check: FAIL (listed miss)$detail"
+            } else {
+                incr failed
+                puts "test $name/$check: FAIL$detail"
+            }
+        }
+    }
+    if {$status || $checks == 0} {
+        incr failed
+        puts "test $name: FAIL: the script stopped or reported no check"
+        puts $output
+    }
+}
+
 puts "$passed passed, $failed failed"
 if {$failed > $listed} {
     exit 1

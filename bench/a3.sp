@@ -1,0 +1,56 @@
+kobnc third-order coefficient against the V_pd code
+.include ../spice/coil.spice
+.include ../spice/kobnc.spice
+.include fixture.spice
+.include pins_static.spice
+
+* tester on the buffer, 100 ohm differential
+rtester bufp bufn 100
+
+* supply and a 1.0 GHz tone from 50 ohm
+.param tone_emf = 2m
+vdd vdd 0 {vdd}
+vsource src 0 dc 0 sin(0 {tone_emf} 1e9)
+rsource src rf_in 50
+
+.control
+set num_threads=1
+* Hold a fixed 2 ps step with tight tolerances, because a3 shows as a change of under 1% in the gain.
+option reltol=1e-5 abstol=1e-13 vntol=1e-8
+
+* sweep pd_off (state -1), then every code, each over five tone levels
+foreach state -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  if $state lt 0
+    alterparam pd_off_level = 1
+    alterparam pd_code = 0
+  else
+    alterparam pd_off_level = 0
+    alterparam pd_code = $state
+  end
+  foreach level -35 -30 -25 -20 -15
+    * set the EMF for the available power
+    let emf = 2*sqrt(50*2*1e-3*10^($level/10))
+    alterparam tone_emf = $&emf
+    reset
+    tran 2p 15n 0 2p
+
+    * correlate the pad and the differential output from 10 to 15 ns
+    let tone_omega = 2*pi*1e9
+    let in_cos = v(rf_in)*cos(tone_omega*time)
+    let in_sin = v(rf_in)*sin(tone_omega*time)
+    let out_cos = (v(outp) - v(outn))*cos(tone_omega*time)
+    let out_sin = (v(outp) - v(outn))*sin(tone_omega*time)
+    let in_c = 0
+    let in_s = 0
+    let out_c = 0
+    let out_s = 0
+    meas tran in_c integ in_cos from=10n to=15n
+    meas tran in_s integ in_sin from=10n to=15n
+    meas tran out_c integ out_cos from=10n to=15n
+    meas tran out_s integ out_sin from=10n to=15n
+    echo "phasor $state $level $&in_c $&in_s $&out_c $&out_s"
+    destroy all
+  end
+end
+.endc
+.end

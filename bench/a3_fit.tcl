@@ -1,0 +1,189 @@
+#!/usr/bin/env tclsh
+# Third-order fit of the single-tone sweep
+
+# solve a small linear system by Gaussian elimination with pivoting
+proc solve {matrix vector} {
+    set n [llength $vector]
+    for {set col 0} {$col < $n} {incr col} {
+        set pivot $col
+        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $matrix $row $col]) > abs([lindex $matrix $pivot $col])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $col]) < 1e-300} {
+            error "a3_fit: the sweep cannot separate the coefficients"
+        }
+        if {$pivot != $col} {
+            set swap [lindex $matrix $col]
+            lset matrix $col [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $col]
+            lset vector $col [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
+            set factor [expr {[lindex $matrix $row $col] / [lindex $matrix $col $col]}]
+            for {set k $col} {$k < $n} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $col $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $col]}]
+        }
+    }
+    set result [lrepeat $n 0.0]
+    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# fit gain = a1 + 3/4 a3 X^2 + 5/8 a5 X^4 to complex gains at pad amplitudes X
+# Real regressors let the real and imaginary parts be fitted apart.
+proc fit_series {amplitudes gains} {
+    if {[llength $amplitudes] < 3 || [llength $amplitudes] != [llength $gains]} {
+        error "a3_fit: a fit needs at least three levels"
+    }
+    set coefficients {}
+    foreach part {0 1} {
+        set normal [lrepeat 3 [lrepeat 3 0.0]]
+        set right [lrepeat 3 0.0]
+        foreach x $amplitudes gain $gains {
+            set basis [list 1.0 [expr {0.75 * $x ** 2}] [expr {0.625 * $x ** 4}]]
+            set y [lindex $gain $part]
+            for {set i 0} {$i < 3} {incr i} {
+                lset right $i [expr {[lindex $right $i] + [lindex $basis $i] * $y}]
+                for {set k 0} {$k < 3} {incr k} {
+                    lset normal $i $k [expr {[lindex $normal $i $k] + [lindex $basis $i] * [lindex $basis $k]}]
+                }
+            }
+        }
+        lappend coefficients [solve $normal $right]
+    }
+    # return a1, a3 and a5 as {re im} pairs
+    set result {}
+    foreach i {0 1 2} {
+        lappend result [list [lindex $coefficients 0 $i] [lindex $coefficients 1 $i]]
+    }
+    return $result
+}
+
+proc magnitude {pair} {
+    return [expr {hypot([lindex $pair 0], [lindex $pair 1])}]
+}
+
+# read the phasor lines of a run log into a dict: state -> {amplitudes gains}
+proc read_phasors {path} {
+    set handle [open $path]
+    set data [dict create]
+    foreach line [split [read $handle] \n] {
+        if {![string match "phasor *" $line]} {
+            continue
+        }
+        if {[llength $line] != 7} {
+            error "a3_fit: garbled line: $line"
+        }
+        lassign $line tag state level in_c in_s out_c out_s
+        foreach value [list $in_c $in_s $out_c $out_s] {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "a3_fit: garbled line: $line"
+            }
+        }
+        # phasor = integral of y exp(-j w t), so the sine part enters negated
+        set in_re $in_c
+        set in_im [expr {-$in_s}]
+        set out_re $out_c
+        set out_im [expr {-$out_s}]
+        set denominator [expr {$in_re ** 2 + $in_im ** 2}]
+        if {$denominator <= 0} {
+            error "a3_fit: no tone at the pad in: $line"
+        }
+        set gain_re [expr {($out_re * $in_re + $out_im * $in_im) / $denominator}]
+        set gain_im [expr {($out_im * $in_re - $out_re * $in_im) / $denominator}]
+        dict lappend data $state [list $denominator $gain_re $gain_im]
+    }
+    close $handle
+    if {[dict size $data] == 0} {
+        error "a3_fit: no phasor lines in $path"
+    }
+    return $data
+}
+
+# fit every state; the window is 5 periods, so the amplitude is 2/T times the integral
+proc fit_states {data window} {
+    set result [dict create]
+    dict for {state points} $data {
+        set amplitudes {}
+        set gains {}
+        foreach point $points {
+            lassign $point denominator gain_re gain_im
+            lappend amplitudes [expr {2.0 / $window * sqrt($denominator)}]
+            lappend gains [list $gain_re $gain_im]
+        }
+        dict set result $state [fit_series $amplitudes $gains]
+    }
+    return $result
+}
+
+# IIP3 referred to the pad, in dBm on 50 ohm
+proc iip3_dbm {a1 a3} {
+    set amplitude [expr {sqrt(4.0 / 3.0 * [magnitude $a1] / [magnitude $a3])}]
+    return [expr {20 * log10($amplitude) + 10}]
+}
+
+# the code with the smallest complex a3
+proc best_state {fits} {
+    set best ""
+    dict for {state coefficients} $fits {
+        if {$state >= 0 && ($best eq "" || [magnitude [lindex $coefficients 1]] < [magnitude [lindex [dict get $fits $best] 1]])} {
+            set best $state
+        }
+    }
+    if {$best eq ""} {
+        error "a3_fit: the sweep holds no code"
+    }
+    return $best
+}
+
+# report the sweep of a run log
+proc report {path held} {
+    set fits [fit_states [read_phasors $path] 5e-9]
+    if {![dict exists $fits -1] || ![dict exists $fits $held]} {
+        error "a3_fit: the sweep lacks pd_off or code $held"
+    }
+    dict for {state coefficients} $fits {
+        lassign $coefficients a1 a3
+        set angle [expr {(atan2([lindex $a3 1], [lindex $a3 0]) - atan2([lindex $a1 1], [lindex $a1 0])) * 180 / acos(-1)}]
+        set angle [expr {fmod($angle + 540.0, 360.0) - 180.0}]
+        puts [format "fit: state %3s |a1| %.3f |a3| %.2f angle(a3/a1) %.0f deg IIP3 %.2f dBm" \
+            $state [magnitude $a1] [magnitude $a3] $angle [iip3_dbm $a1 $a3]]
+    }
+    set off [dict get $fits -1]
+    set on [dict get $fits $held]
+    puts "a3_off = [format %.4g [magnitude [lindex $off 1]]]"
+    puts "a3_held = [format %.4g [magnitude [lindex $on 1]]]"
+    puts "iip3_off_dbm = [format %.3f [iip3_dbm {*}[lrange $off 0 1]]]"
+    puts "iip3_held_dbm = [format %.3f [iip3_dbm {*}[lrange $on 0 1]]]"
+    puts "pd_gain_db = [format %.3f [expr {[iip3_dbm {*}[lrange $on 0 1]] - [iip3_dbm {*}[lrange $off 0 1]]}]]"
+    puts "best_code = [best_state $fits]"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "a3_fit.tcl"} {
+    # arguments: the held code, then the run log (default: the signoff run folder's)
+    set held [lindex $argv 0]
+    if {[llength $argv] > 1} {
+        set log [lindex $argv 1]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set log [file join $env(SIGNOFF_DIR) run.log]
+    } else {
+        puts stderr "error: a3_fit: no run log given"
+        exit 1
+    }
+    if {[catch {report $log $held} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}
