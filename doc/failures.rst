@@ -31,3 +31,27 @@ same netlist gave 17.04 dB. The cause was ngspice's default step control, which 
 pass with too few points per period. The testbench now sets trtol=1, reltol=1e-4 and chgtol=1e-16
 before the transient, and reads 17.03 dB. Halving trtol again or a tenfold tighter reltol moves the
 figure by under 0.01 dB.
+
+M1 ran 25% above its replica's current
+--------------------------------------
+
+With M1 drawn as 20 fingers of the replica device, M1 carried about 2.5 mA for 100 uA in the
+replica. M1's drain sits about 0.45 V above the diode-connected replica's, and drain-induced barrier
+lowering at L = 0.15 um adds about 25% to its current. M1 now has 16 fingers of the replica's
+3 um, which lands it at 2.18 mA at tt.
+
+Reference held at a low-current point
+-------------------------------------
+
+A first start-up device that injected current from the pfet mirror gate into the nfet gate held
+the bias reference at a 57 nA state at ss, -40 C and 1.55 V. The start-up device now pulls the pfet
+mirror gate to vss while a copy of the reference current is below a few uA, and turns fully off
+after that.
+
+Planted fault was read as a crash
+---------------------------------
+
+The first measurement files reported a refused figure with a line starting "error:". signoff reads
+such lines as a failed simulation, so the start-up fault voided the whole-circuit run instead of
+failing the function row, and the fault did not count as caught. The measurement files now report
+a refused figure with "no figure:", and the row fails as not measured.
