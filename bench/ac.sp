@@ -2,24 +2,17 @@ kobnc gain and input match
 .include ../spice/coil.spice
 .include ../spice/kobnc.spice
 .include fixture.spice
+.include pins_static.spice
 
 * tester on the buffer, 100 ohm differential
 rtester bufp bufn 100
-.include pins_static.spice
 
 * supply and 50 ohm source
 vdd vdd 0 {vdd}
 vsource src 0 dc 0 ac 1
 rsource src rf_in 50
 
-.control
-set num_threads=1
-op
-let op_reference = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
-let op_cg = i(l.xdut.xlp1.ls)
-let op_cs = i(l.xdut.xlp2.ls)
-.endc
-.include kobnc_op.ctl
+.include operating_point.ctl
 .control
 * sweep the band in 10 MHz steps
 ac lin 291 0.1e9 3e9

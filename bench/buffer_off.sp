@@ -13,14 +13,7 @@ vdd vdd 0 {vdd}
 vsource src 0 dc 0
 rsource src rf_in 50
 
-.control
-set num_threads=1
-op
-let op_reference = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
-let op_cg = i(l.xdut.xlp1.ls)
-let op_cs = i(l.xdut.xlp2.ls)
-.endc
-.include kobnc_op.ctl
+.include operating_point.ctl
 .control
 * current into the two loads and from the supply
 let load_ua = (abs(v(bufp)) + abs(v(bufn)))/50*1e6

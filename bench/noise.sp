@@ -2,24 +2,17 @@ kobnc noise figure
 .include ../spice/coil.spice
 .include ../spice/kobnc.spice
 .include fixture.spice
+.include pins_static.spice
 
 * tester on the buffer, 100 ohm differential
 rtester bufp bufn 100
-.include pins_static.spice
 
 * supply and noiseless 50 ohm source
 vdd vdd 0 {vdd}
 vsource src 0 dc 0 ac 1
 rsource src rf_in 50 noisy=0
 
-.control
-set num_threads=1
-op
-let op_reference = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
-let op_cg = i(l.xdut.xlp1.ls)
-let op_cs = i(l.xdut.xlp2.ls)
-.endc
-.include kobnc_op.ctl
+.include operating_point.ctl
 .control
 * refer the differential output noise to the source
 noise v(outp, outn) vsource lin 221 0.3e9 2.5e9

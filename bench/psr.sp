@@ -2,24 +2,17 @@ kobnc supply rejection
 .include ../spice/coil.spice
 .include ../spice/kobnc.spice
 .include fixture.spice
+.include pins_static.spice
 
 * tester on the buffer, 100 ohm differential
 rtester bufp bufn 100
-.include pins_static.spice
 
 * ripple on the supply, source at rest
 vdd vdd 0 dc {vdd} ac 1
 vsource src 0 dc 0
 rsource src rf_in 50
 
-.control
-set num_threads=1
-op
-let op_reference = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
-let op_cg = i(l.xdut.xlp1.ls)
-let op_cs = i(l.xdut.xlp2.ls)
-.endc
-.include kobnc_op.ctl
+.include operating_point.ctl
 .control
 * sweep from 1 MHz to 2.5 GHz
 ac dec 20 1e6 2.5e9

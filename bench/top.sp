@@ -62,12 +62,13 @@ tran 0.1n $&t_end 0 50n
 let settle_current = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 let settle_startup = @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
 let settle_design = 50u
-let settle_final_time = t_settled
+let settle_final_time = t_copy
 .endc
 .include measure/settle.ctl
 .control
 * operating point once settled
-let op_reference = settle_final
+let op_reference = 0
+meas tran op_reference find @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] at=$&t_settled
 let op_cg = 0
 let op_cs = 0
 meas tran op_cg find l.xdut.xlp1.ls#branch at=$&t_settled
