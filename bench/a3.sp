@@ -13,12 +13,16 @@ vdd vdd 0 {vdd}
 vsource src 0 dc 0 sin(0 {tone_emf} 1e9)
 rsource src rf_in 50
 
+.include operating_point.ctl
 .control
-set num_threads=1
 * Hold a fixed 2 ps step with tight tolerances, because a3 shows as a change of under 1% in the gain.
 option reltol=1e-5 abstol=1e-13 vntol=1e-8
 
 * sweep pd_off (state -1), then every code, each over five tone levels
+if $?meas_error
+  echo "no figure: a3: no sweep, see the errors above"
+  quit
+end
 foreach state -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if $state lt 0
     alterparam pd_off_level = 1

@@ -13,7 +13,7 @@ rtester bufp bufn 100
 .param t_sense = 13.5u
 .param t_copy = 14u
 .param t_buffer = 14.04u
-.param t_end = 14.12u
+.param t_end = 14.2u
 .csparam t_settled = {t_settled}
 .csparam t_vpd = {t_vpd}
 .csparam t_sense = {t_sense}
@@ -42,7 +42,7 @@ vholdmeter holdmeter holdr 0
 rhold holdr hold 100
 .model tester_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-* buffer on after the tone is measured
+* buffer on after the tone is measured; its sinks take about 80 ns to charge
 vbuf buf_en_drive 0 pwl(0 0 {t_buffer} 0 {t_buffer+1n} {vdd})
 
 * 1.0 GHz tone at -30 dBm available from 50 ohm
@@ -102,16 +102,16 @@ echo "bus: CS copy $&bus_copy A from abus, CS branch $&bus_cs A"
 let bus_vpd_error_mv = abs(bus_vpd - bus_vpd_node)*1e3
 let bus_sense_error_mv = abs(bus_sense - bus_outp)*1e3
 let bus_copy_ratio = abs(bus_copy)/abs(bus_cs)*50
-let window_value = abs(bus_vpd - bus_vpd_node)
+let window_value = bus_vpd_error_mv
 let window_low = 0
-let window_high = 10m
-set window_name = bus_vpd_error
+let window_high = 10
+set window_name = bus_vpd_error_mv
 .endc
 .include measure/window.ctl
 .control
-let window_value = abs(bus_sense - bus_outp)
-let window_high = 20m
-set window_name = bus_sense_error
+let window_value = bus_sense_error_mv
+let window_high = 20
+set window_name = bus_sense_error_mv
 .endc
 .include measure/window.ctl
 .control
@@ -136,8 +136,8 @@ let tone_to = t_buffer
 let gain_db = tone_gain_db
 let tone_in = v(outp) - v(outn)
 let tone_out = v(bufp) - v(bufn)
-let tone_from = t_end - 20n
-let tone_to = t_end
+let tone_from = t_end - 30n
+let tone_to = t_end - 10n
 .endc
 .include measure/tone.ctl
 .control

@@ -55,3 +55,11 @@ The first measurement files reported a refused figure with a line starting "erro
 such lines as a failed simulation, so the start-up fault voided the whole-circuit run instead of
 failing the function row, and the fault did not count as caught. The measurement files now report
 a refused figure with "no figure:", and the row fails as not measured.
+
+Buffer tone window ran past the transient
+-----------------------------------------
+
+With the buffer's tone window ending exactly at the end of the transient, the stored last time
+point fell a hair short of it, and the tone measurement refused the window. The window now ends
+10 ns before the run does, and the correlations and the supply average start from a sentinel, so a
+measure that fails can never pass its old value on.

@@ -7,7 +7,11 @@ if idd_from ge idd_to or idd_from lt vecmin(time) or idd_to gt vecmax(time)
 end
 
 * average over the window
-let idd_mean = 0
+let idd_mean = 1e30
 meas tran idd_mean avg idd_current from=$&idd_from to=$&idd_to
+if idd_mean eq 1e30
+  echo "no figure: idd: the average failed"
+  set meas_error
+end
 let idd_ma = abs(idd_mean)*1e3
 .endc

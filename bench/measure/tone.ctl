@@ -19,14 +19,20 @@ let tone_in_c = tone_in*tone_cos
 let tone_in_s = tone_in*tone_sin
 let tone_out_c = tone_out*tone_cos
 let tone_out_s = tone_out*tone_sin
-let tone_in_ci = 0
-let tone_in_si = 0
-let tone_out_ci = 0
-let tone_out_si = 0
+* start from a sentinel, since a failed meas keeps the old value
+let tone_in_ci = 1e30
+let tone_in_si = 1e30
+let tone_out_ci = 1e30
+let tone_out_si = 1e30
 meas tran tone_in_ci integ tone_in_c from=$&tone_from to=$&tone_to
 meas tran tone_in_si integ tone_in_s from=$&tone_from to=$&tone_to
 meas tran tone_out_ci integ tone_out_c from=$&tone_from to=$&tone_to
 meas tran tone_out_si integ tone_out_s from=$&tone_from to=$&tone_to
+
+if tone_in_ci eq 1e30 or tone_in_si eq 1e30 or tone_out_ci eq 1e30 or tone_out_si eq 1e30
+  echo "no figure: tone: a correlation failed"
+  set meas_error
+end
 
 * compare the amplitudes
 let tone_in_amp = sqrt(tone_in_ci^2 + tone_in_si^2)
