@@ -112,7 +112,7 @@ Second review
      - serious
      - top.sp steps the bus through 01, 10 and 11 and turns the buffer on after the tone is
        measured. It prints gain_db only when every reading is inside its window.
-     - Rows buffer_gain (-8.11 dB worst, ss_hot), bus_vpd, bus_sense and bus_copy (0.94 worst,
+     - Rows buffer_gain (-7.77 dB worst, ss_hot), bus_vpd, bus_sense and bus_copy (0.94 worst,
        ss_cold) (signoff run).
 
 Post-distortion range

@@ -60,7 +60,7 @@ samples at each corner. Worst is the worst over the corners where the row applie
 | Start-up settling from the ramp | at most 12 us | 8.97 us | ss_cold | met, schematic |
 | IIP3, IIP3 gain from post-distortion, model agreement | -10 dBm, 3 dB, 1 dB | not measured | | pending: the model is not built |
 | NF at tt (stretch) | at most 3.5 dB | 3.83 dB | tt | missed, schematic |
-| Test buffer gain into 100 ohm | -12 to 0 dB | -8.11 dB | ss_hot | met, schematic |
+| Test buffer gain into 100 ohm | -12 to 0 dB | -7.77 dB | ss_hot | met, schematic |
 | Buffer off, current into two 50 ohm loads to ground | at most 10 uA | 1.98 uA | ff_cold | met, schematic |
 | Analog bus readings (V_pd, CG drain, CS copy) | 10 mV, 20 mV, 0.7 to 1.3 | 0.0015 mV, 0.70 mV, 0.94 | | met, schematic |
 
