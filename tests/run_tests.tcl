@@ -44,6 +44,22 @@ proc has_error {output text} {
     return 0
 }
 
+# count and print one test, a listed miss apart
+proc record {name problems} {
+    global passed failed listed misses
+    if {[llength $problems] == 0} {
+        incr passed
+        puts "test $name: pass"
+    } elseif {$name in $misses} {
+        incr failed
+        incr listed
+        puts "test $name: FAIL (listed miss): [join $problems {; }]"
+    } else {
+        incr failed
+        puts "test $name: FAIL: [join $problems {; }]"
+    }
+}
+
 cd $cases
 set passed 0
 set failed 0
@@ -94,18 +110,7 @@ foreach deck [lsort [glob -directory $cases *.sp]] {
         lappend problems "the case states no expectation"
     }
 
-    # report
-    if {[llength $problems] == 0} {
-        incr passed
-        puts "test $name: pass"
-    } elseif {$name in $misses} {
-        incr failed
-        incr listed
-        puts "test $name: FAIL (listed miss): [join $problems {; }]"
-    } else {
-        incr failed
-        puts "test $name: FAIL: [join $problems {; }]"
-    }
+    record $name $problems
 }
 
 # run the Tcl cases, each printing one line a check
@@ -114,24 +119,17 @@ foreach script [lsort [glob -nocomplain -directory $cases *.tcl]] {
     set status [catch {exec timeout 120 tclsh [file tail $script] < /dev/null 2>@1} output]
     set checks 0
     foreach line [split $output \n] {
-        if {[regexp {^check (\S+): (pass|fail)(.*)$} $line -> check verdict detail]} {
+        if {[regexp {^check (\S+): (pass|fail)(?:: )?(.*)$} $line -> check verdict detail]} {
             incr checks
             if {$verdict eq "pass"} {
-                incr passed
-                puts "test $name/$check: pass"
-            } elseif {"$name/$check" in $misses} {
-                incr failed
-                incr listed
-                puts "test $name/$check: FAIL (listed miss)$detail"
+                record $name/$check {}
             } else {
-                incr failed
-                puts "test $name/$check: FAIL$detail"
+                record $name/$check [list [expr {$detail eq "" ? "failed" : $detail}]]
             }
         }
     }
     if {$status || $checks == 0} {
-        incr failed
-        puts "test $name: FAIL: the script stopped or reported no check"
+        record $name [list "the script stopped or reported no check"]
         puts $output
     }
 }
