@@ -44,15 +44,21 @@ foreach state -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let in_sin = v(rf_in)*sin(tone_omega*time)
     let out_cos = (v(outp) - v(outn))*cos(tone_omega*time)
     let out_sin = (v(outp) - v(outn))*sin(tone_omega*time)
-    let in_c = 0
-    let in_s = 0
-    let out_c = 0
-    let out_s = 0
+    * start from a sentinel, since a failed meas keeps the old value
+    let in_c = 1e30
+    let in_s = 1e30
+    let out_c = 1e30
+    let out_s = 1e30
     meas tran in_c integ in_cos from=10n to=15n
     meas tran in_s integ in_sin from=10n to=15n
     meas tran out_c integ out_cos from=10n to=15n
     meas tran out_s integ out_sin from=10n to=15n
-    echo "phasor $state $level $&in_c $&in_s $&out_c $&out_s"
+    if in_c eq 1e30 or in_s eq 1e30 or out_c eq 1e30 or out_s eq 1e30
+      * the fit refuses this short line as garbled
+      echo "phasor $state $level failed"
+    else
+      echo "phasor $state $level $&in_c $&in_s $&out_c $&out_s"
+    end
     destroy all
   end
 end

@@ -61,6 +61,13 @@ close $handle
 set failed [catch {read_phasors $dir/garbled.log} message]
 check garbled_line [expr {$failed && [string match "*garbled line*" $message]}] "got: $message"
 
+# refuse a level whose correlation failed
+set handle [open $dir/failed.log w]
+puts $handle "phasor 7 -25 failed"
+close $handle
+set failed [catch {read_phasors $dir/failed.log} message]
+check failed_level [expr {$failed && [string match "*garbled line*" $message]}] "got: $message"
+
 # refuse a sweep of two levels
 set handle [open $dir/short.log w]
 puts $handle "phasor -1 -35 1e-12 1e-12 2e-12 3e-12"
