@@ -1,20 +1,45 @@
 * Operating point of the macro
 .control
-* check the reference and the two branch currents
-let op_design = 50u
-let op_value = op_reference
+* live reference
+* The constant-gm reference runs up to 40% above its 50 uA at fast, hot corners, as it must to hold gm.
+let op_value = abs(op_reference)
+let op_low = 25u
+let op_high = 90u
 set op_name = reference
 .endc
 .include measure/opcheck.ctl
 .control
-let op_design = 2.0m
-let op_value = abs(op_cg)
-set op_name = cg_current
+* start-up device off
+let op_value = 1
+if abs(op_reference) gt 0
+  let op_value = abs(op_startup)/abs(op_reference)
+end
+let op_low = 0
+let op_high = 0.01
+set op_name = startup_share
 .endc
 .include measure/opcheck.ctl
 .control
-let op_design = 7.5m
-let op_value = abs(op_cs)
-set op_name = cs_current
+* CG branch on its mirror
+* 22.8 at tt; the window holds the crossings' spread (-11% to +10%) and four sigma of mismatch (4.6%)
+let op_value = 1e30
+if abs(op_ib1) gt 0
+  let op_value = abs(op_cg)/abs(op_ib1)
+end
+let op_low = 14.8
+let op_high = 30.8
+set op_name = cg_ratio
+.endc
+.include measure/opcheck.ctl
+.control
+* CS branch on its mirror
+* 51.1 at tt; the window holds the crossings' spread (-6% to +6%) and four sigma of mismatch (5.2%)
+let op_value = 1e30
+if abs(op_ib2) gt 0
+  let op_value = abs(op_cs)/abs(op_ib2)
+end
+let op_low = 35.8
+let op_high = 66.4
+set op_name = cs_ratio
 .endc
 .include measure/opcheck.ctl

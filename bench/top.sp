@@ -54,6 +54,7 @@ set num_threads=1
 save v(rf_in) v(outp) v(outn) v(bufp) v(bufn) v(abus) v(xdut.vpd) i(vdd) i(vholdmeter)
 save l.xdut.xlp1.ls#branch l.xdut.xlp2.ls#branch
 save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xbias.xmcasc1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmcasc2.msky130_fd_pr__pfet_01v8[id]
 * Tighten the step control, since the default tolerances read the tone gain 0.7 dB high.
 option trtol=1 reltol=1e-4 chgtol=1e-16
 tran 0.1n $&t_end 0 50n
@@ -67,10 +68,17 @@ let settle_final_time = t_copy
 .include measure/settle.ctl
 .control
 * operating point once settled
+* start from values that the check refuses, since a failed meas keeps the old value
 let op_reference = 0
-meas tran op_reference find @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] at=$&t_settled
+let op_startup = 1
+let op_ib1 = 0
+let op_ib2 = 0
 let op_cg = 0
 let op_cs = 0
+meas tran op_reference find @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] at=$&t_settled
+meas tran op_startup find @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_01v8[id] at=$&t_settled
+meas tran op_ib1 find @m.xdut.xbias.xmcasc1.msky130_fd_pr__pfet_01v8[id] at=$&t_settled
+meas tran op_ib2 find @m.xdut.xbias.xmcasc2.msky130_fd_pr__pfet_01v8[id] at=$&t_settled
 meas tran op_cg find l.xdut.xlp1.ls#branch at=$&t_settled
 meas tran op_cs find l.xdut.xlp2.ls#branch at=$&t_settled
 .endc

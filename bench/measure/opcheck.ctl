@@ -1,10 +1,9 @@
-* Operating point window
+* Operating-point window
 .control
-* compare with the design value
-let op_ratio = op_value/op_design
-echo "op: $op_name at $&op_value against a design value of $&op_design"
-if op_ratio lt 0.7 or op_ratio gt 1.3
-  echo "no figure: op: $op_name is outside 30% of its design value"
+* compare with both bounds
+echo "op: $op_name at $&op_value, allowed $&op_low to $&op_high"
+if op_value lt op_low or op_value gt op_high
+  echo "no figure: op: $op_name is outside its window"
   set meas_error
 end
 .endc

@@ -1,0 +1,24 @@
+Operating point with the start-up device still on
+* expect-error op: startup_share is outside
+* absent accepted
+vdd vdd 0 1.8
+rload vdd 0 1k
+.control
+set num_threads=1
+op
+let op_reference = 50u
+let op_startup = 3u
+let op_ib1 = -100u
+let op_cg = -2.28m
+let op_ib2 = -150u
+let op_cs = 7.68m
+.endc
+.include ../../bench/kobnc_op.ctl
+.control
+if $?meas_error
+  echo "no figure: refused"
+else
+  echo "accepted = 1"
+end
+.endc
+.end
