@@ -8,7 +8,7 @@ xbuffer outp outn bufp bufn buf_en ibuf vdd vss kobnc_buffer
 xbus abus bus_sel0 bus_sel1 vpd outp vb2 vcas vdd vss kobnc_bus
 
 * input and shunt-peaking coils
-xlin rf_in vss coil l=60n
+xlin rf_in vss coil l=100n
 xlp1 pk1 vdd coil l=12n
 xlp2 pk2 vdd coil l=3.3n
 

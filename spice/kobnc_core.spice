@@ -12,8 +12,8 @@ XR1b outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
 * M1 has 16 replica fingers, not 20, because its drain sits 0.45 V above the
 * replica's and DIBL adds about 25% to its current.
 XM1r ib1 ib1 src1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* Lin's 23.6 ohm scaled to 100 uA
-XRsrc1 src1 vss vss sky130_fd_pr__res_high_po w=2.85 l=2.88
+* Lin's 39.3 ohm scaled to 100 uA
+XRsrc1 src1 vss vss sky130_fd_pr__res_high_po w=2.85 l=4.8
 XRg1 ib1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 * gate decoupling, 4.4 pF
 XCg1a g1 vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
@@ -65,13 +65,4 @@ XMpd outn gpd vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.3 nf=18 ad=7.83 as=8.7 pd
 * V_pd DAC
 Xdac vdd vss ibd code0 code1 code2 code3 pd_off vpd kobnc_dac
 
-* estimated wire loads
-Cwrf_in rf_in vss 10f
-Cwg2 g2 vss 5f
-Cwoutp outp vss 8f
-Cwoutn outn vss 10f
-Cwd2 d2 vss 5f
-Cwgpd gpd vss 3f
-Cwpk1 pk1 vss 3f
-Cwpk2 pk2 vss 3f
 .ends kobnc_core

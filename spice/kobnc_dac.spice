@@ -73,7 +73,4 @@ XMon vpd pd_on tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * pd_off pull-down
 XMoff vpd pd_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-Cwtap tap vss 5f
-Cwstring t0 vss 10f
 .ends kobnc_dac
