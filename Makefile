@@ -1,9 +1,10 @@
 # kobnc
 
 SIGNOFF ?= signoff
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top a3 test signoff check clean
+.PHONY: all top a3 twotone twotone-mismatch trim test signoff check clean
 
 # whole circuit at tt
 all: top
@@ -14,6 +15,20 @@ top:
 # third-order coefficient against the code at tt, outside CI
 a3:
 	$(SIGNOFF) sim signoff/kobnc.toml a3 --corner tt
+
+# two-tone IIP3, post-distortion off and at the held code, at every corner
+twotone:
+	@for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/kobnc.toml twotone --corner $$corner || exit 1; \
+	done
+
+# the same at tt over 10 mismatch samples, outside CI
+twotone-mismatch:
+	$(SIGNOFF) sim signoff/kobnc.toml twotone --corner tt --samples 10
+
+# trim the V_pd code at tt by the two-tone IIP3 of every code; writes bench/trim_code.spice
+trim:
+	$(SIGNOFF) sim signoff/kobnc.toml trim --corner tt
 
 # measurement tests
 test:

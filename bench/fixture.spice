@@ -1,5 +1,5 @@
 * kobnc test fixture
-.param pd_code = 7
+.include trim_code.spice
 
 * macro
 xdut rf_in outp outn bufp bufn abus code0 code1 code2 code3 bus_sel0 bus_sel1 buf_en pd_off vdd 0 kobnc

@@ -1,0 +1,152 @@
+#!/usr/bin/env tclsh
+# V_pd code trim
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set states {off 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+set groups 4
+
+proc fail {message} {
+    puts "error: trim: $message"
+    exit 1
+}
+
+# read the run's settings
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set; run it as signoff sim signoff/kobnc.toml trim --corner tt"
+    }
+}
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set folder $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+
+# write one deck for a group of states
+proc deck {states} {
+    global root header netlist
+    set text "kobnc V_pd trim, states $states\n"
+    foreach file [list $header $netlist $root/spice/coil.spice $root/spice/kobnc.spice \
+                      $root/bench/fixture.spice $root/bench/pins_static.spice] {
+        append text ".include $file\n"
+    }
+    append text {
+* tester on the buffer and two tones at -30 dBm each, available from 50 ohm
+rtester bufp bufn 100
+vdd vdd 0 {vdd}
+vtone1 src tone2 dc 0 sin(0 20m 1e9)
+vtone2 tone2 0 dc 0 sin(0 20m 1.1e9)
+rsource src rf_in 50
+}
+    append text ".include $root/bench/operating_point.ctl\n"
+    append text {.control
+option reltol=1e-5 abstol=1e-13 vntol=1e-8
+if $?meas_error
+  echo "no figure: trim: no run, see the errors above"
+  quit
+end
+save v(outp) v(outn)
+.endc
+}
+    foreach state $states {
+        if {$state eq "off"} {
+            set pins "alterparam pd_off_level = 1\nalterparam pd_code = 0"
+        } else {
+            set pins "alterparam pd_off_level = 0\nalterparam pd_code = $state"
+        }
+        append text ".control\n$pins\nreset\ntran 2p 50n 0 2p\n"
+        append text {let twotone_out = v(outp) - v(outn)
+let twotone_f1 = 1e9
+let twotone_f2 = 1.1e9
+let twotone_from = 30n
+let twotone_to = 50n
+let twotone_pin_dbm = -30
+.endc
+}
+        append text ".include $root/bench/measure/twotone.ctl\n"
+        append text ".control\nif \$?meas_error\n  echo \"no figure: trim: state $state\"\n  unset meas_error\n"
+        append text "else\n  echo \"state $state iip3_dbm = \$&twotone_iip3_dbm\"\nend\n.endc\n"
+    }
+    append text ".end\n"
+    return $text
+}
+
+# run the groups side by side, one thread each
+puts "trim: [llength $states] states at $corner in $groups runs"
+set size [expr {([llength $states] + $groups - 1) / $groups}]
+set runs {}
+for {set first 0} {$first < [llength $states]} {incr first $size} {
+    set name [file join $folder trim_[llength $runs]]
+    set handle [open $name.sp w]
+    puts -nonewline $handle [deck [lrange $states $first [expr {$first + $size - 1}]]]
+    close $handle
+    file delete -force $name.rc
+    exec sh -c "cd [file dirname $name] && ngspice -b [file tail $name].sp > [file tail $name].log 2>&1; echo \$? > [file tail $name].rc" &
+    lappend runs $name
+}
+set waited 0
+foreach name $runs {
+    while {![file exists $name.rc] || [file size $name.rc] == 0} {
+        after 1000
+        incr waited
+        if {$waited > 3600} {
+            fail "the runs took over an hour"
+        }
+    }
+}
+
+# collect the IIP3 of every state
+set iip3 [dict create]
+foreach name $runs {
+    set handle [open $name.rc]
+    set status [string trim [read $handle]]
+    close $handle
+    set handle [open $name.log]
+    set log [read $handle]
+    close $handle
+    foreach line [split $log \n] {
+        if {[regexp {^(Error|error):} $line] || [string match "no figure:*" $line]} {
+            puts $line
+            fail "[file tail $name].sp failed; see $name.log"
+        }
+        if {[regexp {^state (\S+) iip3_dbm = (\S+)$} $line -> state value]} {
+            if {![string is double -strict $value]} {
+                fail "garbled line in [file tail $name].log: $line"
+            }
+            dict set iip3 $state $value
+        }
+    }
+    if {$status != 0} {
+        fail "ngspice stopped with status $status; see $name.log"
+    }
+}
+foreach state $states {
+    if {![dict exists $iip3 $state]} {
+        fail "no IIP3 for state $state"
+    }
+}
+
+# pick the code with the highest IIP3
+set held ""
+foreach state [lrange $states 1 end] {
+    set value [dict get $iip3 $state]
+    puts [format "trim: code %2d IIP3 %6.2f dBm" $state $value]
+    if {$held eq "" || $value > [dict get $iip3 $held]} {
+        set held $state
+    }
+}
+set off [dict get $iip3 off]
+puts [format "trim: pd_off  IIP3 %6.2f dBm" $off]
+puts "held_code = $held"
+puts "iip3_off_dbm = [format %.3f $off]"
+puts "iip3_held_dbm = [format %.3f [dict get $iip3 $held]]"
+puts "pd_gain_db = [format %.3f [expr {[dict get $iip3 $held] - $off}]]"
+
+# write the held code, at the trim corner only
+if {$corner eq "tt"} {
+    set handle [open [file join $root bench trim_code.spice] w]
+    puts $handle "* Held V_pd code"
+    puts $handle "* Generated by bench/trim.tcl (make trim) from the two-tone IIP3 at tt, 27 C. Do not edit."
+    puts $handle ".param pd_code = $held"
+    close $handle
+    puts "trim: wrote bench/trim_code.spice with code $held"
+}

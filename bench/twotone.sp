@@ -1,0 +1,73 @@
+kobnc two-tone intermodulation
+.include ../spice/coil.spice
+.include ../spice/kobnc.spice
+.include fixture.spice
+.include pins_static.spice
+
+* tester on the buffer, 100 ohm differential
+rtester bufp bufn 100
+
+* supply and two tones at -30 dBm each, available from 50 ohm
+vdd vdd 0 {vdd}
+vtone1 src tone2 dc 0 sin(0 20m 1e9)
+vtone2 tone2 0 dc 0 sin(0 20m 1.1e9)
+rsource src rf_in 50
+
+.include operating_point.ctl
+.control
+* Hold a 2 ps step with tight tolerances, because the products lie 70 to 110 dB below the tones.
+option reltol=1e-5 abstol=1e-13 vntol=1e-8
+if $?meas_error
+  echo "no figure: twotone: no run, see the errors above"
+  quit
+end
+save v(outp) v(outn)
+
+* post-distortion off
+alterparam pd_off_level = 1
+reset
+tran 2p 50n 0 2p
+let twotone_out = v(outp) - v(outn)
+let twotone_f1 = 1e9
+let twotone_f2 = 1.1e9
+let twotone_from = 30n
+let twotone_to = 50n
+let twotone_pin_dbm = -30
+.endc
+.include measure/twotone.ctl
+.control
+* keep the figures as strings, since the next run starts a new plot
+set iip3_off = "$&twotone_iip3_dbm"
+set im3_off = "$&twotone_im3_dbc"
+
+* post-distortion on at the held code
+alterparam pd_off_level = 0
+reset
+tran 2p 50n 0 2p
+let twotone_out = v(outp) - v(outn)
+let twotone_f1 = 1e9
+let twotone_f2 = 1.1e9
+let twotone_from = 30n
+let twotone_to = 50n
+let twotone_pin_dbm = -30
+.endc
+.include measure/twotone.ctl
+.control
+let iip3_off_dbm = $iip3_off
+let im3_off_dbc = $im3_off
+let iip3_dbm = twotone_iip3_dbm
+let im3_dbc = twotone_im3_dbc
+let pd_gain_db = iip3_dbm - iip3_off_dbm
+
+* report
+if $?meas_error
+  echo "no figure: twotone: no figures, see the errors above"
+else
+  echo "im3_off_dbc = $&im3_off_dbc"
+  echo "im3_dbc = $&im3_dbc"
+  echo "iip3_off_dbm = $&iip3_off_dbm"
+  echo "iip3_dbm = $&iip3_dbm"
+  echo "pd_gain_db = $&pd_gain_db"
+end
+.endc
+.end
