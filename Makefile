@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top a3 twotone twotone-mismatch trim test signoff check clean
+.PHONY: all top a3 twotone twotone-mismatch trim crossings test signoff check clean
 
 # whole circuit at tt
 all: top
@@ -29,6 +29,12 @@ twotone-mismatch:
 # trim the V_pd code at tt by the two-tone IIP3 of every code; writes bench/trim_code.spice
 trim:
 	$(SIGNOFF) sim signoff/kobnc.toml trim --corner tt
+
+# every bench at the crossings of the specification's ranges, outside CI
+crossings:
+	@for bench in ac noise psr buffer_off twotone top; do \
+		$(SIGNOFF) sim bench/crossings.toml $$bench || exit 1; \
+	done
 
 # measurement tests
 test:
