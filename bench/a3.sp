@@ -10,11 +10,19 @@ rtester bufp bufn 100
 * supply and a 1.0 GHz tone from 50 ohm
 .param tone_emf = 2m
 vdd vdd 0 {vdd}
-vsource src 0 dc 0 sin(0 {tone_emf} 1e9)
+vsource src 0 dc 0 sin(0 {tone_emf} 1e9) ac 1
 rsource src rf_in 50
 
 .include operating_point.ctl
 .control
+* network response from the pad at the tone and at its third harmonic
+ac lin 3 1e9 3e9
+let response = mag((v(outp) - v(outn))/v(rf_in))
+let response_tone = response[0]
+let response_third = response[2]
+echo "response $&response_tone $&response_third"
+destroy all
+
 * Hold a fixed 2 ps step with tight tolerances, because a3 shows as a change of under 1% in the gain.
 option reltol=1e-5 abstol=1e-13 vntol=1e-8
 
@@ -53,11 +61,23 @@ foreach state -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran in_s integ in_sin from=10n to=15n
     meas tran out_c integ out_cos from=10n to=15n
     meas tran out_s integ out_sin from=10n to=15n
+    * third harmonic, 15 periods in the window
+    let out_cos3 = (v(outp) - v(outn))*cos(3*tone_omega*time)
+    let out_sin3 = (v(outp) - v(outn))*sin(3*tone_omega*time)
+    let out_c3 = 1e30
+    let out_s3 = 1e30
+    meas tran out_c3 integ out_cos3 from=10n to=15n
+    meas tran out_s3 integ out_sin3 from=10n to=15n
     if in_c eq 1e30 or in_s eq 1e30 or out_c eq 1e30 or out_s eq 1e30
       * the fit refuses this short line as garbled
       echo "phasor $state $level failed"
     else
       echo "phasor $state $level $&in_c $&in_s $&out_c $&out_s"
+    end
+    if out_c3 eq 1e30 or out_s3 eq 1e30
+      echo "harmonic $state $level failed"
+    else
+      echo "harmonic $state $level $&out_c3 $&out_s3"
     end
     destroy all
   end

@@ -103,13 +103,80 @@ proc read_phasors {path} {
         }
         set gain_re [expr {($out_re * $in_re + $out_im * $in_im) / $denominator}]
         set gain_im [expr {($out_im * $in_re - $out_re * $in_im) / $denominator}]
-        dict lappend data $state [list $denominator $gain_re $gain_im]
+        dict lappend data $state [list $denominator $gain_re $gain_im $level]
     }
     close $handle
     if {[dict size $data] == 0} {
         error "a3_fit: no phasor lines in $path"
     }
     return $data
+}
+
+# read the network response and the third-harmonic lines: {response_tone response_third} and state -> level -> {c s}
+proc read_harmonics {path} {
+    set handle [open $path]
+    set response ""
+    set data [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[string match "response *" $line]} {
+            if {[llength $line] != 3 || ![string is double -strict [lindex $line 1]]
+                || ![string is double -strict [lindex $line 2]] || [lindex $line 2] <= 0} {
+                error "a3_fit: garbled line: $line"
+            }
+            set response [lrange $line 1 2]
+        } elseif {[string match "harmonic *" $line]} {
+            if {[llength $line] != 5} {
+                error "a3_fit: garbled line: $line"
+            }
+            lassign $line tag state level cosine sine
+            foreach value [list $cosine $sine] {
+                if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                    error "a3_fit: garbled line: $line"
+                }
+            }
+            dict set data $state $level [list $cosine $sine]
+        }
+    }
+    close $handle
+    if {$response eq ""} {
+        error "a3_fit: no response line in $path"
+    }
+    return [list $response $data]
+}
+
+# IIP3 at the pad from the third harmonic of one level
+# The harmonic is referred back through the response at 3 GHz: a3/a1 = 4 Y3 / (|H(3w)| X^3).
+proc iip3_harmonic_dbm {amplitude harmonic response_third} {
+    if {$harmonic <= 0} {
+        error "a3_fit: no third harmonic at the output"
+    }
+    set square [expr {$response_third * $amplitude ** 3 / (3.0 * $harmonic)}]
+    return [expr {10 * log10($square) + 10}]
+}
+
+# IIP3 from the third harmonic of every state and level: state -> level -> dBm
+proc harmonic_states {phasors harmonics window} {
+    lassign $harmonics response data
+    set result [dict create]
+    dict for {state levels} $data {
+        if {![dict exists $phasors $state]} {
+            error "a3_fit: state $state has a harmonic but no phasor"
+        }
+        set pad [dict create]
+        foreach point [dict get $phasors $state] {
+            dict set pad [lindex $point 3] [expr {2.0 / $window * sqrt([lindex $point 0])}]
+        }
+        dict for {level pair} $levels {
+            if {![dict exists $pad $level]} {
+                error "a3_fit: state $state has a harmonic at $level dBm but no phasor"
+            }
+            set amplitude [dict get $pad $level]
+            lassign $pair cosine sine
+            set harmonic [expr {2.0 / $window * hypot($cosine, $sine)}]
+            dict set result $state $level [iip3_harmonic_dbm $amplitude $harmonic [lindex $response 1]]
+        }
+    }
+    return $result
 }
 
 # fit every state; the window is 5 periods, so the amplitude is 2/T times the integral
@@ -150,7 +217,9 @@ proc best_state {fits} {
 
 # report the sweep of a run log
 proc report {path held} {
-    set fits [fit_states [read_phasors $path] 5e-9]
+    set phasors [read_phasors $path]
+    set fits [fit_states $phasors 5e-9]
+    set harmonic [harmonic_states $phasors [read_harmonics $path] 5e-9]
     if {![dict exists $fits -1] || ![dict exists $fits $held]} {
         error "a3_fit: the sweep lacks pd_off or code $held"
     }
@@ -160,6 +229,13 @@ proc report {path held} {
         set angle [expr {fmod($angle + 540.0, 360.0) - 180.0}]
         puts [format "fit: state %3s |a1| %.3f |a3| %.2f angle(a3/a1) %.0f deg IIP3 %.2f dBm" \
             $state [magnitude $a1] [magnitude $a3] $angle [iip3_dbm $a1 $a3]]
+        if {[dict exists $harmonic $state]} {
+            set line "harmonic: state [format %3s $state] IIP3"
+            dict for {level value} [dict get $harmonic $state] {
+                append line [format " %.2f dBm at %s dBm," $value $level]
+            }
+            puts [string trimright $line ,]
+        }
     }
     set off [dict get $fits -1]
     set on [dict get $fits $held]
@@ -169,11 +245,25 @@ proc report {path held} {
     puts "iip3_held_dbm = [format %.3f [iip3_dbm {*}[lrange $on 0 1]]]"
     puts "pd_gain_db = [format %.3f [expr {[iip3_dbm {*}[lrange $on 0 1]] - [iip3_dbm {*}[lrange $off 0 1]]}]]"
     puts "best_code = [best_state $fits]"
+    foreach {name state} [list off -1 held $held] {
+        if {![dict exists $harmonic $state -30]} {
+            error "a3_fit: the sweep lacks the third harmonic of state $state at -30 dBm"
+        }
+        puts "iip3_harmonic_${name}_dbm = [format %.3f [dict get $harmonic $state -30]]"
+    }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "a3_fit.tcl"} {
-    # arguments: the held code, then the run log (default: the signoff run folder's)
+    # arguments: the held code (default: bench/trim_code.spice), then the run log (default: the signoff run folder's)
     set held [lindex $argv 0]
+    if {$held eq "" || $held eq "-"} {
+        set handle [open [file join [file dirname [info script]] trim_code.spice]]
+        if {![regexp -line {^\.param pd_code = ([0-9]+)$} [read $handle] -> held]} {
+            puts stderr "error: a3_fit: no held code in bench/trim_code.spice"
+            exit 1
+        }
+        close $handle
+    }
     if {[llength $argv] > 1} {
         set log [lindex $argv 1]
     } elseif {[info exists env(SIGNOFF_DIR)]} {
