@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top a3 twotone twotone-mismatch trim crossings test signoff check clean
+.PHONY: all top a3 twotone twotone-mismatch trim crossings layout layout-png test signoff check clean
 
 # whole circuit at tt
 all: top
@@ -35,6 +35,16 @@ crossings:
 	@for bench in ac noise psr buffer_off twotone top; do \
 		$(SIGNOFF) sim bench/crossings.toml $$bench || exit 1; \
 	done
+
+# core layout from its Magic script; writes build/layout/kobnc_core.gds
+layout:
+	rm -f build/layout/kobnc_core.gds
+	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc layout/kobnc_core.tcl </dev/null
+	test -s build/layout/kobnc_core.gds
+
+# picture of the core layout, doc/kobnc_core_layout.png
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/render.py
 
 # measurement tests
 test:

@@ -1,0 +1,1057 @@
+# kobnc core layout
+
+# Device sizes as in spice/kobnc_core.spice and spice/kobnc_dac.spice. A MOS
+# width is the total over its fingers, as in the netlist.
+set size(M1)    {w 48 l 0.15 nf 16}
+set size(R1)    {w 5.73 l 5.42 count 2}
+set size(M1r)   {w 3 l 0.15 nf 1}
+set size(Rsrc1) {w 2.85 l 4.8}
+set size(Rg1)   {w 0.35 l 20}
+set size(Cg1)   {w 27 l 27 count 3}
+set size(Cc2)   {w 27 l 27 count 3}
+set size(Rg2)   {w 0.35 l 60}
+set size(M2)    {w 100 l 0.15 nf 25 count 4}
+set size(Mcas)  {w 400 l 0.15 nf 100 units 4}
+set size(Ccas)  {w 20 l 20}
+set size(R2)    {w 5.73 l 3.8 count 6}
+set size(Mb2)   {w 4 l 0.15 nf 1 count 2}
+set size(Mb2c)  {w 4 l 0.15 nf 1 count 2}
+set size(Rb2)   {w 1.41 l 2}
+set size(Cpad)  {w 19 l 19 count 2}
+set size(Cpd)   {w 20 l 20}
+set size(Rpd)   {w 0.35 l 60}
+set size(Mpd)   {w 54 l 0.3 nf 18}
+set size(Mrep)  {w 672 l 0.3 nf 224 units 8}
+set size(Ru)    {w 2.85 l 4.75 count 16}
+set size(Minv_p) {w 1 l 0.15 nf 1}
+set size(Minv_n) {w 0.5 l 0.15 nf 1}
+set size(Msw)   {w 1 l 0.15 nf 1}
+
+# The CS row dummies have no netlist entry: every terminal is on vss.
+set size(Mdummy) {w 8 l 0.15 nf 2}
+
+# set the paths
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+set cells [file join $out cells]
+file delete -force $cells
+file mkdir $cells
+
+# geometry helpers, in microns
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc um {value} {
+    return "[grid $value]um"
+}
+
+# Cuts are kept to even multiples of 5 nm on each side, or Magic can fail to
+# centre a cut on the grid and silently leave the via out of the GDS.
+proc rect {layer x1 y1 x2 y2} {
+    set left [grid [expr {min($x1, $x2)}]]
+    set right [grid [expr {max($x1, $x2)}]]
+    set bottom [grid [expr {min($y1, $y2)}]]
+    set top [grid [expr {max($y1, $y2)}]]
+    if {$layer in {mcon via1 via2 via3 via4}} {
+        if {round(($right - $left) * 200) % 2} {set right [expr {$right + 0.005}]}
+        if {round(($top - $bottom) * 200) % 2} {set top [expr {$top + 0.005}]}
+    }
+    box values [um $left] [um $bottom] [um $right] [um $top]
+    paint $layer
+}
+
+set metal {li m1 m2 m3 m4 m5}
+set cut {mcon via1 via2 via3 via4}
+# inset of each cut inside its metals, enough for the one-direction overlaps
+set inset {0.06 0.06 0.05 0.06 0.13}
+
+# Fill a rectangle with metals from level low to level high and the cuts between.
+proc stack {low high x1 y1 x2 y2} {
+    global metal cut inset
+    for {set level $low} {$level <= $high} {incr level} {
+        rect [lindex $metal $level] $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set d [lindex $inset $level]
+        rect [lindex $cut $level] [expr {min($x1, $x2) + $d}] [expr {min($y1, $y2) + $d}] \
+            [expr {max($x1, $x2) - $d}] [expr {max($y1, $y2) - $d}]
+    }
+}
+
+# A via stack centred on a point, the smallest that holds every cut.
+proc via {low high x y} {
+    set x [expr {round($x * 100) / 100.0}]
+    set y [expr {round($y * 100) / 100.0}]
+    set half 0.25
+    if {$high > 4} {set half 0.8}
+    stack $low $high [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A Manhattan path of the given width through a list of points.
+proc path {layer width points} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+proc pin {name layer x y} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+# device cells
+
+# Read the rectangles of a saved cell back, by layer, in microns.
+proc read_mag {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set scale 0.01
+    regexp {magscale (\d+) (\d+)} $text -> numerator denominator
+    if {[info exists numerator]} {set scale [expr {0.01 * $numerator / $denominator}]}
+    set shapes [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    return $shapes
+}
+
+# Draw one generator cell per size and keep its shapes.
+proc device {cell generator parameters} {
+    global cells shapes top
+    if {[info exists shapes($cell)]} return
+    load $cell
+    set drawn [dict merge [sky130::${generator}_defaults] $parameters]
+    sky130::${generator}_draw $drawn
+    set here [pwd]
+    cd $cells
+    save $cell
+    cd $here
+    set shapes($cell) [read_mag [file join $cells $cell].mag]
+    load $top
+}
+
+# Place a cell with its origin at x y; orientations are Magic's (90 turns clockwise).
+proc place {cell x y {orient 0}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    if {$orient eq "0"} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+    return [list $cell $x $y $orient]
+}
+
+proc turn {orient x y} {
+    switch -- $orient {
+        0   {return [list $x $y]}
+        h   {return [list [expr {-$x}] $y]}
+        v   {return [list $x [expr {-$y}]]}
+        90  {return [list $y [expr {-$x}]]}
+        270 {return [list [expr {-$y}] $x]}
+        180 {return [list [expr {-$x}] [expr {-$y}]]}
+    }
+}
+
+# The rectangles of one layer of a placed cell, in the top cell.
+proc shapes_of {instance layer} {
+    global shapes
+    lassign $instance cell x0 y0 orient
+    set found {}
+    if {![dict exists $shapes($cell) $layer]} {return {}}
+    foreach r [dict get $shapes($cell) $layer] {
+        lassign $r x1 y1 x2 y2
+        lassign [turn $orient $x1 $y1] ax ay
+        lassign [turn $orient $x2 $y2] bx by
+        lappend found [list [expr {min($ax, $bx) + $x0}] [expr {min($ay, $by) + $y0}] \
+            [expr {max($ax, $bx) + $x0}] [expr {max($ay, $by) + $y0}]]
+    }
+    return $found
+}
+
+proc centre {r} {
+    lassign $r x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc bbox {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc by_x {a b} {
+    expr {[lindex $a 0] < [lindex $b 0] ? -1 : ([lindex $a 0] > [lindex $b 0] ? 1 : 0)}
+}
+
+proc by_y {a b} {
+    expr {[lindex $a 1] < [lindex $b 1] ? -1 : ([lindex $a 1] > [lindex $b 1] ? 1 : 0)}
+}
+
+# MOS units
+
+# Generator parameters for one unit of a device: the finger width from the total.
+proc mos_parameters {entry {units 1}} {
+    set nf [expr {[dict get $entry nf] / $units}]
+    set w [expr {[dict get $entry w] / double([dict get $entry nf])}]
+    return [list w $w l [dict get $entry l] nf $nf]
+}
+
+# The diffusion contacts of a placed MOS, left to right.
+proc strips {instance} {
+    set found {}
+    foreach layer {ndiffc pdiffc} {
+        foreach r [shapes_of $instance $layer] {lappend found $r}
+    }
+    return [lsort -command by_x $found]
+}
+
+proc ring {instance} {
+    set found {}
+    foreach layer {psubdiff psubdiffcont nsubdiff nsubdiffcont} {
+        foreach r [shapes_of $instance $layer] {lappend found $r}
+    }
+    return [bbox $found]
+}
+
+# Wire the inside of a unit with fingers 3 um or wider: gate contacts to metal2
+# bars above and below, joined by a metal3 strap left of the unit; diffusion
+# strips to two metal2 bars, the upper one on strips of the given parity.
+proc wire_unit {instance upper} {
+    set list [strips $instance]
+    lassign [lindex $list 0] a ylow b yhigh
+    set ylow [expr {$ylow - 0.06}]
+    set yhigh [expr {$yhigh + 0.06}]
+    set ymid [expr {($ylow + $yhigh) / 2.0}]
+    set first [lindex [centre [lindex $list 0]] 0]
+    set last [lindex [centre [lindex $list end]] 0]
+    set strap [expr {$first - 0.7}]
+
+    # gate rows
+    set pads [shapes_of $instance polycont]
+    set result [dict create strap $strap first $first last $last ylow $ylow yhigh $yhigh ring [ring $instance]]
+    foreach side {top bottom} {
+        set row {}
+        foreach pad $pads {
+            lassign [centre $pad] x y
+            if {($side eq "top") == ($y > $ymid)} {lappend row $pad}
+        }
+        set row [lsort -command by_x $row]
+        lassign [lindex $row 0] x1 y1 x2 y2
+        if {$side eq "top"} {
+            set y1 [expr {$y1 - 0.03}]
+            set y2 [expr {$y1 + 0.26}]
+        } else {
+            set y2 [expr {$y2 + 0.03}]
+            set y1 [expr {$y2 - 0.26}]
+        }
+        set xa [expr {[lindex [centre [lindex $row 0]] 0] - 0.25}]
+        set xb [expr {[lindex [centre [lindex $row end]] 0] + 0.25}]
+        rect m1 $xa $y1 $xb $y2
+        rect m2 [expr {$strap - 0.21}] $y1 $xb $y2
+        foreach pad $row {
+            set x [lindex [centre $pad] 0]
+            rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        }
+        set yc [expr {($y1 + $y2) / 2.0}]
+        rect m2 [expr {$strap - 0.21}] [expr {$yc - 0.21}] [expr {$strap + 0.21}] [expr {$yc + 0.21}]
+        rect m3 [expr {$strap - 0.2}] [expr {$yc - 0.2}] [expr {$strap + 0.2}] [expr {$yc + 0.2}]
+        rect via2 [expr {$strap - 0.14}] [expr {$yc - 0.14}] [expr {$strap + 0.14}] [expr {$yc + 0.14}]
+        dict set result $side $yc
+    }
+    rect m3 [expr {$strap - 0.2}] [dict get $result bottom] [expr {$strap + 0.2}] [dict get $result top]
+
+    # diffusion bars
+    set x1 [expr {$first - 0.13}]
+    set x2 [expr {$last + 0.13}]
+    set upperbar [list $x1 [expr {$ymid + 0.15}] $x2 [expr {$yhigh - 0.1}]]
+    set lowerbar [list $x1 [expr {$ylow + 0.1}] $x2 [expr {$ymid - 0.15}]]
+    rect m2 {*}$upperbar
+    rect m2 {*}$lowerbar
+    set index 0
+    foreach strip $list {
+        set x [lindex [centre $strip] 0]
+        if {$index % 2 == $upper} {
+            rect via1 [expr {$x - 0.13}] [expr {$ymid + 0.18}] [expr {$x + 0.13}] [expr {$yhigh - 0.13}]
+        } else {
+            rect via1 [expr {$x - 0.13}] [expr {$ylow + 0.13}] [expr {$x + 0.13}] [expr {$ymid - 0.18}]
+        }
+        incr index
+    }
+    dict set result upper $upperbar
+    dict set result lower $lowerbar
+    return $result
+}
+
+# A metal3 island over a bar, clear of the gate strap, with via2 below and
+# optionally via3 to metal4 above.
+proc island {unit bar {up 0}} {
+    lassign [dict get $unit $bar] x1 y1 x2 y2
+    set x1 [expr {[dict get $unit strap] + 0.55}]
+    if {$bar eq "upper"} {set y1 [expr {$y1 + 0.05}]} else {set y2 [expr {$y2 - 0.05}]}
+    rect m3 $x1 $y1 $x2 $y2
+    rect via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    if {$up} {
+        rect m4 $x1 $y1 $x2 $y2
+        rect via3 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Metal3 straps from a bar to a height, via2 at the bar; the strap x places are returned.
+proc straps {unit bar y count {width 0.5}} {
+    lassign [dict get $unit $bar] x1 y1 x2 y2
+    set left [expr {[dict get $unit strap] + 0.75}]
+    set right [expr {$x2 - 0.25}]
+    set places {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {$count == 1} {
+            set x [expr {($left + $right) / 2.0}]
+        } else {
+            set x [expr {$left + ($right - $left) * $i / ($count - 1.0)}]
+        }
+        set x [grid $x]
+        set half [expr {$width / 2.0}]
+        rect via2 [expr {$x - $half + 0.06}] [expr {$y1 + 0.05}] [expr {$x + $half - 0.06}] [expr {$y2 - 0.05}]
+        set from [expr {$bar eq "upper" ? $y1 + 0.05 : $y2 - 0.05}]
+        if {$y > $from} {
+            rect m3 [expr {$x - $half}] [expr {$y1}] [expr {$x + $half}] $y
+        } else {
+            rect m3 [expr {$x - $half}] $y [expr {$x + $half}] $y2
+        }
+        lappend places $x
+    }
+    return $places
+}
+
+# A metal3 to metal4 via on a strap or strip end, 0.32 square.
+proc via3_at {x y} {
+    set x [expr {round($x * 100) / 100.0}]
+    set y [expr {round($y * 100) / 100.0}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# A via1 on a generator's 0.23 um metal1 strip, with metal1 widened around it
+# and metal2 wider on the given sides.
+proc via1_on_strip {x y {sides {w e}}} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    set west [expr {"w" in $sides ? 0.16 : 0.13}]
+    set east [expr {"e" in $sides ? 0.16 : 0.13}]
+    rect m2 [expr {$x - $west}] [expr {$y - 0.16}] [expr {$x + $east}] [expr {$y + 0.16}]
+}
+
+proc resistor_generator {w} {
+    return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+}
+
+# open the top cell
+set top kobnc_core
+load $top
+
+# draw one cell for each device size
+device kobnc_m1 sky130_fd_pr__nfet_01v8 [mos_parameters $size(M1)]
+device kobnc_m2 sky130_fd_pr__nfet_01v8 [mos_parameters $size(M2)]
+device kobnc_mcas sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mcas) [dict get $size(Mcas) units]]
+device kobnc_mb sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mb2)]
+device kobnc_mbc sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mb2c)]
+device kobnc_dummy sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mdummy)]
+device kobnc_m1r sky130_fd_pr__nfet_01v8 [mos_parameters $size(M1r)]
+device kobnc_mpd sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mpd)]
+foreach name {R1 R2} {
+    set entry $size($name)
+    device kobnc_[string tolower $name] [resistor_generator [dict get $entry w]] \
+        [list w [dict get $entry w] l [dict get $entry l] nx [dict get $entry count]]
+}
+foreach name {Rsrc1 Rg1 Rg2 Rb2 Rpd} {
+    set entry $size($name)
+    device kobnc_[string tolower $name] [resistor_generator [dict get $entry w]] \
+        [list w [dict get $entry w] l [dict get $entry l]]
+}
+foreach name {Cg1 Cc2 Cpad Ccas Cpd} {
+    set entry $size($name)
+    set count [expr {[dict exists $entry count] ? [dict get $entry count] : 1}]
+    device kobnc_[string tolower $name] sky130_fd_pr__cap_mim_m3_1 \
+        [list w [dict get $entry w] l [dict get $entry l] ny $count]
+}
+
+# floorplan
+# The core is mirrored about x = 0 where rf_in runs on metal5: the CG side
+# (M1, R1, pk1) lies west and the CS side (M2, cascode, R2, pk2) east, with
+# the MIM columns Cg1 and Cc2 either side of the axis. The DAC, the Mpd with
+# its replica, Cpd and Rpd lie south of the vss bus.
+set ycs 0.0
+set ycas 8.5
+set xcs 40.0
+set vss_bus {-25.5 -23.0}
+set g_line {-5.0 -4.0}
+set vb2_line {-6.6 -5.6}
+set ib2_y 11.85
+set vcas_line {12.4 13.2}
+set out_bottom 13.8
+
+# place the CS row: dummy, M2 M2, Mb Mb, M2 M2, dummy
+set order {dummy M2_1 M2_2 Mb2a Mb2b M2_3 M2_4 dummy}
+set cursor $xcs
+set row {}
+foreach name $order {
+    switch -glob -- $name {
+        dummy {set cell kobnc_dummy}
+        M2_*  {set cell kobnc_m2}
+        Mb2*  {set cell kobnc_mb}
+    }
+    set probe [list $cell 0 0 0]
+    set left [expr {min([lindex [ring $probe] 0], [lindex [centre [lindex [strips $probe] 0]] 0] - 0.92)}]
+    set right [lindex [ring $probe] 2]
+    set x [grid [expr {$cursor - $left}]]
+    lappend row $name [place $cell $x $ycs]
+    set cursor [expr {$x + $right + 1.0}]
+}
+set row_end $cursor
+
+# place the cascode row above, unit by unit over M2 and Mb
+set cascode {}
+foreach {name instance} $row {
+    set x [lindex $instance 1]
+    switch -glob -- $name {
+        M2_* {lappend cascode Mcas[string index $name end] [place kobnc_mcas $x $ycas]}
+        Mb2a {lappend cascode Mb2ca [place kobnc_mbc $x $ycas]}
+        Mb2b {lappend cascode Mb2cb [place kobnc_mbc $x $ycas]}
+    }
+}
+
+# wire the CS row
+# The sources sit on the vss plate, metal4 and metal5 over the row joined
+# by a via4 array, tied to the metal5 vss bus at both row ends. Only
+# capacitance is extracted, so its resistance is a hand figure:
+#   plate: met4 0.047 and met5 0.029 ohm/sq in parallel, 0.018 ohm/sq;
+#     79 um by 6.4 um is 12.4 squares, 0.22 ohm end to end, and fed from
+#     both ends with the source current spread along the row the mean drop
+#     is a twelfth of that, 0.019 ohm
+#   sources: each M2 unit reaches the plate through 120 via2 and 120 via3
+#     cuts of 3.41 ohm, 0.057 ohm, and the four units 0.014 ohm
+#   ties: met5 8 um wide and 28 um long to the bus, 3.5 squares or 0.10 ohm
+#     each, 0.05 ohm for the two
+#   total 0.083 ohm, so gm2 * Rw is about 0.7% with gm2 near 80 mS.
+set plate [list [expr {$xcs - 4.5}] -3.2 [expr {$row_end + 3.5}] 3.2]
+rect m4 {*}$plate
+rect m5 {*}$plate
+lassign $plate x1 y1 x2 y2
+rect via4 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+set g2_straps {}
+set vb2_straps {}
+set d2_places {}
+foreach {name instance} $row {
+    set unit [wire_unit $instance 0]
+    set strap [dict get $unit strap]
+    switch -glob -- $name {
+        dummy {
+            island $unit upper 1
+            island $unit lower 1
+            rect via3 [expr {$strap - 0.16}] -0.5 [expr {$strap + 0.16}] 0.5
+        }
+        M2_* {
+            island $unit lower 1
+            lappend d2_places $name [straps $unit upper [expr {$ycas - 0.3}] 6]
+            path m3 0.4 [list $strap [dict get $unit bottom] $strap [expr {[lindex $g_line 0] + 0.1}]]
+            via3_at $strap [expr {[lindex $g_line 0] + 0.5}]
+            lappend g2_straps $strap
+        }
+        Mb2* {
+            island $unit lower 1
+            lappend d2_places $name [straps $unit upper [expr {$ycas - 0.3}] 1]
+            path m3 0.4 [list $strap [dict get $unit bottom] $strap [expr {[lindex $vb2_line 0] + 0.1}]]
+            via3_at $strap [expr {[lindex $vb2_line 0] + 0.5}]
+            lappend vb2_straps $strap
+        }
+    }
+}
+
+# wire the cascode row: sources from the straps below, drains up to outn, gates to vcas
+set vcas_straps {}
+foreach {name instance} $cascode {
+    set unit [wire_unit $instance 0]
+    set strap [dict get $unit strap]
+    lassign [dict get $unit lower] x1 y1 x2 y2
+    rect m2 $x1 $y1 $x2 $y2
+    path m3 0.4 [list $strap [dict get $unit top] $strap [expr {[lindex $vcas_line 1] - 0.1}]]
+    via3_at $strap [expr {[lindex $vcas_line 1] - 0.4}]
+    lappend vcas_straps $strap
+    if {[string match Mcas* $name]} {
+        foreach x [straps $unit upper [expr {$out_bottom + 0.8}] 5] {
+            via3_at $x [expr {$out_bottom + 0.4}]
+        }
+    } else {
+        set ib2_strap [straps $unit upper [expr {$ib2_y + 0.35}] 1]
+        lappend ib2_places [lindex $ib2_strap 0]
+    }
+}
+
+# land the d2 and db2 straps on the cascode sources, and join the units on metal4
+set d2_y 4.4
+set db2_y 5.65
+set d2_all {}
+set db2_all {}
+foreach {name places} $d2_places {
+    foreach x $places {
+        rect via2 [expr {$x - 0.19}] [expr {$ycas - 1.8}] [expr {$x + 0.19}] [expr {$ycas - 0.35}]
+        if {[string match M2_* $name]} {
+            via3_at $x $d2_y
+            lappend d2_all $x
+        } else {
+            via3_at $x $db2_y
+            lappend db2_all $x
+        }
+    }
+}
+rect m4 [expr {[lindex $d2_all 0] - 0.3}] [expr {$d2_y - 0.4}] [expr {[lindex $d2_all end] + 0.3}] [expr {$d2_y + 0.4}]
+rect m4 [expr {[lindex $db2_all 0] - 0.2}] [expr {$db2_y - 0.25}] [expr {[lindex $db2_all end] + 0.2}] [expr {$db2_y + 0.25}]
+
+# place the MIM columns either side of the axis
+set column_y 20.0
+set cc2 [place kobnc_cc2 17.5 $column_y h]
+set cg1 [place kobnc_cg1 -17.5 $column_y]
+
+# run rf_in on metal5 down the axis, onto the Cc2 bottom plates
+set rf_top 66.0
+set cc2_strips {}
+foreach r [shapes_of $cc2 via3] {
+    lassign $r x1 y1 x2 y2
+    if {$x2 - $x1 < 1.0} {lappend cc2_strips $r}
+}
+lassign [bbox $cc2_strips] sx1 sy1 sx2 sy2
+set rf_bottom [expr {[lindex $vss_bus 1] + 2.0}]
+rect m4 -0.8 $sy1 [expr {$sx2 + 0.08}] $sy2
+rect via4 -0.6 [expr {max($sy1, $rf_bottom) + 0.2}] 0.6 [expr {$sy2 - 0.2}]
+rect m5 -1.5 $rf_bottom 1.5 $rf_top
+
+# run the vss bus on metal5 below the balun
+rect m5 -100.0 [lindex $vss_bus 0] 150.0 [lindex $vss_bus 1]
+
+# take the Cg1 bottom plates down to the vss bus
+set cg1_strips {}
+foreach r [shapes_of $cg1 via3] {
+    lassign $r x1 y1 x2 y2
+    if {$x2 - $x1 < 1.0} {lappend cg1_strips $r}
+}
+lassign [bbox $cg1_strips] gx1 gy1 gx2 gy2
+rect m4 [expr {$gx1 - 0.08}] [lindex $vss_bus 0] [expr {$gx2 + 0.08}] $gy1
+stack 4 5 [expr {$gx2 + 0.08 - 1.6}] [expr {[lindex $vss_bus 0] + 0.2}] [expr {$gx2 + 0.08}] [expr {[lindex $vss_bus 1] - 0.2}]
+
+# draw the g2 line from the Cc2 top plates to the M2 gates
+lassign [bbox [shapes_of $cc2 mimcapcontact]] px1 py1 px2 py2
+rect m4 [expr {$px2 - 1.0}] {*}[lrange $g_line 0 0] [expr {[lindex $g2_straps end] + 0.3}] [lindex $g_line 1]
+
+# draw the vb2 line from the mirror gates east to Rb2
+set rb2_x [expr {$row_end + 7.0}]
+rect m4 [expr {[lindex $vb2_straps 0] - 0.3}] [lindex $vb2_line 0] [expr {$rb2_x - 1.0}] [lindex $vb2_line 1]
+
+# place Rg2 below the row, g2 at its west end and vb2 at its east end
+set rg2 [place kobnc_rg2 [expr {$xcs + 38.0}] -10.0 90]
+set pads [lsort -command by_x [shapes_of $rg2 viali]]
+lassign [centre [lindex $pads 0]] x y
+via 1 3 $x $y
+path m3 0.4 [list $x $y $x [expr {[lindex $g_line 0] + 0.7}]]
+via3_at $x [expr {[lindex $g_line 0] + 0.5}]
+lassign [centre [lindex $pads end]] x y
+via 1 3 $x $y
+path m3 0.4 [list $x $y $x [expr {[lindex $vb2_line 0] + 0.7}]]
+via3_at $x [expr {[lindex $vb2_line 0] + 0.5}]
+
+# place Rb2 between ib2 and vb2 at the east end of the row
+set rb2 [place kobnc_rb2 $rb2_x -10.0 90]
+set pads [lsort -command by_x [shapes_of $rb2 viali]]
+lassign [centre [lindex $pads 0]] x y
+via 1 3 $x $y
+path m3 0.4 [list $x $y $x [expr {[lindex $vb2_line 0] + 0.7}]]
+via3_at $x [expr {[lindex $vb2_line 0] + 0.5}]
+lassign [centre [lindex $pads end]] ib2_x y
+via 1 3 $ib2_x $y
+
+# take ib2 from the mirror cascodes on metal2 east, then metal3 down to Rb2
+set ib2_x [grid $ib2_x]
+path m2 0.3 [list [lindex $ib2_places 0] $ib2_y $ib2_x $ib2_y]
+foreach x $ib2_places {
+    rect via2 [expr {$x - 0.19}] [expr {$ib2_y - 0.14}] [expr {$x + 0.19}] [expr {$ib2_y + 0.14}]
+}
+via 2 3 $ib2_x $ib2_y
+path m3 0.4 [list $ib2_x $ib2_y $ib2_x $y]
+
+# draw the vcas line east to Ccas
+set ccas [place kobnc_ccas [expr {$row_end + 26.0}] -8.0]
+lassign [bbox [shapes_of $ccas mimcapcontact]] cx1 cy1 cx2 cy2
+set vcas_x [expr {$row_end + 10.0}]
+rect m4 [expr {[lindex $vcas_straps 0] - 0.3}] [lindex $vcas_line 0] [expr {$vcas_x + 0.3}] [lindex $vcas_line 1]
+via3_at $vcas_x [expr {[lindex $vcas_line 0] + 0.4}]
+path m3 0.4 [list $vcas_x [expr {[lindex $vcas_line 0] + 0.4}] $vcas_x -8.0]
+via3_at $vcas_x -8.0
+path m4 0.8 [list $vcas_x -8.0 [expr {$cx1 + 1.0}] -8.0]
+
+# place R2 above the cascode row on the outn sheet, with the pk2 sheet on its far ends
+set probe [list kobnc_r2 0 0 0]
+set r2_y [grid [expr {$out_bottom + 0.2 - [lindex [bbox [shapes_of $probe viali]] 1]}]]
+set r2_x [grid [expr {($xcs + $row_end) / 2.0}]]
+set r2 [place kobnc_r2 $r2_x $r2_y]
+set bottoms {}
+set tops {}
+foreach pad [shapes_of $r2 viali] {
+    if {[lindex [centre $pad] 1] < $r2_y} {lappend bottoms $pad} else {lappend tops $pad}
+}
+foreach pad [concat $bottoms $tops] {
+    stack 1 4 {*}$pad
+}
+lassign [bbox $bottoms] -> -> -> outn_top
+lassign [bbox $tops] pk2_x1 pk2_y1 pk2_x2 pk2_y2
+# R2's leads, by hand as for the plate: each end pad has 102 via1, 65 via2
+# and 52 via3 cuts, 0.027 ohm for the six pads of one end in parallel. The
+# outn sheet adds under 0.005 ohm, and the 37 um by 8 um pk2 sheet, fed along
+# its length and tapped at its centre, 0.047 * 37 / (12 * 8) = 0.018 ohm.
+# Both leads come to about 0.075 ohm, 0.16% of R2.
+rect m4 $pk2_x1 $pk2_y1 $pk2_x2 [expr {$pk2_y2 + 6.0}]
+
+# place the outn padding east of R2, growing upwards from above Ccas
+set probe [list kobnc_cpad 0 0 0]
+set cpad_y [grid [expr {6.0 - [lindex [bbox [shapes_of $probe metal3]] 1]}]]
+set cpad [place kobnc_cpad [expr {$row_end + 26.0}] $cpad_y]
+lassign [bbox [shapes_of $cpad mimcapcontact]] ox1 oy1 ox2 oy2
+rect m4 34.5 $out_bottom [expr {$ox1 + 1.0}] $outn_top
+
+# take the Cpad and Ccas bottom plates down to the vss bus
+set strips_east {}
+foreach cap [list $cpad $ccas] {
+    foreach r [shapes_of $cap via3] {
+        lassign $r x1 y1 x2 y2
+        if {$x2 - $x1 < 1.0} {lappend strips_east $r}
+    }
+}
+lassign [bbox $strips_east] ex1 ey1 ex2 ey2
+rect m4 [expr {$ex1 - 0.08}] [lindex $vss_bus 0] [expr {$ex2 + 0.08}] [expr {$ey2 + 0.08}]
+stack 4 5 [expr {$ex1 - 0.08}] [expr {[lindex $vss_bus 0] + 0.2}] [expr {$ex1 - 0.08 + 1.6}] [expr {[lindex $vss_bus 1] - 0.2}]
+
+# tie the plate to the vss bus at both row ends
+foreach x [list [expr {[lindex $plate 0] + 1.5}] [expr {[lindex $plate 2] - 1.5}]] {
+    rect m5 [expr {$x - 4.0}] [lindex $vss_bus 0] [expr {$x + 4.0}] [lindex $plate 3]
+}
+
+# place the CG side
+set xm1 -48.0
+set m1 [place kobnc_m1 $xm1 $ycs]
+set unit [wire_unit $m1 1]
+set strap [dict get $unit strap]
+
+# join the M1 source to rf_in on metal5
+lassign [island $unit lower 1] x1 y1 x2 y2
+rect via4 [expr {$x1 + 0.15}] $y1 [expr {$x2 - 0.15}] $y2
+rect m5 $x1 [expr {$y1 - 0.2}] 1.5 [expr {$y1 - 0.2 + 1.6}]
+
+# join the M1 gate to the g1 line and the Cg1 top plates
+path m3 0.4 [list $strap [dict get $unit bottom] $strap [expr {[lindex $g_line 0] + 0.1}]]
+via3_at $strap [expr {[lindex $g_line 0] + 0.5}]
+lassign [bbox [shapes_of $cg1 mimcapcontact]] px1 py1 px2 py2
+set g1_start [expr {$strap - 0.3}]
+rect m4 $g1_start [lindex $g_line 0] [expr {$px1 + 1.0}] [lindex $g_line 1]
+
+# place R1 on the outp sheet, with the pk1 sheet on its far ends
+set probe [list kobnc_r1 0 0 0]
+set r1_y [grid [expr {$out_bottom + 0.2 - [lindex [bbox [shapes_of $probe viali]] 1]}]]
+set r1 [place kobnc_r1 $xm1 $r1_y]
+set bottoms {}
+set tops {}
+foreach pad [shapes_of $r1 viali] {
+    if {[lindex [centre $pad] 1] < $r1_y} {lappend bottoms $pad} else {lappend tops $pad}
+}
+foreach pad [concat $bottoms $tops] {
+    stack 1 4 {*}$pad
+}
+lassign [bbox $bottoms] -> -> -> outp_top
+lassign [bbox $tops] pk1_x1 pk1_y1 pk1_x2 pk1_y2
+rect m4 $pk1_x1 $pk1_y1 $pk1_x2 [expr {$pk1_y2 + 6.0}]
+set outp_x -35.0
+rect m4 [expr {min($pk1_x1, [dict get $unit first])}] $out_bottom [expr {$outp_x + 0.3}] $outp_top
+
+# take the M1 drain up to the outp sheet
+foreach x [straps $unit upper [expr {$out_bottom + 0.8}] 4] {
+    via3_at $x [expr {$out_bottom + 0.4}]
+}
+
+# bias the M1 gate: M1r diode, Rsrc1 to vss, Rg1 to g1
+set ib1_y -11.0
+set m1r [place kobnc_m1r -66.0 -14.5]
+set unit [wire_unit $m1r 0]
+set strap [dict get $unit strap]
+path m3 0.4 [list $strap [dict get $unit bottom] $strap $ib1_y]
+set ib1_x [lindex [straps $unit upper $ib1_y 1] 0]
+set rg1 [place kobnc_rg1 -67.0 -7.5 90]
+set pads [lsort -command by_x [shapes_of $rg1 viali]]
+lassign [centre [lindex $pads 0]] xa ya
+lassign [centre [lindex $pads end]] xb yb
+via 1 3 $xa $ya
+via 1 3 $xb $yb
+path m3 0.4 [list $xa $ya $xa $ib1_y $ib1_x $ib1_y]
+path m3 0.4 [list $xb $yb $xb [expr {[lindex $g_line 0] + 0.7}]]
+via3_at $xb [expr {[lindex $g_line 0] + 0.5}]
+rect m4 [expr {min($xb - 0.3, $g1_start)}] [lindex $g_line 0] $g1_start [lindex $g_line 1]
+set ib1_pin [list [expr {$xa - 0.0}] $ib1_y]
+
+# Rsrc1 hangs from its top end, so a longer one grows towards the vss bus.
+set probe [list kobnc_rsrc1 0 0 0]
+set src1_y -18.0
+set rsrc1_y [grid [expr {$src1_y - [lindex [bbox [shapes_of $probe viali]] 3]}]]
+set rsrc1 [place kobnc_rsrc1 -58.0 $rsrc1_y]
+set pads [lsort -command by_y [shapes_of $rsrc1 viali]]
+set src1_pad [lindex $pads end]
+set vss_pad [lindex $pads 0]
+lassign [centre $src1_pad] x y
+via 1 3 $x $y
+set src1_places [straps $unit lower [expr {$y - 0.2}] 1]
+path m3 0.4 [list [lindex $src1_places 0] [expr {$y}] $x $y]
+lassign $vss_pad x1 y1 x2 y2
+stack 1 5 $x1 $y1 $x2 $y2
+rect m5 $x1 [lindex $vss_bus 0] $x2 $y2
+
+# DAC
+# The DAC is drawn in its own region south-west of the vss bus: the Mrep
+# replica in two rows under the bus, the 16-unit string below them, then the
+# switch tree one level per row (a row of nf = 2 pairs that share their
+# output), the pd_on/pd_off pair last, and the five inverters in a column at
+# the west end of the rows. It returns the places where the core joins it.
+proc dac {xs ys} {
+    global size vss_bus
+
+    # draw the cells
+    device kobnc_mrep sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mrep) [dict get $size(Mrep) units]]
+    set entry $size(Ru)
+    device kobnc_string [resistor_generator [dict get $entry w]] \
+        [list w [dict get $entry w] l [dict get $entry l] nx [dict get $entry count]]
+    device kobnc_switch sky130_fd_pr__nfet_01v8 [list w [dict get $size(Msw) w] l [dict get $size(Msw) l] nf 2]
+    device kobnc_inv_p sky130_fd_pr__pfet_01v8 [concat [mos_parameters $size(Minv_p)] viagl 100]
+    device kobnc_inv_n sky130_fd_pr__nfet_01v8 [concat [mos_parameters $size(Minv_n)] viagl 100]
+
+    # place the string, Ru0 at the west end, with odd taps on top and even taps below
+    set string [place kobnc_string $xs $ys]
+    set pads [lsort -command by_x [shapes_of $string viali]]
+    set bottom {}
+    set top {}
+    foreach {a b} $pads {
+        if {[lindex $a 1] > [lindex $b 1]} {lassign [list $b $a] a b}
+        lappend bottom $a
+        lappend top $b
+    }
+    set count [llength $bottom]
+    for {set i 0} {$i + 1 < $count} {incr i} {
+        if {$i % 2 == 0} {set side $top} else {set side $bottom}
+        lassign [lindex $side $i] -> y1 x1 y2
+        lassign [lindex $side [expr {$i + 1}]] x2
+        rect m1 [expr {$x1 - 0.1}] $y1 [expr {$x2 + 0.1}] $y2
+    }
+    set yb [lindex [centre [lindex $bottom 0]] 1]
+    set yt [lindex [centre [lindex $top 0]] 1]
+    set ring [ring $string]
+
+    # lay out the switch rows
+    set pitch 7.0
+    set y0 [expr {[lindex $ring 1] - 4.4}]
+    set centres {}
+    for {set j 0} {$j < $count / 2} {incr j} {
+        set xa [lindex [centre [lindex $bottom [expr {2 * $j}]]] 0]
+        set xb [lindex [centre [lindex $bottom [expr {2 * $j + 1}]]] 0]
+        lappend centres [grid [expr {($xa + $xb) / 2.0}]]
+    }
+    set levels [list $centres]
+    while {[llength $centres] > 1} {
+        set next {}
+        foreach {a b} $centres {lappend next [grid [expr {($a + $b) / 2.0}]]}
+        lappend levels $next
+        set centres $next
+    }
+    set xi [grid [expr {[lindex $ring 0] - 6.0}]]
+    set east [expr {[lindex $ring 2] + 1.0}]
+    set rows [llength $levels]
+
+    # Place each row's pairs with their gate buses and metal2 stubs from the
+    # three strips, the two outer ones up and the shared one down.
+    set row 0
+    set ends {}
+    foreach centres [concat $levels [list [list [expr {[lindex $levels end 0] + 0.48}]]]] {
+        set y [expr {$y0 - $pitch * $row}]
+        set stubs {}
+        foreach c $centres {
+            place kobnc_switch $c $y
+            foreach dx {-0.48 0 0.48} {
+                set x [expr {$c + $dx}]
+                via1_on_strip $x $y
+            }
+            set up {-0.48 0.48}
+            if {$row == $rows} {set up {-0.48}}
+            foreach dx $up {
+                set x [expr {$c + $dx}]
+                path m2 0.32 [list $x $y $x [expr {$y + 2.0}]]
+                via 2 3 $x [expr {$y + 2.0}]
+            }
+            if {$row < $rows} {
+                path m2 0.32 [list $c $y $c [expr {$y - 2.0}]]
+                via 2 3 $c [expr {$y - 2.0}]
+            }
+            lappend stubs $c
+        }
+        rect m1 $xi [expr {$y + 0.66}] [expr {[lindex $centres end] + 1.0}] [expr {$y + 0.92}]
+        rect m1 [expr {$xi + 0.6}] [expr {$y - 0.92}] [expr {[lindex $centres end] + 1.0}] [expr {$y - 0.66}]
+        lappend ends $y
+        incr row
+    }
+
+    # join the string taps to the first row
+    set j 0
+    foreach c [lindex $levels 0] {
+        set x [expr {$c - 0.48}]
+        path m3 0.4 [list $x [expr {$y0 + 2.0}] $x $yb]
+        via 1 3 $x $yb
+        set x [expr {$c + 0.48}]
+        path m3 0.4 [list $x [expr {$y0 + 2.0}] $x $yt]
+        via 1 3 $x $yt
+        incr j
+    }
+
+    # take each shared output down to the two outer strips of the row below
+    for {set row 0} {$row + 1 < $rows} {incr row} {
+        set y [expr {$y0 - $pitch * $row}]
+        set jog [expr {$y - 3.5}]
+        foreach {a b} [lindex $levels $row] c [lindex $levels [expr {$row + 1}]] {
+            foreach from [list $a $b] to [list [expr {$c - 0.48}] [expr {$c + 0.48}]] {
+                path m3 0.4 [list $from [expr {$y - 2.0}] $from $jog]
+                via3_at $from $jog
+                path m4 0.4 [list $from $jog $to $jog]
+                via3_at $to $jog
+                path m3 0.4 [list $to $jog $to [expr {$y - $pitch + 2.0}]]
+            }
+        }
+    }
+    set y [expr {$y0 - $pitch * ($rows - 1)}]
+    set c [lindex $levels end 0]
+    path m3 0.4 [list $c [expr {$y - 2.0}] $c [expr {$y - $pitch + 2.0}]]
+
+    # wire the pd_on/pd_off pair: tap, vpd, vss
+    set y4 [expr {$y0 - $pitch * $rows}]
+    set c4 [expr {$c + 0.48}]
+    set vpd_y [expr {$y4 - 3.0}]
+    set vss_y [expr {$y4 - 4.5}]
+    path m2 0.32 [list $c4 $y4 $c4 [expr {$y4 - 2.5}]]
+    via 2 3 $c4 [expr {$y4 - 2.5}]
+    path m3 0.4 [list $c4 [expr {$y4 - 2.5}] $c4 $vpd_y]
+    via3_at $c4 $vpd_y
+    set xr [expr {$c4 + 0.48}]
+    set xv [expr {$c4 + 1.5}]
+    path m2 0.32 [list $xr $y4 $xr [expr {$y4 - 1.2}] $xv [expr {$y4 - 1.2}] $xv [expr {$y4 - 2.6}]]
+    via 2 3 $xv [expr {$y4 - 2.6}]
+    path m3 0.4 [list $xv [expr {$y4 - 2.6}] $xv $vss_y]
+    via3_at $xv $vss_y
+
+    # place the inverters, one at the west end of each row
+    set xvdd [expr {$xi - 2.0}]
+    set xvss [expr {$xi - 3.0}]
+    set names {code0 code1 code2 code3 pd_off}
+    set pins {}
+    for {set row 0} {$row <= $rows} {incr row} {
+        set y [expr {$y0 - $pitch * $row}]
+        set p [place kobnc_inv_p $xi [expr {$y + 1.7}]]
+        set n [place kobnc_inv_n $xi [expr {$y - 1.55}]]
+        set ps [strips $p]
+        set ns [strips $n]
+        # gate: bottom pad of the pfet, top pad of the nfet, and the row's upper bus
+        set pad [lindex [lsort -command by_y [shapes_of $n polycont]] end]
+        rect m1 [expr {$xi - 0.145}] [expr {[lindex $pad 1] - 0.03}] [expr {$xi + 0.145}] [expr {$y + 0.92}]
+        # The pfet's upper and the nfet's lower gate contacts are unused: give
+        # their metal1 the minimum area.
+        set unused [lindex [lsort -command by_y [shapes_of $p polycont]] end]
+        rect m1 [expr {$xi - 0.145}] [expr {[lindex $unused 1] - 0.03}] [expr {$xi + 0.145}] [expr {[lindex $unused 1] + 0.3}]
+        set unused [lindex [lsort -command by_y [shapes_of $n polycont]] 0]
+        rect m1 [expr {$xi - 0.145}] [expr {[lindex $unused 3] - 0.3}] [expr {$xi + 0.145}] [expr {[lindex $unused 3] + 0.03}]
+
+        # output: east strips joined on metal2, then onto the row's lower bus
+        set xo [lindex [centre [lindex $ps 1]] 0]
+        set yp [expr {$y + 1.7}]
+        set yn [expr {$y - 1.55}]
+        foreach yy [list $yp $yn] {
+            via1_on_strip $xo $yy e
+        }
+        rect m2 [expr {$xo - 0.13}] [expr {$yn - 0.16}] [expr {$xo + 0.16}] [expr {$yp + 0.16}]
+        rect m2 [expr {$xo - 0.16}] [expr {$y - 0.95}] [expr {$xi + 1.0}] [expr {$y - 0.63}]
+        rect via1 [expr {$xi + 0.67}] [expr {$y - 0.92}] [expr {$xi + 0.93}] [expr {$y - 0.66}]
+        # sources and rings west to the supply lines
+        set xw [lindex [centre [lindex $ps 0]] 0]
+        foreach yy [list $yp $yn] device [list $p $n] line [list $xvdd $xvss] {
+            via1_on_strip $xw $yy w
+            set column [lindex [lsort -command by_x [concat [shapes_of $device psubdiffcont] [shapes_of $device nsubdiffcont]]] 0]
+            set xg [lindex [centre $column] 0]
+            via1_on_strip $xg $yy
+            rect m2 $line [expr {$yy - 0.16}] [expr {$xw + 0.13}] [expr {$yy + 0.16}]
+            via 2 4 $line $yy
+        }
+        # input pin on metal3 at the west edge
+        set name [lindex $names $row]
+        via 1 3 [expr {$xi + 1.2}] [expr {$y + 0.79}]
+        path m3 0.4 [list [expr {$xi + 1.2}] [expr {$y + 0.79}] [expr {$xi - 5.0}] [expr {$y + 0.79}]]
+        lappend pins $name [list m3 [expr {$xi - 4.8}] [expr {$y + 0.79}]]
+    }
+    set ytop [expr {$y0 + 1.7}]
+    set ybottom [expr {$y4 + 1.7}]
+    path m4 0.4 [list $xvdd $ybottom $xvdd [expr {[lindex $vss_bus 0] - 4.0}]]
+    lappend pins vdd [list m4 $xvdd [expr {[lindex $vss_bus 0] - 4.2}]]
+    path m4 0.4 [list $xvss $vss_y $xvss [lindex $vss_bus 0]]
+    stack 4 5 [expr {$xvss - 0.8}] [expr {[lindex $vss_bus 0] + 0.1}] [expr {$xvss + 0.8}] [expr {[lindex $vss_bus 1] - 0.1}]
+    path m4 0.4 [list $xvss $vss_y $xv $vss_y]
+
+    # place the replica rows under the vss bus, diode-connected onto t0
+    set units [dict get $size(Mrep) units]
+    set probe [list kobnc_mrep 0 0 0]
+    set left [expr {min([lindex [ring $probe] 0], [lindex [centre [lindex [strips $probe] 0]] 0] - 0.92)}]
+    set right [lindex [ring $probe] 2]
+    set step [expr {$right - $left + 1.0}]
+    set per_row [expr {$units / 2}]
+    set x_east [dict get [dac_place] east]
+    set x_first [grid [expr {$x_east - $right - $step * ($per_row - 1)}]]
+    set x_t0 [expr {$x_first + $left - 1.0}]
+    set rows_y [list [expr {[lindex $vss_bus 0] - 9.0}] [expr {[lindex $vss_bus 0] - 18.0}]]
+    set vss_strips {}
+    foreach yr $rows_y {
+        set t0_y [expr {$yr + 3.8}]
+        for {set k 0} {$k < $per_row} {incr k} {
+            set unit [wire_unit [place kobnc_mrep [expr {$x_first + $step * $k}] $yr] 0]
+            set strap [dict get $unit strap]
+            lassign [island $unit lower 1] -> sy1 -> sy2
+            path m3 0.4 [list $strap [dict get $unit top] $strap [expr {$t0_y + 0.2}]]
+            via3_at $strap $t0_y
+            foreach x [straps $unit upper [expr {$t0_y + 0.2}] 6] {
+                via3_at $x $t0_y
+            }
+        }
+        rect m4 [expr {$x_t0 - 0.2}] [expr {$t0_y - 0.4}] [expr {$x_east - 0.5}] [expr {$t0_y + 0.4}]
+        via3_at $x_t0 $t0_y
+        lappend vss_strips [list [expr {$x_first + $left}] $sy1 $sy2]
+    }
+    path m3 0.4 [list [expr {[lindex [lindex $levels 0] 0] - 0.48}] $yb $x_t0 $yb $x_t0 [expr {[lindex $rows_y 0] + 3.8}]]
+
+    # bring ibd out at the east end of the string
+    set x [expr {[lindex [lindex $levels 0] end] + 2.0}]
+    via 1 3 $x $yb
+    path m3 0.4 [list $x $yb [expr {$east + 3.0}] $yb]
+    lappend pins ibd [list m3 [expr {$east + 2.8}] $yb]
+
+    return [dict create pins $pins rows $rows_y vss $vss_strips x_first $x_first step $step \
+        x_east $x_east vpd [list $c4 $vpd_y] vss_line $vss_y]
+}
+
+# The DAC's place in the floorplan: the east end of its replica rows.
+proc dac_place {} {
+    return [dict create east -12.0 string {-60.0 -54.0}]
+}
+
+set dac_data [dac {*}[dict get [dac_place] string]]
+
+# place Mpd beside the replica's upper row, fingers the same way
+set yrep [lindex [dict get $dac_data rows] 0]
+set probe [list kobnc_mpd 0 0 0]
+set left [expr {min([lindex [ring $probe] 0], [lindex [centre [lindex [strips $probe] 0]] 0] - 0.92)}]
+set x_mpd [grid [expr {[dict get $dac_data x_east] + 1.0 - $left}]]
+set mpd [place kobnc_mpd $x_mpd $yrep]
+set unit [wire_unit $mpd 1]
+island $unit lower 1
+set strap [dict get $unit strap]
+set tie_x [grid [expr {[lindex [ring $mpd] 2] + 2.5}]]
+
+# tie the replica and Mpd sources on metal4 strips, metal5 up to the vss bus
+foreach strip [dict get $dac_data vss] {
+    lassign $strip x1 y1 y2
+    rect m4 $x1 $y1 [expr {$tie_x + 0.8}] $y2
+    set yc [expr {($y1 + $y2) / 2.0}]
+    rect m4 [expr {$tie_x - 0.8}] [expr {$yc - 0.8}] [expr {$tie_x + 0.8}] [expr {$yc + 0.8}]
+    rect via4 [expr {$tie_x - 0.6}] [expr {$yc - 0.6}] [expr {$tie_x + 0.6}] [expr {$yc + 0.6}]
+    set low [expr {$yc - 0.8}]
+}
+rect m5 [expr {$tie_x - 0.8}] $low [expr {$tie_x + 0.8}] [lindex $vss_bus 1]
+
+# take the Mpd drain to outn: metal4 east, metal3 up the channel beside Cc2
+set outn_x 35.0
+set on_y [expr {$yrep + 3.8}]
+set places [straps $unit upper [expr {$on_y + 0.2}] 4]
+foreach x $places {via3_at $x $on_y}
+rect m4 [expr {[lindex $places 0] - 0.3}] [expr {$on_y - 0.4}] [expr {$outn_x + 0.3}] [expr {$on_y + 0.4}]
+via3_at $outn_x $on_y
+path m3 0.4 [list $outn_x $on_y $outn_x [expr {$out_bottom + 0.4}]]
+via3_at $outn_x [expr {$out_bottom + 0.4}]
+
+# place Cpd: gpd on the top plate from Mpd and Rpd, outp on the bottom plate
+set cpd [place kobnc_cpd 22.0 [expr {$yrep - 9.5}]]
+lassign [bbox [shapes_of $cpd mimcapcontact]] qx1 qy1 qx2 qy2
+set gpd_y [expr {$yrep - 4.0}]
+path m3 0.4 [list $strap [dict get $unit bottom] $strap [expr {$gpd_y - 0.2}]]
+via3_at $strap $gpd_y
+rect m4 [expr {$strap - 0.3}] [expr {$gpd_y - 0.4}] [expr {$qx1 + 1.0}] [expr {$gpd_y + 0.4}]
+set cpd_strips {}
+foreach r [shapes_of $cpd via3] {
+    lassign $r x1 y1 x2 y2
+    if {$x2 - $x1 < 1.0} {lappend cpd_strips $r}
+}
+lassign [bbox $cpd_strips] sx1 sy1 sx2 sy2
+set outp_y [expr {[lindex $vss_bus 0] - 2.3}]
+via3_at $outp_x [expr {$out_bottom + 0.4}]
+path m3 0.4 [list $outp_x [expr {$out_bottom + 0.4}] $outp_x $outp_y]
+via3_at $outp_x $outp_y
+set xd [expr {($sx1 + $sx2) / 2.0}]
+path m4 0.8 [list $outp_x $outp_y $xd $outp_y]
+via3_at $xd $outp_y
+set plate_top [lindex [bbox [shapes_of $cpd metal3]] 3]
+path m3 0.4 [list $xd $outp_y $xd [expr {$plate_top - 0.3}]]
+
+# place Rpd under the DAC, from vpd to the Cpd top plate
+lassign [dict get $dac_data vpd] vpd_x vpd_y
+set rpd [place kobnc_rpd -6.0 [expr {[dict get $dac_data vss_line] - 4.0}] 90]
+set pads [lsort -command by_x [shapes_of $rpd viali]]
+lassign [centre [lindex $pads 0]] xa ya
+lassign [centre [lindex $pads end]] xb yb
+via 1 3 $xa $ya
+path m3 0.4 [list $xa $ya $xa $vpd_y]
+via3_at $xa $vpd_y
+rect m4 [expr {$vpd_x - 0.2}] [expr {$vpd_y - 0.2}] [expr {$xa + 0.2}] [expr {$vpd_y + 0.2}]
+via 1 3 $xb $yb
+set below [expr {$qy1 - 2.0}]
+path m3 0.4 [list $xb $yb $xb $below]
+via3_at $xb $below
+rect m4 [expr {$xb - 0.4}] $below [expr {$xb + 0.4}] [expr {$qy1 + 1.0}]
+
+# label the ports, in the order of the subcircuit
+pin rf_in m5 0 [expr {$rf_top - 1.0}]
+pin outp m4 [expr {$outp_x - 0.5}] [expr {$out_bottom + 1.0}]
+pin outn m4 [expr {$outn_x + 0.5}] [expr {$out_bottom + 1.0}]
+pin pk1 m4 $xm1 [expr {$pk1_y2 + 3.0}]
+pin pk2 m4 $r2_x [expr {$pk2_y2 + 3.0}]
+pin vss m5 0 [expr {([lindex $vss_bus 0] + [lindex $vss_bus 1]) / 2.0}]
+pin ib1 m3 {*}$ib1_pin
+pin ib2 m3 $ib2_x 0
+pin vcas m3 $vcas_x 0
+pin vb2 m4 [expr {$rb2_x - 1.5}] [expr {([lindex $vb2_line 0] + [lindex $vb2_line 1]) / 2.0}]
+pin vpd m4 [expr {$vpd_x + 2.0}] $vpd_y
+foreach {name place} [dict get $dac_data pins] {
+    pin $name {*}$place
+}
+
+# write the GDS
+puts "writing [file join $out kobnc_core.gds]"
+select top cell
+gds write [file join $out kobnc_core.gds]
+quit -noprompt
