@@ -2,13 +2,14 @@ kobnc core gain from the pad
 .include ../spice/coil.spice
 
 * core alone, biased from ideal sources
-xdut rf_in outp outn pk1 pk2 vdd 0 ib1 ib2 ibd vcas code0 code1 code2 code3 pd_off vpd vb2 kobnc_core
+xdut rf_in outp outn pk1 pk2 vdd 0 ib1 ib2 ibd ibt vcas code0 code1 code2 code3 pd_off vpd vb2 kobnc_core
 
 * supply and bias currents into the core
 vdd vdd 0 {vdd}
 iib1 vdd ib1 100u
 iib2 vdd ib2 150u
-iibd vdd ibd 20u
+iibd vdd ibd 10u
+iibt vdd ibt 70u
 
 * vcas as the bias block sets it in the whole macro
 vvcas vcas_set 0 1.15

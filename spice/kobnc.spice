@@ -2,8 +2,8 @@
 .subckt kobnc rf_in outp outn bufp bufn abus code0 code1 code2 code3 bus_sel0 bus_sel1 buf_en pd_off vdd vss
 
 * blocks
-xbias vdd vss ib1 ib2 ibd ibuf vcas kobnc_bias
-xcore rf_in outp outn pk1 pk2 vdd vss ib1 ib2 ibd vcas code0 code1 code2 code3 pd_off vpd vb2 kobnc_core
+xbias vdd vss ib1 ib2 ibd ibt ibuf vcas kobnc_bias
+xcore rf_in outp outn pk1 pk2 vdd vss ib1 ib2 ibd ibt vcas code0 code1 code2 code3 pd_off vpd vb2 kobnc_core
 xbuffer outp outn bufp bufn buf_en ibuf vdd vss kobnc_buffer
 xbus abus bus_sel0 bus_sel1 vpd outp vb2 vcas vdd vss kobnc_bus
 

@@ -1,5 +1,5 @@
 * kobnc bias reference
-.subckt kobnc_bias vdd vss ib1 ib2 ibd ibuf vcas
+.subckt kobnc_bias vdd vss ib1 ib2 ibd ibt ibuf vcas
 
 * reference pair
 * Run the pair at four times Iref, because the threshold offset of a single 1.68 um device moves Iref by about 20% (one sigma).
@@ -38,8 +38,12 @@ XMmir1 mid1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=20 ad=21.3 as=21.
 XMcasc1 ib1 pcasc mid1 vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=20 ad=21.3 as=21.3 pd=13.1 ps=13.1
 XMmir2 mid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=210 l=1 nf=30 ad=31.5 as=31.5 pd=16 ps=16
 XMcasc2 ib2 pcasc mid2 vdd sky130_fd_pr__pfet_01v8 w=210 l=0.5 nf=30 ad=31.5 as=31.5 pd=16 ps=16
-XMmirdac middac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=5.07 as=5.07 pd=8.45 ps=8.45
-XMcascdac ibd pcasc middac vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=4 ad=5.07 as=5.07 pd=8.45 ps=8.45
+* 10 uA into the DAC string
+XMmirdac middac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+XMcascdac ibd pcasc middac vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* 70 uA into the DAC tracking device and its divider
+XMmirtrack midtrack pgate vdd vdd sky130_fd_pr__pfet_01v8 w=98 l=1 nf=14 ad=14.21 as=16.24 pd=102.1 ps=116.6
+XMcasctrack ibt pcasc midtrack vdd sky130_fd_pr__pfet_01v8 w=98 l=0.5 nf=14 ad=14.21 as=16.24 pd=102.1 ps=116.6
 XMmirbuf midbuf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=10 ad=11.2 as=11.2 pd=10.2 ps=10.2
 XMcascbuf ibuf pcasc midbuf vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 ad=11.2 as=11.2 pd=10.2 ps=10.2
 
@@ -59,6 +63,7 @@ Cwpcasc pcasc vss 20f
 Cwib1 ib1 vss 20f
 Cwib2 ib2 vss 20f
 Cwibd ibd vss 20f
+Cwibt ibt vss 20f
 Cwibuf ibuf vss 20f
 Cwvcas vcas vss 20f
 .ends kobnc_bias

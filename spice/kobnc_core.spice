@@ -1,5 +1,5 @@
 * kobnc LNA core
-.subckt kobnc_core rf_in outp outn pk1 pk2 vdd vss ib1 ib2 ibd vcas code0 code1 code2 code3 pd_off vpd vb2
+.subckt kobnc_core rf_in outp outn pk1 pk2 vdd vss ib1 ib2 ibd ibt vcas code0 code1 code2 code3 pd_off vpd vb2
 
 * CG input device
 * 2 mA at 42 uA/um, gm+gmb near 20 mS
@@ -53,8 +53,8 @@ XRb2 ib2 vb2 vss sky130_fd_pr__res_high_po w=1.41 l=2
 
 * outn padding
 * Make R2*C2 equal R1*C1, so supply ripple reaches both outputs as common mode.
-XCpada outn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XCpadb outn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCpada outn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCpadb outn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * post-distortion device
 XCpd gpd outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -63,6 +63,6 @@ XRpd vpd gpd vss sky130_fd_pr__res_high_po w=0.35 l=60
 XMpd outn gpd vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.3 nf=18 ad=7.83 as=8.7 pd=59.22 ps=65.8
 
 * V_pd DAC
-Xdac vdd vss ibd code0 code1 code2 code3 pd_off vpd kobnc_dac
+Xdac vdd vss ibd ibt code0 code1 code2 code3 pd_off vpd kobnc_dac
 
 .ends kobnc_core

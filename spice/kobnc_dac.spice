@@ -1,30 +1,51 @@
 * kobnc post-distortion DAC
-.subckt kobnc_dac vdd vss ibd code0 code1 code2 code3 pd_off vpd
+.subckt kobnc_dac vdd vss ibd ibt code0 code1 code2 code3 pd_off vpd
 
-* Mpd replica
-* 12 times Mpd's width and 20 uA, so code 0 gives about 2 uA in Mpd
-XMrep t0 t0 vss vss sky130_fd_pr__nfet_01v8 w=672 l=0.3 nf=224 ad=97.44 as=98.31 pd=736.96 ps=743.54
+* track M2's threshold
+* M2's length at 0.25 uA/um (50 uA), and 30 um2 holds its offset to about 0.05 code
+XMtrack ibt ibt vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 
-* string
-* 680 ohm units, 13.7 mV per code
-XRu0 t0 t1 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu1 t1 t2 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu2 t2 t3 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu3 t3 t4 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu4 t4 t5 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu5 t5 t6 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu6 t6 t7 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu7 t7 t8 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu8 t8 t9 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu9 t9 t10 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu10 t10 t11 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu11 t11 t12 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu12 t12 t13 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu13 t13 t14 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu14 t14 t15 vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-XRu15 t15 ibd vss sky130_fd_pr__res_high_po w=2.85 l=4.75
+* scale it by 0.76
+* The best V_pd moves about 0.76 times as far as M2's threshold does. Ra is drawn narrow, so the
+* ratio rises a little in the high resistor corner, where the best V_pd is higher.
+* 5.2 kohm, four strips to keep the head mismatch near 0.5%
+XRa0 ibt t0 vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRa1 ibt t0 vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRa2 ibt t0 vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRa3 ibt t0 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* 15.1 kohm, eleven string units
+XRb0 t0 b1 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRb1 b1 b2 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRb2 b2 b3 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRb3 b3 b4 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRb4 b4 b5 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRb5 b5 b6 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRb6 b6 b7 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRb7 b7 b8 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRb8 b8 b9 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRb9 b9 b10 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRb10 b10 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.75
 
-* local inverters
+* step the string
+* 1.37 kohm at 10 uA gives 13.7 mV a code. The string current in Ra and Rb adds 2.6 codes below code 0.
+XRu0 t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu1 t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu2 t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu3 t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu4 t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu5 t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu6 t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu7 t7 t8 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu8 t8 t9 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu9 t9 t10 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu10 t10 t11 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu11 t11 t12 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu12 t12 t13 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu13 t13 t14 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu14 t14 t15 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRu15 t15 ibd vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+
+* invert the code bits
 XMinv_code0_p code0_n code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinv_code0_n code0_n code0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMinv_code1_p code1_n code1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,7 +57,7 @@ XMinv_code3_n code3_n code3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad
 XMinv_pd_off_p pd_on pd_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinv_pd_off_n pd_on pd_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* switch tree
+* select the tap
 XMsw0_0 s0_0 code0_n t0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsw0_1 s0_0 code0 t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsw0_2 s0_1 code0_n t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,9 +89,9 @@ XMsw2_3 s2_1 code2 s1_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 XMsw3_0 tap code3_n s2_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsw3_1 tap code3 s2_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output switch
+* pass the tap to V_pd
 XMon vpd pd_on tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pd_off pull-down
+* pull V_pd down when off
 XMoff vpd pd_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends kobnc_dac
