@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top a3 twotone twotone-mismatch trim crossings layout layout-png test signoff check clean
+.PHONY: all top a3 twotone twotone-mismatch trim trim-corners crossings layout layout-png test signoff check clean
 
 # whole circuit at tt
 all: top
@@ -29,6 +29,12 @@ twotone-mismatch:
 # trim the V_pd code at tt by the two-tone IIP3 of every code; writes bench/trim_code.spice
 trim:
 	$(SIGNOFF) sim signoff/kobnc.toml trim --corner tt
+
+# the same sweep of every code at the other corners, to see where their best codes lie
+trim-corners:
+	@for corner in $(filter-out tt,$(CORNERS)); do \
+		$(SIGNOFF) sim signoff/kobnc.toml trim --corner $$corner || exit 1; \
+	done
 
 # every bench at the crossings of the specification's ranges, outside CI
 crossings:
@@ -57,7 +63,7 @@ signoff:
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test layout signoff
 
 clean:
 	rm -rf build
