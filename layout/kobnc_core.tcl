@@ -17,12 +17,14 @@ set size(R2)    {w 5.73 l 3.8 count 6}
 set size(Mb2)   {w 4 l 0.15 nf 1 count 2}
 set size(Mb2c)  {w 4 l 0.15 nf 1 count 2}
 set size(Rb2)   {w 1.41 l 2}
-set size(Cpad)  {w 19 l 19 count 2}
+set size(Cpad)  {w 17 l 17 count 2}
 set size(Cpd)   {w 20 l 20}
 set size(Rpd)   {w 0.35 l 60}
 set size(Mpd)   {w 54 l 0.3 nf 18}
-set size(Mrep)  {w 672 l 0.3 nf 224 units 8}
-set size(Ru)    {w 2.85 l 4.75 count 16}
+set size(Mtrack) {w 200 l 0.15 nf 40}
+set size(Ra)    {w 0.35 l 20 count 4}
+set size(Rb)    {w 1.41 l 4.75 count 11}
+set size(Ru)    {w 1.41 l 4.75 count 16}
 set size(Minv_p) {w 1 l 0.15 nf 1}
 set size(Minv_n) {w 0.5 l 0.15 nf 1}
 set size(Msw)   {w 1 l 0.15 nf 1}
@@ -282,14 +284,21 @@ proc wire_unit {instance upper} {
     set lowerbar [list $x1 [expr {$ylow + 0.1}] $x2 [expr {$ymid - 0.15}]]
     rect m2 {*}$upperbar
     rect m2 {*}$lowerbar
+    # Pad the metal1 0.03 um past both ends of each via1. The strip's metal1
+    # is narrower than via1, and where the cut array fills the via, as on
+    # 5 um fingers, Magic reads the GDS back with too little overlap.
     set index 0
     foreach strip $list {
         set x [lindex [centre $strip] 0]
         if {$index % 2 == $upper} {
-            rect via1 [expr {$x - 0.13}] [expr {$ymid + 0.18}] [expr {$x + 0.13}] [expr {$yhigh - 0.13}]
+            set y1 [expr {$ymid + 0.18}]
+            set y2 [expr {$yhigh - 0.13}]
         } else {
-            rect via1 [expr {$x - 0.13}] [expr {$ylow + 0.13}] [expr {$x + 0.13}] [expr {$ymid - 0.18}]
+            set y1 [expr {$ylow + 0.13}]
+            set y2 [expr {$ymid - 0.18}]
         }
+        rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
+        rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
         incr index
     }
     dict set result upper $upperbar
@@ -360,6 +369,36 @@ proc resistor_generator {w} {
     return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
 }
 
+# Join the units of a placed resistor array in series, unit 0 at the west end
+# and the links on top and bottom in turn; returns its bottom and top pads.
+proc chain {instance} {
+    set pads [lsort -command by_x [shapes_of $instance viali]]
+    set bottom {}
+    set top {}
+    foreach {a b} $pads {
+        if {[lindex $a 1] > [lindex $b 1]} {lassign [list $b $a] a b}
+        lappend bottom $a
+        lappend top $b
+    }
+    for {set i 0} {$i + 1 < [llength $bottom]} {incr i} {
+        if {$i % 2 == 0} {set side $top} else {set side $bottom}
+        lassign [lindex $side $i] -> y1 x1 y2
+        lassign [lindex $side [expr {$i + 1}]] x2
+        rect m1 [expr {$x1 - 0.1}] $y1 [expr {$x2 + 0.1}] $y2
+    }
+    return [list $bottom $top]
+}
+
+# The via3 strips on a placed MIM's bottom-plate contact.
+proc plate_strips {instance} {
+    set found {}
+    foreach r [shapes_of $instance via3] {
+        lassign $r x1 y1 x2 y2
+        if {$x2 - $x1 < 1.0} {lappend found $r}
+    }
+    return $found
+}
+
 # open the top cell
 set top kobnc_core
 load $top
@@ -373,6 +412,7 @@ device kobnc_mbc sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mb2c)]
 device kobnc_dummy sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mdummy)]
 device kobnc_m1r sky130_fd_pr__nfet_01v8 [mos_parameters $size(M1r)]
 device kobnc_mpd sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mpd)]
+device kobnc_mtrack sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mtrack)]
 foreach name {R1 R2} {
     set entry $size($name)
     device kobnc_[string tolower $name] [resistor_generator [dict get $entry w]] \
@@ -393,8 +433,9 @@ foreach name {Cg1 Cc2 Cpad Ccas Cpd} {
 # floorplan
 # The core is mirrored about x = 0 where rf_in runs on metal5: the CG side
 # (M1, R1, pk1) lies west and the CS side (M2, cascode, R2, pk2) east, with
-# the MIM columns Cg1 and Cc2 either side of the axis. The DAC, the Mpd with
-# its replica, Cpd and Rpd lie south of the vss bus.
+# the MIM columns Cg1 and Cc2 either side of the axis. XMtrack sits under the
+# CS row, just below the g2 and vb2 lines, with Rg2 under it. The DAC, Mpd,
+# Cpd and Rpd lie south of the vss bus.
 set ycs 0.0
 set ycas 8.5
 set xcs 40.0
@@ -404,6 +445,8 @@ set vb2_line {-6.6 -5.6}
 set ib2_y 11.85
 set vcas_line {12.4 13.2}
 set out_bottom 13.8
+set ibt_x 36.5
+set ibt_y [expr {[lindex $vss_bus 0] - 3.75}]
 
 # place the CS row: dummy, M2 M2, Mb Mb, M2 M2, dummy
 set order {dummy M2_1 M2_2 Mb2a Mb2b M2_3 M2_4 dummy}
@@ -529,12 +572,7 @@ set cg1 [place kobnc_cg1 -17.5 $column_y]
 
 # run rf_in on metal5 down the axis, onto the Cc2 bottom plates
 set rf_top 66.0
-set cc2_strips {}
-foreach r [shapes_of $cc2 via3] {
-    lassign $r x1 y1 x2 y2
-    if {$x2 - $x1 < 1.0} {lappend cc2_strips $r}
-}
-lassign [bbox $cc2_strips] sx1 sy1 sx2 sy2
+lassign [bbox [plate_strips $cc2]] sx1 sy1 sx2 sy2
 set rf_bottom [expr {[lindex $vss_bus 1] + 2.0}]
 rect m4 -0.8 $sy1 [expr {$sx2 + 0.08}] $sy2
 rect via4 -0.6 [expr {max($sy1, $rf_bottom) + 0.2}] 0.6 [expr {$sy2 - 0.2}]
@@ -544,12 +582,7 @@ rect m5 -1.5 $rf_bottom 1.5 $rf_top
 rect m5 -100.0 [lindex $vss_bus 0] 150.0 [lindex $vss_bus 1]
 
 # take the Cg1 bottom plates down to the vss bus
-set cg1_strips {}
-foreach r [shapes_of $cg1 via3] {
-    lassign $r x1 y1 x2 y2
-    if {$x2 - $x1 < 1.0} {lappend cg1_strips $r}
-}
-lassign [bbox $cg1_strips] gx1 gy1 gx2 gy2
+lassign [bbox [plate_strips $cg1]] gx1 gy1 gx2 gy2
 rect m4 [expr {$gx1 - 0.08}] [lindex $vss_bus 0] [expr {$gx2 + 0.08}] $gy1
 stack 4 5 [expr {$gx2 + 0.08 - 1.6}] [expr {[lindex $vss_bus 0] + 0.2}] [expr {$gx2 + 0.08}] [expr {[lindex $vss_bus 1] - 0.2}]
 
@@ -561,8 +594,34 @@ rect m4 [expr {$px2 - 1.0}] {*}[lrange $g_line 0 0] [expr {[lindex $g2_straps en
 set rb2_x [expr {$row_end + 7.0}]
 rect m4 [expr {[lindex $vb2_straps 0] - 0.3}] [lindex $vb2_line 0] [expr {$rb2_x - 1.0}] [lindex $vb2_line 1]
 
-# place Rg2 below the row, g2 at its west end and vb2 at its east end
-set rg2 [place kobnc_rg2 [expr {$xcs + 38.0}] -10.0 90]
+# place XMtrack under the row centre, fingers the same way as M2's, its top under the vb2 line
+set probe [list kobnc_mtrack 0 0 0]
+set x_track [grid [expr {($xcs + $row_end) / 2.0}]]
+set y_track [grid [expr {[lindex $vb2_line 0] - 0.5 - [lindex [ring $probe] 3]}]]
+set track [place kobnc_mtrack $x_track $y_track]
+set unit [wire_unit $track 1]
+set strap [dict get $unit strap]
+
+# join the drains to the gate strap on metal3
+lassign [island $unit upper] x1 y1 x2 y2
+rect m3 [expr {$strap - 0.2}] $y1 $x1 $y2
+set ibt_top [grid [expr {($y1 + $y2) / 2.0}]]
+
+# take the sources down to the vss bus on metal5
+lassign [island $unit lower 1] x1 y1 x2 y2
+rect via4 [expr {$x1 + 0.15}] $y1 [expr {$x2 - 0.15}] $y2
+rect m5 $x1 [lindex $vss_bus 1] $x2 $y2
+
+# take ibt west on metal4, then down beside outn on metal3 to below the vss bus
+via3_at $strap $ibt_top
+path m4 0.4 [list $strap $ibt_top $ibt_x $ibt_top]
+via3_at $ibt_x $ibt_top
+path m3 0.4 [list $ibt_x $ibt_top $ibt_x $ibt_y]
+via3_at $ibt_x $ibt_y
+
+# place Rg2 under XMtrack, g2 at its west end and vb2 at its east end
+set rg2_y [grid [expr {[lindex [ring $track] 1] - 2.0}]]
+set rg2 [place kobnc_rg2 [expr {$xcs + 38.0}] $rg2_y 90]
 set pads [lsort -command by_x [shapes_of $rg2 viali]]
 lassign [centre [lindex $pads 0]] x y
 via 1 3 $x $y
@@ -625,21 +684,18 @@ lassign [bbox $tops] pk2_x1 pk2_y1 pk2_x2 pk2_y2
 rect m4 $pk2_x1 $pk2_y1 $pk2_x2 [expr {$pk2_y2 + 6.0}]
 
 # place the outn padding east of R2, growing upwards from above Ccas
+# Line the padding's bottom-plate strip up with Ccas's: the strip moves with
+# the MIM's size, and the vss drop below would otherwise land on the Ccas top
+# plate, which is vcas.
 set probe [list kobnc_cpad 0 0 0]
 set cpad_y [grid [expr {6.0 - [lindex [bbox [shapes_of $probe metal3]] 1]}]]
-set cpad [place kobnc_cpad [expr {$row_end + 26.0}] $cpad_y]
+set cpad_x [grid [expr {[lindex [bbox [plate_strips $ccas]] 0] - [lindex [bbox [plate_strips $probe]] 0]}]]
+set cpad [place kobnc_cpad $cpad_x $cpad_y]
 lassign [bbox [shapes_of $cpad mimcapcontact]] ox1 oy1 ox2 oy2
 rect m4 34.5 $out_bottom [expr {$ox1 + 1.0}] $outn_top
 
 # take the Cpad and Ccas bottom plates down to the vss bus
-set strips_east {}
-foreach cap [list $cpad $ccas] {
-    foreach r [shapes_of $cap via3] {
-        lassign $r x1 y1 x2 y2
-        if {$x2 - $x1 < 1.0} {lappend strips_east $r}
-    }
-}
-lassign [bbox $strips_east] ex1 ey1 ex2 ey2
+lassign [bbox [concat [plate_strips $cpad] [plate_strips $ccas]]] ex1 ey1 ex2 ey2
 rect m4 [expr {$ex1 - 0.08}] [lindex $vss_bus 0] [expr {$ex2 + 0.08}] [expr {$ey2 + 0.08}]
 stack 4 5 [expr {$ex1 - 0.08}] [expr {[lindex $vss_bus 0] + 0.2}] [expr {$ex1 - 0.08 + 1.6}] [expr {[lindex $vss_bus 1] - 0.2}]
 
@@ -725,40 +781,29 @@ stack 1 5 $x1 $y1 $x2 $y2
 rect m5 $x1 [lindex $vss_bus 0] $x2 $y2
 
 # DAC
-# The DAC is drawn in its own region south-west of the vss bus: the Mrep
-# replica in two rows under the bus, the 16-unit string below them, then the
+# The DAC is drawn in its own region south-west of the vss bus: Ra across
+# the top, the Rb chain under it, the 16-unit string below them, then the
 # switch tree one level per row (a row of nf = 2 pairs that share their
 # output), the pd_on/pd_off pair last, and the five inverters in a column at
-# the west end of the rows. It returns the places where the core joins it.
+# the west end of the rows. Ra, Rb and the string share their west edge, and
+# t0 runs up beside it. It returns the places where the core joins it.
 proc dac {xs ys} {
     global size vss_bus
 
     # draw the cells
-    device kobnc_mrep sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mrep) [dict get $size(Mrep) units]]
-    set entry $size(Ru)
-    device kobnc_string [resistor_generator [dict get $entry w]] \
-        [list w [dict get $entry w] l [dict get $entry l] nx [dict get $entry count]]
+    foreach {cell name} {kobnc_string Ru kobnc_rb Rb kobnc_ra Ra} {
+        set entry $size($name)
+        device $cell [resistor_generator [dict get $entry w]] \
+            [list w [dict get $entry w] l [dict get $entry l] nx [dict get $entry count]]
+    }
     device kobnc_switch sky130_fd_pr__nfet_01v8 [list w [dict get $size(Msw) w] l [dict get $size(Msw) l] nf 2]
     device kobnc_inv_p sky130_fd_pr__pfet_01v8 [concat [mos_parameters $size(Minv_p)] viagl 100]
     device kobnc_inv_n sky130_fd_pr__nfet_01v8 [concat [mos_parameters $size(Minv_n)] viagl 100]
 
     # place the string, Ru0 at the west end, with odd taps on top and even taps below
     set string [place kobnc_string $xs $ys]
-    set pads [lsort -command by_x [shapes_of $string viali]]
-    set bottom {}
-    set top {}
-    foreach {a b} $pads {
-        if {[lindex $a 1] > [lindex $b 1]} {lassign [list $b $a] a b}
-        lappend bottom $a
-        lappend top $b
-    }
+    lassign [chain $string] bottom top
     set count [llength $bottom]
-    for {set i 0} {$i + 1 < $count} {incr i} {
-        if {$i % 2 == 0} {set side $top} else {set side $bottom}
-        lassign [lindex $side $i] -> y1 x1 y2
-        lassign [lindex $side [expr {$i + 1}]] x2
-        rect m1 [expr {$x1 - 0.1}] $y1 [expr {$x2 + 0.1}] $y2
-    }
     set yb [lindex [centre [lindex $bottom 0]] 1]
     set yt [lindex [centre [lindex $top 0]] 1]
     set ring [ring $string]
@@ -916,78 +961,76 @@ proc dac {xs ys} {
     stack 4 5 [expr {$xvss - 0.8}] [expr {[lindex $vss_bus 0] + 0.1}] [expr {$xvss + 0.8}] [expr {[lindex $vss_bus 1] - 0.1}]
     path m4 0.4 [list $xvss $vss_y $xv $vss_y]
 
-    # place the replica rows under the vss bus, diode-connected onto t0
-    set units [dict get $size(Mrep) units]
-    set probe [list kobnc_mrep 0 0 0]
-    set left [expr {min([lindex [ring $probe] 0], [lindex [centre [lindex [strips $probe] 0]] 0] - 0.92)}]
-    set right [lindex [ring $probe] 2]
-    set step [expr {$right - $left + 1.0}]
-    set per_row [expr {$units / 2}]
-    set x_east [dict get [dac_place] east]
-    set x_first [grid [expr {$x_east - $right - $step * ($per_row - 1)}]]
-    set x_t0 [expr {$x_first + $left - 1.0}]
-    set rows_y [list [expr {[lindex $vss_bus 0] - 9.0}] [expr {[lindex $vss_bus 0] - 18.0}]]
-    set vss_strips {}
-    foreach yr $rows_y {
-        set t0_y [expr {$yr + 3.8}]
-        for {set k 0} {$k < $per_row} {incr k} {
-            set unit [wire_unit [place kobnc_mrep [expr {$x_first + $step * $k}] $yr] 0]
-            set strap [dict get $unit strap]
-            lassign [island $unit lower 1] -> sy1 -> sy2
-            path m3 0.4 [list $strap [dict get $unit top] $strap [expr {$t0_y + 0.2}]]
-            via3_at $strap $t0_y
-            foreach x [straps $unit upper [expr {$t0_y + 0.2}] 6] {
-                via3_at $x $t0_y
-            }
-        }
-        rect m4 [expr {$x_t0 - 0.2}] [expr {$t0_y - 0.4}] [expr {$x_east - 0.5}] [expr {$t0_y + 0.4}]
-        via3_at $x_t0 $t0_y
-        lappend vss_strips [list [expr {$x_first + $left}] $sy1 $sy2]
+    # place Rb above the string and Ra above Rb, all flush with the string's west edge
+    lassign [ring [list kobnc_rb 0 0 0]] x1 y1
+    set rb [place kobnc_rb [grid [expr {[lindex $ring 0] - $x1}]] [grid [expr {[lindex $ring 3] + 2.0 - $y1}]]]
+    lassign [ring [list kobnc_ra 0 0 90]] x1 y1
+    set ra [place kobnc_ra [grid [expr {[lindex $ring 0] - $x1}]] [grid [expr {[lindex [ring $rb] 3] + 2.0 - $y1}]] 90]
+    lassign [chain $rb] rb_bottom rb_top
+
+    # join each end of Ra's strips on metal1, with a via stack at its middle
+    set pads [lsort -command by_x [shapes_of $ra viali]]
+    set ends {}
+    set strips [dict get $size(Ra) count]
+    foreach group [list [lrange $pads 0 [expr {$strips - 1}]] [lrange $pads $strips end]] {
+        set r [bbox $group]
+        rect m1 {*}$r
+        lassign [centre $r] x y
+        via 1 4 $x $y
+        lappend ends [list $x $y]
     }
-    path m3 0.4 [list [expr {[lindex [lindex $levels 0] 0] - 0.48}] $yb $x_t0 $yb $x_t0 [expr {[lindex $rows_y 0] + 3.8}]]
+    lassign $ends ra_t0 ra_ibt
+
+    # run t0 from the string up the west edge to Rb0 and Ra
+    set x_t0 [expr {[lindex $ring 0] - 1.0}]
+    lassign [centre [lindex $rb_bottom 0]] x y
+    via 1 3 $x $y
+    path m3 0.4 [list $x $y $x_t0 $y]
+    lassign $ra_t0 x y
+    path m3 0.4 [list [expr {[lindex [lindex $levels 0] 0] - 0.48}] $yb $x_t0 $yb $x_t0 $y $x $y]
+
+    # take the far end of Rb to the vss bus: metal4 up, metal5 at the bus
+    lassign [centre [lindex $rb_top end]] x y
+    via 1 4 $x $y
+    path m4 0.4 [list $x $y $x [lindex $vss_bus 0]]
+    stack 4 5 [expr {$x - 0.8}] [expr {[lindex $vss_bus 0] + 0.1}] [expr {$x + 0.8}] [expr {[lindex $vss_bus 1] - 0.1}]
 
     # bring ibd out at the east end of the string
-    set x [expr {[lindex [lindex $levels 0] end] + 2.0}]
+    set x [expr {[lindex [centre [lindex $bottom end]] 0] + 0.35}]
     via 1 3 $x $yb
     path m3 0.4 [list $x $yb [expr {$east + 3.0}] $yb]
     lappend pins ibd [list m3 [expr {$east + 2.8}] $yb]
 
-    return [dict create pins $pins rows $rows_y vss $vss_strips x_first $x_first step $step \
-        x_east $x_east vpd [list $c4 $vpd_y] vss_line $vss_y]
+    return [dict create pins $pins ibt $ra_ibt vpd [list $c4 $vpd_y] vss_line $vss_y]
 }
 
-# The DAC's place in the floorplan: the east end of its replica rows.
-proc dac_place {} {
-    return [dict create east -12.0 string {-60.0 -54.0}]
-}
+set dac_data [dac -60.0 -54.0]
 
-set dac_data [dac {*}[dict get [dac_place] string]]
+# run ibt west under the vss bus to the east end of Ra
+lassign [dict get $dac_data ibt] x y
+path m4 0.4 [list $ibt_x $ibt_y $x $ibt_y $x $y]
 
-# place Mpd beside the replica's upper row, fingers the same way
-set yrep [lindex [dict get $dac_data rows] 0]
+# place Mpd between the DAC and Cpd
+set ympd -34.5
 set probe [list kobnc_mpd 0 0 0]
 set left [expr {min([lindex [ring $probe] 0], [lindex [centre [lindex [strips $probe] 0]] 0] - 0.92)}]
-set x_mpd [grid [expr {[dict get $dac_data x_east] + 1.0 - $left}]]
-set mpd [place kobnc_mpd $x_mpd $yrep]
+set x_mpd [grid [expr {-11.0 - $left}]]
+set mpd [place kobnc_mpd $x_mpd $ympd]
 set unit [wire_unit $mpd 1]
-island $unit lower 1
 set strap [dict get $unit strap]
-set tie_x [grid [expr {[lindex [ring $mpd] 2] + 2.5}]]
 
-# tie the replica and Mpd sources on metal4 strips, metal5 up to the vss bus
-foreach strip [dict get $dac_data vss] {
-    lassign $strip x1 y1 y2
-    rect m4 $x1 $y1 [expr {$tie_x + 0.8}] $y2
-    set yc [expr {($y1 + $y2) / 2.0}]
-    rect m4 [expr {$tie_x - 0.8}] [expr {$yc - 0.8}] [expr {$tie_x + 0.8}] [expr {$yc + 0.8}]
-    rect via4 [expr {$tie_x - 0.6}] [expr {$yc - 0.6}] [expr {$tie_x + 0.6}] [expr {$yc + 0.6}]
-    set low [expr {$yc - 0.8}]
-}
-rect m5 [expr {$tie_x - 0.8}] $low [expr {$tie_x + 0.8}] [lindex $vss_bus 1]
+# tie the Mpd sources to the vss bus: metal4 east, metal5 up
+set tie_x [grid [expr {[lindex [ring $mpd] 2] + 2.5}]]
+lassign [island $unit lower 1] x1 y1 x2 y2
+rect m4 $x1 $y1 [expr {$tie_x + 0.8}] $y2
+set yc [expr {($y1 + $y2) / 2.0}]
+rect m4 [expr {$tie_x - 0.8}] [expr {$yc - 0.8}] [expr {$tie_x + 0.8}] [expr {$yc + 0.8}]
+rect via4 [expr {$tie_x - 0.6}] [expr {$yc - 0.6}] [expr {$tie_x + 0.6}] [expr {$yc + 0.6}]
+rect m5 [expr {$tie_x - 0.8}] [expr {$yc - 0.8}] [expr {$tie_x + 0.8}] [lindex $vss_bus 1]
 
 # take the Mpd drain to outn: metal4 east, metal3 up the channel beside Cc2
 set outn_x 35.0
-set on_y [expr {$yrep + 3.8}]
+set on_y [expr {$ympd + 3.8}]
 set places [straps $unit upper [expr {$on_y + 0.2}] 4]
 foreach x $places {via3_at $x $on_y}
 rect m4 [expr {[lindex $places 0] - 0.3}] [expr {$on_y - 0.4}] [expr {$outn_x + 0.3}] [expr {$on_y + 0.4}]
@@ -996,18 +1039,13 @@ path m3 0.4 [list $outn_x $on_y $outn_x [expr {$out_bottom + 0.4}]]
 via3_at $outn_x [expr {$out_bottom + 0.4}]
 
 # place Cpd: gpd on the top plate from Mpd and Rpd, outp on the bottom plate
-set cpd [place kobnc_cpd 22.0 [expr {$yrep - 9.5}]]
+set cpd [place kobnc_cpd 22.0 [expr {$ympd - 9.5}]]
 lassign [bbox [shapes_of $cpd mimcapcontact]] qx1 qy1 qx2 qy2
-set gpd_y [expr {$yrep - 4.0}]
+set gpd_y [expr {$ympd - 4.0}]
 path m3 0.4 [list $strap [dict get $unit bottom] $strap [expr {$gpd_y - 0.2}]]
 via3_at $strap $gpd_y
 rect m4 [expr {$strap - 0.3}] [expr {$gpd_y - 0.4}] [expr {$qx1 + 1.0}] [expr {$gpd_y + 0.4}]
-set cpd_strips {}
-foreach r [shapes_of $cpd via3] {
-    lassign $r x1 y1 x2 y2
-    if {$x2 - $x1 < 1.0} {lappend cpd_strips $r}
-}
-lassign [bbox $cpd_strips] sx1 sy1 sx2 sy2
+lassign [bbox [plate_strips $cpd]] sx1 sy1 sx2 sy2
 set outp_y [expr {[lindex $vss_bus 0] - 2.3}]
 via3_at $outp_x [expr {$out_bottom + 0.4}]
 path m3 0.4 [list $outp_x [expr {$out_bottom + 0.4}] $outp_x $outp_y]
@@ -1043,6 +1081,7 @@ pin pk2 m4 $r2_x [expr {$pk2_y2 + 3.0}]
 pin vss m5 0 [expr {([lindex $vss_bus 0] + [lindex $vss_bus 1]) / 2.0}]
 pin ib1 m3 {*}$ib1_pin
 pin ib2 m3 $ib2_x 0
+pin ibt m4 [expr {$ibt_x + 2.0}] $ibt_top
 pin vcas m3 $vcas_x 0
 pin vb2 m4 [expr {$rb2_x - 1.5}] [expr {([lindex $vb2_line 0] + [lindex $vb2_line 1]) / 2.0}]
 pin vpd m4 [expr {$vpd_x + 2.0}] $vpd_y
