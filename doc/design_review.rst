@@ -115,62 +115,157 @@ Second review
      - Rows buffer_gain (-7.77 dB worst, ss_hot), bus_vpd, bus_sense and bus_copy (0.94 worst,
        ss_cold) (signoff run).
 
-Post-distortion range
----------------------
+Review of the first circuit
+---------------------------
 
-``make a3`` sweeps pd_off and every code at tt with single tones at 1.0 GHz from -35 to -15 dBm
-available, and fits the complex series on the pad voltage. The table gives its figures, from the
-whole macro on the schematic.
+The landed first circuit was run on the whole macro at the crossings of the specification's ranges,
+with a noise breakdown, mismatch samples of the supply rejection and a two-tone transient against
+the code. A later review of the revised plan, by hand calculation, added findings 14 to 17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - ff, 1.71 V, 85 C, res and cap low is the worst noise corner (4.48 dB at 0.3 GHz) and was
+       not a sign-off corner.
+     - serious
+     - ff_hot is the fifth sign-off corner. Lin is 100 nH (was 60 nH), which lifts the input's
+       shunt resistance at 0.3 GHz, so the output-side noise is referred through more gain. The
+       replica's source resistor follows Lin's 39.3 ohm.
+     - nf row at ff_hot: 4.09 dB on the extracted core (signoff run).
+   * - 10
+     - The 30% operating-point window withheld every figure of working macros at ff and fs, 85 C
+       (reference 69 uA, CS branch 11.0 mA at fs).
+     - serious
+     - The check now judges what the design holds: the reference between 25 and 90 uA, the
+       start-up device under 1% of it, I1/ib1 within 14.8 to 30.8 (22.8 at tt) and I2/ib2 within
+       35.8 to 66.4 (51.1 at tt). Each ratio window holds its spread over the corners and the
+       crossings plus four sigma of mismatch (40 samples at tt, ff_hot and ff_cold).
+     - Tests op_working_fast_hot and op_working_slow_cold pass working macros; op_dead_reference,
+       op_reference_stuck_high, op_startup_on, op_cs_stuck_high and op_cg_off_mirror are refused.
+       The psr row with its samples at ff_hot.
+   * - 11
+     - The held code came from the single-tone compression fit, which disagrees with the two-tone
+       run, so the post-distortion row would pass on a model while the transistors miss it.
+     - serious
+     - The trim and the PD-gain rows are judged by a two-tone transient at 1.0 and 1.1 GHz,
+       -30 dBm each. The cause of the disagreement is below, and the model takes a3 from the
+       third harmonic.
+     - ``make trim`` and ``make twotone``; own rows pd_gain_tt and pd_gain.
+   * - 12
+     - With the held code 7, the two-tone IIP3 at ff_cold and ss_cold fell below the pd_off
+       figure, because the DAC held a constant current ratio per code while the cancelling current
+       rises several-fold from -40 C to 85 C.
+     - serious
+     - The string now hangs from a node that follows M2's bias: 0.76 of the voltage of a
+       diode-connected device of M2's length (200/0.15 um at 49 uA), with 10 uA of constant-gm
+       current in the 16-unit string, so a code steps by 12.1 mV at -40 C and 15.2 mV at 85 C. On the
+       extracted core the best code is 8 at tt, ss_hot, ss_cold and ff_cold and 7 at ff_hot, and the
+       held code 8 gains 3.9 to 7.4 dB of two-tone IIP3 over pd_off.
+     - Own rows pd_gain_tt and pd_gain (signoff run); ``make trim`` and ``make trim-corners``;
+       ``make twotone-mismatch``: 3.45 to 5.54 dB over 10 samples at tt.
+   * - 13
+     - The PSR rests on the balance of the two output time constants, which extraction moves.
+     - minor
+     - The outn padding was sized again on the extracted core, where outn carries about 150 fF more
+       wiring than outp: two 17 um MIMs (were 19 um). An extracted sweep of the padding put the
+       nominal PSR below -22 dB at tt, ss_hot, ss_cold and ff_hot with 17 um, against -15.5 dB with
+       19 um.
+     - psr row with 10 samples at five corners, on the extracted core (signoff run).
+   * - 14
+     - A short single-tone fit of a3 is swamped by the bias step at the tone's onset.
+     - serious
+     - a3 is read from the third harmonic at -30 dBm, referred through the response at 3 GHz
+       (see below).
+     - Tests fit_harmonic; ``make a3`` against ``make trim``.
+   * - 15
+     - Pulling the constant-gm spread inside 30% at ff_hot would lower gm and lift the NF over
+       4.5 dB.
+     - serious
+     - The spread is kept and the check judges mirror ratios (finding 10). NF has 0.4 dB of
+       margin at ff_hot.
+     - nf row at ff_hot.
+   * - 16
+     - A capacitance-only extraction cannot see the resistance of M2's source bus.
+     - serious
+     - M2's sources go up through via arrays to a metal4 and metal5 plate tied to the vss bus at both
+       row ends. The script states the hand figure beside the plate: 0.083 ohm in all, so gm2*Rw
+       is about 0.7%.
+     - The layout script's comment; nf row on the extracted core.
+   * - 17
+     - A 30% ratio window would refuse about 2% of mismatch samples.
+     - minor
+     - The ratio windows of finding 10. Their mismatch sigma measured here is 4.6% for I1/ib1 and
+       5.2% for I2/ib2, smaller than the review's estimate.
+     - psr row with its samples at five corners.
+
+Which linearity measure agrees with the two-tone run
+----------------------------------------------------
+
+The two-tone transient on the whole macro is the reference for linearity. Two shorter measures come
+from the same single-tone sweep (``make a3``: 1.0 GHz, -35 to -15 dBm available, a 15 ns run per
+level). The compression fit reads a3 from the change of the fundamental's complex gain with level.
+The third-harmonic estimate reads the 3 GHz line at -30 dBm, refers it back to the pad through the
+network's response at 3 GHz, and takes IIP3 from a3/a1 = 4 Y3/(\|H(3 GHz)\| X^3). The table
+compares them at tt on the schematic, with the first DAC and Lin at 100 nH (``make a3`` and
+``make trim``).
 
 .. list-table::
    :header-rows: 1
 
    * - State
-     - \|a1\|
-     - \|a3\|
-     - Angle of a3/a1
-     - IIP3 at the pad
+     - Two-tone IIP3
+     - Third harmonic at -30 dBm
+     - Compression fit
    * - pd_off
-     - 7.18
-     - 39.3
-     - -180 deg
-     - 3.86 dBm
-   * - code 0
-     - 7.17
-     - 32.7
-     - -178 deg
-     - 4.66 dBm
+     - 5.60 dBm
+     - 5.64 dBm
+     - 4.04 dBm
+   * - code 2
+     - 8.87 dBm
+     - 8.36 dBm
+     - 5.73 dBm
+   * - code 3
+     - 10.33 dBm
+     - 9.19 dBm
+     - 6.43 dBm
+   * - code 4
+     - 11.83 dBm
+     - 9.97 dBm
+     - 7.46 dBm
+   * - code 5
+     - 10.61 dBm
+     - 9.97 dBm
+     - 9.00 dBm
    * - code 6
-     - 7.21
-     - 9.86
-     - -138 deg
-     - 9.89 dBm
-   * - code 7 (held)
-     - 7.22
-     - 8.43
-     - -93 deg
-     - 10.58 dBm
-   * - code 8
-     - 7.24
-     - 12.2
-     - -58 deg
-     - 8.99 dBm
-   * - code 11
-     - 7.34
-     - 24.2
-     - -35 deg
-     - 6.08 dBm
+     - 8.24 dBm
+     - 8.79 dBm
+     - 10.79 dBm
+   * - code 7
+     - 6.41 dBm
+     - 7.30 dBm
+     - 10.22 dBm
    * - code 15
-     - 7.58
-     - 8.48
-     - -119 deg
-     - 10.76 dBm
+     - 7.55 dBm
+     - 7.99 dBm
+     - 11.04 dBm
 
-The DAC steps V_pd by 13.7 mV a code, about a factor of 1.35 in Mpd's current at 27 C. In the sizing
-runs of the core alone (ideal bias currents, kept outside the project) Mpd carried 18.9 uA at
-code 7 and 166 uA at code 15, and V_pd ran from 0.503 V at code 0 to 0.599 V at code 7. The best
-code is mid-range, with the cancelling current reached near code 7 and at least three times
-headroom each way. Note that \|a3\| has a second minimum at code 15. Mpd's third-order term peaks
-near code 11 and falls again as Mpd moves toward moderate inversion, so the cancellation passes
-through near-cancellation a second time. A trim that searches the whole range must prefer the first minimum
-from code 0.
+The compression fit puts its best code at 6 (and its global best at 15), two codes above the
+two-tone optimum at 4. It reads a3 as a change of 0.1 to 1% in the fundamental's gain. At the tone's
+onset the rectified current of M1 lifts rf_in through Lin's DC resistance (0.5 mV at -15 dBm), and
+Cc2 carries the step to M2's gate, where Rg2*(Cc2 + Cgs2) holds it for about 0.27 us, far longer
+than the 15 ns run (0.46 mV at M2's gate at -15 dBm). The gain change this causes is of the same
+size as the compression left with post-distortion on, and the fit over -35 to -15 dBm also takes in
+fifth-order terms. The gate and pad shifts were read in an exploration run of the same deck with
+their means recorded, outside the project's benches. The third harmonic is a line of its own,
+which a slow bias shift moves by under 0.1%. Its estimate follows the two-tone curve within
+-1.9 to +0.9 dB over every code, picks the same optimum within one code, and moves with level from -35 to -25 dBm by 0.2 dB with
+pd_off and by up to 0.6 dB at codes 3 to 5. The model therefore takes a3 from the
+third harmonic. It reads up to 1.9 dB low at the best code, where Mpd's higher-order terms shape
+the two-tone products.

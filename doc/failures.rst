@@ -63,3 +63,55 @@ With the buffer's tone window ending exactly at the end of the transient, the st
 point fell a hair short of it, and the tone measurement refused the window. The window now ends
 10 ns before the run does, and the correlations and the supply average start from a sentinel, so a
 measure that fails can never pass its old value on.
+
+Held code chosen by the wrong measure
+-------------------------------------
+
+Code 7 was held because it gave the smallest third-order coefficient in the single-tone
+compression fit. A two-tone transient at tt gave only 0.8 dB of post-distortion gain at code 7 and
+6.2 dB at code 4. The compression fit reads a3 as a change of under 1% in the fundamental's gain, and
+the bias step at the tone's onset moves the gain by as much (doc/design_review.rst gives the
+figures). The trim now runs the two-tone transient at every code (``make trim``), and the model
+takes a3 from the third harmonic.
+
+Operating-point check refused working macros
+---------------------------------------------
+
+The benches printed figures only when the reference, M1 and M2 currents were within 30% of their
+tt values. A constant-gm reference runs 25 to 40% above its tt current at fast, hot corners, so
+working macros at ff and fs, 85 C printed nothing. The check now judges the mirror ratios I1/ib1
+and I2/ib2, a live reference and the start-up device, and a test case shows each refusal.
+
+Noise figure without margin at ff_hot
+-------------------------------------
+
+At ff, 1.71 V, 85 C with res and cap low, the NF reached 4.48 dB at 0.3 GHz. At that frequency the
+60 nH Lin shunted the input with an inductive 138 ohm, so the source saw little gain and the noise
+of R1 and M2 was referred through less of it. Lin is now 100 nH, and the NF at ff_hot is 4.11 dB on
+the schematic (``signoff sim signoff/kobnc.toml noise --corner ff_hot``).
+
+Two-tone bench lost its first figure
+------------------------------------
+
+The first two-tone bench cleared every vector with ``destroy all`` between the pd_off and the held
+code runs, which also dropped the pd_off IIP3 and the tone settings. The bench now keeps the first
+figures in string variables and sets the tones again before the second measurement.
+
+Held code made linearity worse at cold corners
+----------------------------------------------
+
+The first DAC put V_pd on a replica of Mpd plus a string step, a constant current ratio a code.
+The cancelling current that M2 needs rises about five times from -40 C to 85 C and is about 2.4
+times higher at ss than at ff, so the best code ran from 0 or below at ff_cold to 8 at ss_hot. With
+code 4 held, ff_cold lost 3.2 dB of IIP3 against pd_off. A fit of the best V_pd at each corner showed
+that it follows M2's gate bias. The DAC now takes 0.76 of the voltage of a diode-connected device of
+M2's length (200/0.15 um) and hangs the code string from that node with a constant-gm current, so
+the best code is 7 or 8 at every corner.
+
+Smaller outn padding shorted vss to vcas
+----------------------------------------
+
+When the outn padding MIMs shrank from 19 to 17 um, the layout script still placed them at the x
+of the larger cells. The metal4 drop that takes the Cpad and Ccas bottom plates to the vss bus then
+spread 1.5 um over the Ccas top plate, which is vcas, and LVS reported vss and vcas as one net. The
+script now places Cpad from its drawn bottom-plate strip, so the geometry follows the size.
