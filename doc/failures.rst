@@ -103,7 +103,8 @@ Held code made linearity worse at cold corners
 The first DAC put V_pd on a replica of Mpd plus a string step, a constant current ratio a code.
 The cancelling current that M2 needs rises about five times from -40 C to 85 C and is about 2.4
 times higher at ss than at ff, so the best code ran from 0 or below at ff_cold to 8 at ss_hot. With
-code 4 held, ff_cold lost 3.2 dB of IIP3 against pd_off. A fit of the best V_pd at each corner showed
+code 4 held, ff_cold lost 3.2 dB of IIP3 against pd_off (a two-tone sweep on the schematic, run
+outside the project's benches). A fit of the best V_pd at each corner showed
 that it follows M2's gate bias. The DAC now takes 0.76 of the voltage of a diode-connected device of
 M2's length (200/0.15 um) and hangs the code string from that node with a constant-gm current, so
 the best code is 7 or 8 at every corner.
