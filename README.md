@@ -6,19 +6,22 @@ noise-cancelling common-gate, common-source balun: the common-gate device M1 mat
 AC-coupled and cascoded common-source device M2 gives the inverted output, and with gm2*R2 = R1/Rs the
 channel noise of M1 cancels in the differential output. A small nfet in weak inversion (Mpd), driven
 from the CG drain and loading the CS drain, cancels the compressive third-order term of the CS path.
-Its gate bias V_pd comes from a 4-bit resistor-string DAC on a replica of Mpd. A constant-gm reference
+Its gate bias V_pd comes from a 4-bit resistor-string DAC whose string hangs from a node that
+follows M2's gate bias, so the best code stays put over process and temperature. A constant-gm reference
 with start-up biases everything, a source-follower pair drives the tester's 100 ohm, and an analog
 test bus brings out V_pd, the CG drain bias or a copy of the CS bias current. The macro runs from the
 shared 1.71 to 1.89 V rail over -40 to 85 C.
 
 The circuit is hand-written SPICE for ngspice 45 on nfet_01v8, pfet_01v8, res_high_po and
-cap_mim_m3_1. It is a first cut on transistors: nothing is drawn yet, and the real-number model is
-still to come (see signoff/pending).
+cap_mim_m3_1. The core (the balun, Mpd and the DAC) is drawn by one Magic script from the kit's
+device generators, and every sign-off row runs on its extracted netlist. The bias, buffer and bus
+stay schematic with estimated wire loads. The real-number model is still to come (see
+signoff/pending).
 
 ## Block diagram
 
 ```
- rf_in --+-- Lin 60 nH -- vss
+ rf_in --+-- Lin 100 nH -- vss
          |
          +--> M1 (CG, gate from replica) -------------> outp -- R1 190 -- Lp1 12 nH -- vdd
          |                                               |
@@ -26,46 +29,59 @@ still to come (see signoff/pending).
                                                          ^
         outp -- Cpd --+-- Mpd (weak inversion) ----------+
                       |
-              Rpd <-- V_pd <-- 16-unit string on an Mpd replica <-- code[3:0], pd_off
+              Rpd <-- V_pd <-- 16-unit string <-- 0.76 of an M2-type diode <-- code[3:0], pd_off
 
- kobnc_bias    constant-gm reference, start-up, vcas --> ib1, ib2, ibd, ibuf
+ kobnc_bias    constant-gm reference, start-up, vcas --> ib1, ib2, ibd, ibt, ibuf
  kobnc_buffer  followers outp/outn --> bufp/bufn, header and sinks off when buf_en is low
  kobnc_bus     transmission gates --> abus: V_pd, CG drain bias, CS bias current copy
 ```
 
 | Cell | File | Contents |
 |---|---|---|
-| kobnc_core | spice/kobnc_core.spice, spice/kobnc_dac.spice | M1, R1 and the M1 gate replica; M2 with cascode, Cc2 and the 1:50 CS bias mirror; Mpd with Cpd and Rpd; outn padding; the V_pd DAC |
+| kobnc_core | spice/kobnc_core.spice, spice/kobnc_dac.spice, layout/kobnc_core.tcl | M1, R1 and the M1 gate replica; M2 with cascode, Cc2 and the 1:50 CS bias mirror in common centroid; Mpd with Cpd and Rpd; outn padding; the V_pd DAC (M2-type tracking diode, divider, 16-unit string, switch tree) |
 | kobnc_bias | spice/kobnc_bias.spice | beta-multiplier reference with res_high_po Rb, start-up, vcas, cascoded pfet mirror outputs |
 | kobnc_buffer | spice/kobnc_buffer.spice | nfet followers with 1:50 sinks, pfet drain header |
 | kobnc_bus | spice/kobnc_bus.spice | transmission-gate tree, 100 kohm sense resistor, cascoded CS current copy |
-| kobnc | spice/kobnc.spice | the four cells, the three coils and the wire loads between them |
+| kobnc | spice/kobnc.spice | the four cells, the three coils and the estimated wire loads between them |
 | coil | spice/coil.spice | lumped coil, Q = 8 at 1 GHz (half of 1/Q in a series and half in a parallel resistor) |
 
 ## Results
 
-The figures below come from `signoff run signoff/kobnc.toml` on the schematic (junction areas and
-estimated wire loads, no layout yet), at the corners tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C),
-ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). The supply-rejection row draws 10 mismatch
-samples at each corner. Worst is the worst over the corners where the row applies.
+The figures below come from `signoff run signoff/kobnc.toml` on the whole macro with the extracted
+core (the bias, buffer and bus are schematic with estimated wire loads), at the corners tt (1.80 V,
+27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V,
+-40 C, low) and ff_hot (1.71 V, 85 C, low). The supply-rejection row draws 10 mismatch samples at
+each corner. Worst is the worst over the corners where the row applies. The held V_pd code is 8.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain from the pad, least over 0.3 to 2.5 GHz | at least 10 dB | 12.90 dB | ss_hot | met, schematic |
-| NF over the band | at most 4.5 dB | 4.25 dB | ss_hot | met, schematic |
-| S11 over the band | at most -8 dB | -9.79 dB | ss_hot | met, schematic |
-| VDD to differential output, 1 MHz to 2.5 GHz, mismatch | at most -10 dB | -14.90 dB | ss_cold, sample 5 | met, schematic |
-| Supply current, buffer off | at most 13 mA | 10.47 mA | tt | met, schematic |
-| Whole circuit, 1.0 GHz tone after a 10 us ramp | at least 10 dB | 16.56 dB | ss_hot | met, schematic (17.16 dB at tt) |
-| Start-up settling from the ramp | at most 12 us | 8.97 us | ss_cold | met, schematic |
+| Gain from the pad, least over 0.3 to 2.5 GHz | at least 10 dB | 12.65 dB | ss_hot | met, extracted core |
+| NF over the band | at most 4.5 dB | 4.09 dB | ff_hot | met, extracted core |
+| S11 over the band | at most -8 dB | -8.47 dB | ss_hot | met, extracted core |
+| VDD to differential output, 1 MHz to 2.5 GHz, mismatch | at most -10 dB | -20.20 dB | ff_cold, sample 7 | met, extracted core |
+| Supply current, buffer off | at most 13 mA | 10.62 mA | tt | met, extracted core |
+| Whole circuit, 1.0 GHz tone after a 10 us ramp | at least 10 dB | 16.44 dB | ss_hot | met, extracted core (17.03 dB at tt) |
+| Start-up settling from the ramp | at most 12 us | 8.96 us | ss_cold | met, extracted core |
+| Two-tone IIP3 gain of the held code over pd_off, tt | at least 3 dB | 5.19 dB | tt | met, extracted core |
+| Two-tone IIP3 gain of the held code over pd_off, every corner | at least 0 dB | 3.95 dB | ss_hot | met, extracted core |
 | IIP3, IIP3 gain from post-distortion, model agreement | -10 dBm, 3 dB, 1 dB | not measured | | pending: the model is not built |
-| NF at tt (stretch) | at most 3.5 dB | 3.83 dB | tt | missed, schematic |
-| Test buffer gain into 100 ohm | -12 to 0 dB | -7.77 dB | ss_hot | met, schematic |
-| Buffer off, current into two 50 ohm loads to ground | at most 10 uA | 1.98 uA | ff_cold | met, schematic |
-| Analog bus readings (V_pd, CG drain, CS copy) | 10 mV, 20 mV, 0.7 to 1.3 | 0.0015 mV, 0.70 mV, 0.94 | | met, schematic |
+| NF at tt (stretch) | at most 3.5 dB | 3.49 dB | tt | met, extracted core |
+| Test buffer gain into 100 ohm | -12 to 0 dB | -7.80 dB | ss_hot | met, extracted core |
+| Buffer off, current into two 50 ohm loads to ground | at most 10 uA | 3.67 uA | ff_hot | met, extracted core |
+| Analog bus readings (V_pd, CG drain, CS copy) | 10 mV, 20 mV, 0.7 to 1.3 | 0.0024 mV, 0.67 mV, 0.95 | | met, extracted core |
 
-The post-distortion is recorded by `make a3` (whole macro at tt, schematic); doc/design_review.rst
-gives its figures.
+`signoff run signoff/kobnc_core.toml` passes DRC (Magic and KLayout), LVS (netgen) and extraction
+of the drawn core, which measures 250 by 167 um. Its own row, the core alone on ideal bias, gives
+at least 15.86 dB at 1 GHz (ff_hot). The planted layout fault (a mirror finger's gate on g2) is
+caught by LVS.
+
+Note that S11 has the least margin: the drawn core adds about 160 fF of wiring at rf_in and at M2's
+gate, which cost about 1.2 dB of S11 at 2.5 GHz and ss_hot against the schematic.
+
+doc/linearity.rst gives the two-tone IIP3 of every code at every corner, with the trim, and
+doc/crossings.rst the benches at the crossings of the specification's ranges. doc/design_review.rst
+records the review findings and which linearity measure agrees with the two-tone run, and
+doc/failures.rst the design failures met on the way.
 
 ## Ports
 
@@ -75,7 +91,7 @@ gives its figures.
 | outp, outn | out | differential output to the mixer (outp is the CG drain, in phase with rf_in), 300 fF load each |
 | bufp, bufn | out | test buffer output into the tester's 100 ohm differential |
 | abus | inout | analog test bus, high impedance when bus_sel = 00 |
-| code[3:0] | in | V_pd DAC code, 1.8 V logic (code 7 is the held trim) |
+| code[3:0] | in | V_pd DAC code, 1.8 V logic (code 8 is the held trim, from bench/trim_code.spice) |
 | bus_sel[1:0] | in | 00 off, 01 V_pd, 10 CG drain bias, 11 CS bias current (1/50 of the CS branch, with abus held near 0.9 V) |
 | buf_en | in | test buffer on when high; off draws no buffer current into any load |
 | pd_off | in | post-distortion off when high (Mpd gate pulled to 0 V) |
@@ -89,16 +105,26 @@ clock.
 | Command | What it does |
 |---|---|
 | `make` | runs the whole-circuit testbench at tt (supply ramp, settling, bus steps, 1.0 GHz tone, buffer) and prints its figures |
-| `make check` | runs the measurement tests, then `signoff run` on every configuration in signoff/ |
-| `make a3` | sweeps the third-order coefficient over pd_off and every code at tt (about 7 minutes, outside CI) |
+| `make check` | runs the measurement tests, draws the core, then runs `signoff run` on every configuration in signoff/ (this is what CI runs) |
+| `make layout` | draws the core with Magic into build/layout/kobnc_core.gds |
+| `make layout-png` | renders doc/kobnc_core_layout.png from the drawn core (needs the klayout module of $PYTHON_EXE) |
+| `make trim` | sweeps the two-tone IIP3 of pd_off and every code at tt and writes the best code to bench/trim_code.spice (about 2 minutes, outside CI) |
+| `make trim-corners` | the same sweep at the other four corners, without writing (about 5 minutes) |
+| `make twotone` | two-tone IIP3 with pd_off and the held code at every corner |
+| `make twotone-mismatch` | the same at tt over 10 mismatch samples (about 3 minutes) |
+| `make crossings` | every bench at the crossings of bench/crossings.toml (about 4 minutes) |
+| `make a3` | single-tone sweep of pd_off and every code at tt, with the compression fit and the third-harmonic IIP3 (about 10 minutes) |
 
 The testbenches are in bench/: ac.sp (gain, S11), noise.sp (NF), psr.sp (supply rejection),
-top.sp (whole circuit), buffer_off.sp (buffer off into grounded loads) and a3.sp. Each one prints its
-figures only when the reference, M1 and M2 currents are within 30% of their design values. The
-measurements are ngspice control files in bench/measure/, with known-answer tests in tests/cases/.
+top.sp (whole circuit), buffer_off.sp (buffer off into grounded loads), twotone.sp (two-tone IIP3),
+trim.tcl (the trim), a3.sp with a3_fit.tcl, and core.sp (the core alone, for its drawn
+configuration). Each prints its figures only when the operating point holds: the reference between
+25 and 90 uA, the start-up device under 1% of it, and the CG and CS branches on their mirror ratios
+(I1/ib1 within 14.8 to 30.8, I2/ib2 within 35.8 to 66.4). The measurements are ngspice control files
+in bench/measure/, with known-answer tests in tests/cases/.
 
 ## Tools
 
-You need ngspice 45, the sky130A PDK under $PDK_ROOT, tclsh, make and `signoff`, the project's
-sign-off command. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
+You need ngspice 45, the sky130A PDK under $PDK_ROOT, Magic, tclsh, make and `signoff`, the
+project's sign-off command, which runs Magic, netgen and KLayout on the drawn core. The last line of
+`signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
