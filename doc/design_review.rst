@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, by hand calculation against the specification.
 A second review of the plan added three cases. This table keeps each fault found, how severe it
 is, how the design answers it, and the test or run that shows the answer. Figures name their run.
-"signoff run" means ``signoff run signoff/kobnc.toml`` on the schematic (junction areas and
-estimated wire loads, no layout), at tt, ss_hot, ss_cold and ff_cold.
+"signoff run" means ``signoff run signoff/kobnc.toml`` on the whole macro with the extracted core
+(the bias, buffer and bus schematic with estimated wire loads), at the five corners tt, ss_hot,
+ss_cold, ff_cold and ff_hot.
 
 First review
 ------------
@@ -26,19 +27,19 @@ First review
      - M2 is cascoded and biased where its third-order term is small and compressive. Mpd
        (54/0.3 um) is sized from the measured a3 with post-distortion off, and the DAC puts the
        best code mid-range.
-     - ``make a3`` (whole macro at tt, schematic): \|a3\| is 39.3 with pd_off and 8.43 at the held
-       code 7, so the pad-referred IIP3 rises from 3.86 to 10.58 dBm (6.7 dB). The model rows iip3
-       and iip3_pd_gain are pending.
+     - Own rows pd_gain_tt and pd_gain (signoff run): the two-tone IIP3 rises from 5.54 to
+       10.73 dBm at tt with the held code 8, and by 3.95 dB or more at every corner
+       (doc/linearity.rst). The model rows iip3 and iip3_pd_gain are pending.
    * - 2
      - At ss_hot and 2.5 GHz the input carries 0.8 to 1.2 pF, not 0.37 pF, and S11 reaches -7.4 dB.
      - serious
      - Cascoded M2, so its Miller capacitance is near 2 Cgd. Lin is 60 nH.
-     - s11 row: -9.79 dB worst, at ss_hot (signoff run).
+     - s11 row: -8.47 dB worst, at ss_hot (signoff run).
    * - 3
      - At ss_hot and 0.3 GHz the NF reaches 4.6 to 4.8 dB with a 40 nH Lin and N below 3.5.
      - serious
      - Lin of 60 nH, cascode, gm2 of 85 mS (N near 4) with R1 = 190 ohm and R2 = 48 ohm.
-     - nf row: 4.25 dB worst, at ss_hot and 0.3 GHz (signoff run).
+     - nf row: 4.09 dB worst, at ff_hot and 0.3 GHz (signoff run).
    * - 4
      - At ss_hot a resistor temperature on the source is ignored by .noise, so a true 5.1 dB reads
        4.5 dB.
@@ -55,29 +56,30 @@ First review
      - serious
      - A pfet drain header off when buf_en is low, sinks pulled off, and a 1 uA keeper that holds
        the follower drains at vdd.
-     - buffer_off row: 1.0 to 2.0 uA into the two loads; the whole macro then draws 10.47 mA at tt,
-       the same as with the 100 ohm differential tester (signoff run).
+     - buffer_off row: 1.0 to 3.7 uA into the two loads (signoff run); the whole macro draws
+       10.62 mA at tt.
    * - 6
      - A reference stuck at zero settles early on leakage and passes settle_us, and a dead core
        passes psr.
      - minor
-     - Every testbench prints figures only when the reference, M1 and M2 currents are within 30%
-       of design. settle_us needs the reference to pass half its design current and the start-up
+     - Every testbench prints figures only when its operating point holds (finding 10 gives the
+       check). settle_us needs the reference to pass half its design current and the start-up
        device to fall under 1% of it.
-     - startup row: 8.97 us worst, at ss_cold (signoff run). Fault startup_unconnected fails the
+     - startup row: 8.96 us worst, at ss_cold (signoff run). Fault startup_unconnected fails the
        function_tt row. Tests settle_dead_reference and settle_startup_stuck.
    * - 7
      - At tt, Lin's DC resistance lifts rf_in, so M1 runs 20% low and the CG path loses about
        1 dB.
      - minor
-     - The replica carries 472 ohm (20 times Lin's 23.6 ohm) in its source.
-     - Operating point of the ac testbench at tt: the CG current is 2.18 mA; gain and s11 rows.
+     - The replica carries 20 times Lin's DC resistance in its source (786 ohm for the 39.3 ohm
+       of the 100 nH Lin).
+     - Operating point of the ac testbench at tt: I1/ib1 is 22.8 (signoff run); gain and s11 rows.
    * - 8
      - Without a cascode the two outputs' resistances differ, and the supply reaches the
        differential output at -12 dB.
      - minor
      - The cascode of finding 2, equal drops I1*R1 and I2*R2 and equal output time constants.
-     - psr row: -14.9 dB worst, at ss_cold in sample 5 of 10 (signoff run).
+     - psr row: -20.2 dB worst, at ff_cold in sample 7 of 10 (signoff run).
 
 Second review
 -------------
@@ -97,23 +99,24 @@ Second review
      - serious
      - ac.sp and noise.sp simulate the whole macro: core, bias, buffer (off) and bus, with the pad
        and the 300 fF loads. The model's sweep netlist must do the same.
-     - gain row: 12.90 dB worst, at ss_hot (signoff run). The model's netlist is pending.
+     - gain row: 12.65 dB worst, at ss_hot (signoff run). The model's netlist is pending.
    * - 2
      - A real a3 fitted to the fundamental's amplitude misses the part of Mpd's third-order current
        that lags M2's, so it overstates the post-distortion gain and misleads the trim.
      - serious
-     - a1 and a3 are fitted from the fundamental's magnitude and phase, and the best code is the
-       one with the smallest complex \|a3\|.
+     - a1 and a3 are fitted from the fundamental's magnitude and phase. Findings 11 and 14 later
+       replaced the fit as the trim's measure: the trim runs the two-tone transient, and the model
+       takes a3 from the third harmonic.
      - Test fit_series recovers a known complex series. ``make a3`` shows the effect: a3/a1 turns
-       from -180 deg with pd_off to -93 deg at code 7. The model and its trim are pending.
+       from -180 deg with pd_off to -123 deg at code 6 (first DAC).
    * - 3
      - No testbench turned the buffer on or selected a bus input, so a dead buffer or swapped
        selects would pass every row.
      - serious
      - top.sp steps the bus through 01, 10 and 11 and turns the buffer on after the tone is
        measured. It prints gain_db only when every reading is inside its window.
-     - Rows buffer_gain (-7.77 dB worst, ss_hot), bus_vpd, bus_sense and bus_copy (0.94 worst,
-       ss_cold) (signoff run).
+     - Rows buffer_gain (-7.80 dB worst, ss_hot), bus_vpd, bus_sense and bus_copy (0.95 worst,
+       ff_cold) (signoff run).
 
 Review of the first circuit
 ---------------------------
