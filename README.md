@@ -71,7 +71,11 @@ each corner. Worst is the worst over the corners where the row applies. The held
 | Analog bus readings (V_pd, CG drain, CS copy) | 10 mV, 20 mV, 0.7 to 1.3 | 0.0024 mV, 0.67 mV, 0.95 | | met, extracted core |
 
 `signoff run signoff/kobnc_core.toml` passes DRC (Magic and KLayout), LVS (netgen) and extraction
-of the drawn core, which measures 250 by 167 um. Its own row, the core alone on ideal bias, gives
+of the drawn core, which measures 250 by 167 um. The floorplan is symmetric about rf_in, with the
+CS mirror in common centroid inside M2's row and the DAC's tracking device under that row, by M2,
+whose threshold it follows. M2's sources reach the vss bus through a metal4 and metal5 plate tied
+at both row ends, 0.083 ohm by the hand figure in layout/kobnc_core.tcl, since the extraction
+sees capacitance only. Its own row, the core alone on ideal bias, gives
 at least 15.86 dB at 1 GHz (ff_hot). The planted layout fault (a mirror finger's gate on g2) is
 caught by LVS.
 
