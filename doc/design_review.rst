@@ -216,8 +216,7 @@ from the same single-tone sweep (``make a3``: 1.0 GHz, -35 to -15 dBm available,
 level). The compression fit reads a3 from the change of the fundamental's complex gain with level.
 The third-harmonic estimate reads the 3 GHz line at -30 dBm, refers it back to the pad through the
 network's response at 3 GHz, and takes IIP3 from a3/a1 = 4 Y3/(\|H(3 GHz)\| X^3). The table
-compares them at tt on the schematic, with the first DAC and Lin at 100 nH (``make a3`` and
-``make trim``).
+compares them at tt on the extracted core with the final DAC (``make a3`` and ``make trim``).
 
 .. list-table::
    :header-rows: 1
@@ -227,48 +226,56 @@ compares them at tt on the schematic, with the first DAC and Lin at 100 nH (``ma
      - Third harmonic at -30 dBm
      - Compression fit
    * - pd_off
-     - 5.60 dBm
-     - 5.64 dBm
-     - 4.04 dBm
-   * - code 2
-     - 8.87 dBm
-     - 8.36 dBm
-     - 5.73 dBm
-   * - code 3
-     - 10.33 dBm
-     - 9.19 dBm
-     - 6.43 dBm
+     - 5.54 dBm
+     - 5.37 dBm
+     - 3.98 dBm
    * - code 4
-     - 11.83 dBm
-     - 9.97 dBm
-     - 7.46 dBm
-   * - code 5
-     - 10.61 dBm
-     - 9.97 dBm
-     - 9.00 dBm
+     - 7.53 dBm
+     - 7.09 dBm
+     - 5.10 dBm
    * - code 6
-     - 8.24 dBm
-     - 8.79 dBm
-     - 10.79 dBm
+     - 9.36 dBm
+     - 7.92 dBm
+     - 6.14 dBm
    * - code 7
-     - 6.41 dBm
-     - 7.30 dBm
-     - 10.22 dBm
+     - 10.64 dBm
+     - 8.15 dBm
+     - 7.01 dBm
+   * - code 8 (held)
+     - 10.73 dBm
+     - 7.94 dBm
+     - 8.25 dBm
+   * - code 9
+     - 9.05 dBm
+     - 7.23 dBm
+     - 9.87 dBm
+   * - code 10
+     - 7.28 dBm
+     - 6.28 dBm
+     - 10.61 dBm
+   * - code 12
+     - 5.01 dBm
+     - 4.63 dBm
+     - 7.85 dBm
    * - code 15
-     - 7.55 dBm
-     - 7.99 dBm
-     - 11.04 dBm
+     - 4.48 dBm
+     - 4.09 dBm
+     - 6.98 dBm
 
-The compression fit puts its best code at 6 (and its global best at 15), two codes above the
-two-tone optimum at 4. It reads a3 as a change of 0.1 to 1% in the fundamental's gain. At the tone's
-onset the rectified current of M1 lifts rf_in through Lin's DC resistance (0.5 mV at -15 dBm), and
-Cc2 carries the step to M2's gate, where Rg2*(Cc2 + Cgs2) holds it for about 0.27 us, far longer
-than the 15 ns run (0.46 mV at M2's gate at -15 dBm). The gain change this causes is of the same
-size as the compression left with post-distortion on, and the fit over -35 to -15 dBm also takes in
-fifth-order terms. The gate and pad shifts were read in an exploration run of the same deck with
-their means recorded, outside the project's benches. The third harmonic is a line of its own,
-which a slow bias shift moves by under 0.1%. Its estimate follows the two-tone curve within
--1.9 to +0.9 dB over every code, picks the same optimum within one code, and moves with level from -35 to -25 dBm by 0.2 dB with
-pd_off and by up to 0.6 dB at codes 3 to 5. The model therefore takes a3 from the
-third harmonic. It reads up to 1.9 dB low at the best code, where Mpd's higher-order terms shape
-the two-tone products.
+The compression fit puts its best code at 10, two codes above the two-tone optimum at 8, and
+reads 3.3 dB too high there. It reads a3 as a change of 0.1 to 1% in the fundamental's gain. At the
+tone's onset the rectified current of M1 lifts rf_in through Lin's DC resistance, and Cc2 carries
+the step to M2's gate, where Rg2*(Cc2 + Cgs2) holds it for about 0.27 us, far longer than the 15 ns
+run. In an exploration run with the first DAC (the a3 deck with the means of rf_in and of M2's gate
+recorded, outside the project's benches), the pad rose by 0.5 mV and M2's gate by 0.46 mV at
+-15 dBm. The gain change this causes is of the same size as the compression left with
+post-distortion on, and the fit over -35 to -15 dBm also takes in fifth-order terms.
+
+The third harmonic is a line of its own, which a slow bias shift moves by well under 1%. Its
+estimate agrees with the two-tone run within 0.2 dB with pd_off and within 0.5 dB at codes 0 to 4,
+and picks code 7 as its best, one code from the two-tone optimum. Near the optimum it reads low, by
+up to 2.8 dB at code 8, most likely because there the remaining third-order products of M2 and Mpd cancel with
+a phase that differs between 3 GHz and the 0.9 and 1.2 GHz products. It moves with level from -35
+to -25 dBm by 0.2 dB with pd_off and by up to 0.5 dB near the optimum. The model therefore takes a3
+from the third harmonic, which errs on the safe side, and its IIP3 at the held code must be
+compared with ``make twotone`` and corrected where they differ by more than 1 dB.

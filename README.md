@@ -117,7 +117,7 @@ clock.
 | `make twotone` | two-tone IIP3 with pd_off and the held code at every corner |
 | `make twotone-mismatch` | the same at tt over 10 mismatch samples (about 3 minutes) |
 | `make crossings` | every bench at the crossings of bench/crossings.toml (about 4 minutes) |
-| `make a3` | single-tone sweep of pd_off and every code at tt, with the compression fit and the third-harmonic IIP3 (about 10 minutes) |
+| `make a3` | single-tone sweep of pd_off and every code at tt, with the compression fit and the third-harmonic IIP3 (about 40 minutes on the extracted core) |
 
 The testbenches are in bench/: ac.sp (gain, S11), noise.sp (NF), psr.sp (supply rejection),
 top.sp (whole circuit), buffer_off.sp (buffer off into grounded loads), twotone.sp (two-tone IIP3),
