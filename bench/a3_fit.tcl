@@ -71,6 +71,11 @@ proc fit_series {amplitudes gains} {
     return $result
 }
 
+# a plain decimal number, so nan, inf and a failed measure's text are refused
+proc is_number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
 proc magnitude {pair} {
     return [expr {hypot([lindex $pair 0], [lindex $pair 1])}]
 }
@@ -88,7 +93,7 @@ proc read_phasors {path} {
         }
         lassign $line tag state level in_c in_s out_c out_s
         foreach value [list $in_c $in_s $out_c $out_s] {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            if {![is_number $value]} {
                 error "a3_fit: garbled line: $line"
             }
         }
@@ -119,8 +124,8 @@ proc read_harmonics {path} {
     set data [dict create]
     foreach line [split [read $handle] \n] {
         if {[string match "response *" $line]} {
-            if {[llength $line] != 3 || ![string is double -strict [lindex $line 1]]
-                || ![string is double -strict [lindex $line 2]] || [lindex $line 2] <= 0} {
+            if {[llength $line] != 3 || ![is_number [lindex $line 1]]
+                || ![is_number [lindex $line 2]] || [lindex $line 2] <= 0} {
                 error "a3_fit: garbled line: $line"
             }
             set response [lrange $line 1 2]
@@ -130,7 +135,7 @@ proc read_harmonics {path} {
             }
             lassign $line tag state level cosine sine
             foreach value [list $cosine $sine] {
-                if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                if {![is_number $value]} {
                     error "a3_fit: garbled line: $line"
                 }
             }
