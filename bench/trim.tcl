@@ -26,17 +26,9 @@ proc deck {states} {
     global root header netlist
     set text "kobnc V_pd trim, states $states\n"
     foreach file [list $header $netlist $root/spice/coil.spice $root/spice/kobnc.spice \
-                      $root/bench/fixture.spice $root/bench/pins_static.spice] {
+                      $root/bench/fixture.spice $root/bench/pins_static.spice $root/bench/twotone_source.spice] {
         append text ".include $file\n"
     }
-    append text {
-* tester on the buffer and two tones at -30 dBm each, available from 50 ohm
-rtester bufp bufn 100
-vdd vdd 0 {vdd}
-vtone1 src tone2 dc 0 sin(0 20m 1e9)
-vtone2 tone2 0 dc 0 sin(0 20m 1.1e9)
-rsource src rf_in 50
-}
     append text ".include $root/bench/operating_point.ctl\n"
     append text {.control
 option reltol=1e-5 abstol=1e-13 vntol=1e-8
@@ -53,15 +45,8 @@ save v(outp) v(outn)
         } else {
             set pins "alterparam pd_off_level = 0\nalterparam pd_code = $state"
         }
-        append text ".control\n$pins\nreset\ntran 2p 50n 0 2p\n"
-        append text {let twotone_out = v(outp) - v(outn)
-let twotone_f1 = 1e9
-let twotone_f2 = 1.1e9
-let twotone_from = 30n
-let twotone_to = 50n
-let twotone_pin_dbm = -30
-.endc
-}
+        append text ".control\n$pins\nreset\ntran 2p 50n 0 2p\n.endc\n"
+        append text ".include $root/bench/twotone_window.ctl\n"
         append text ".include $root/bench/measure/twotone.ctl\n"
         append text ".control\nif \$?meas_error\n  echo \"no figure: trim: state $state\"\n  unset meas_error\n"
         append text "else\n  echo \"state $state iip3_dbm = \$&twotone_iip3_dbm\"\nend\n.endc\n"

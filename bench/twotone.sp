@@ -3,15 +3,7 @@ kobnc two-tone intermodulation
 .include ../spice/kobnc.spice
 .include fixture.spice
 .include pins_static.spice
-
-* tester on the buffer, 100 ohm differential
-rtester bufp bufn 100
-
-* supply and two tones at -30 dBm each, available from 50 ohm
-vdd vdd 0 {vdd}
-vtone1 src tone2 dc 0 sin(0 20m 1e9)
-vtone2 tone2 0 dc 0 sin(0 20m 1.1e9)
-rsource src rf_in 50
+.include twotone_source.spice
 
 .include operating_point.ctl
 .control
@@ -27,13 +19,8 @@ save v(outp) v(outn)
 alterparam pd_off_level = 1
 reset
 tran 2p 50n 0 2p
-let twotone_out = v(outp) - v(outn)
-let twotone_f1 = 1e9
-let twotone_f2 = 1.1e9
-let twotone_from = 30n
-let twotone_to = 50n
-let twotone_pin_dbm = -30
 .endc
+.include twotone_window.ctl
 .include measure/twotone.ctl
 .control
 * keep the figures as strings, since the next run starts a new plot
@@ -44,13 +31,8 @@ set im3_off = "$&twotone_im3_dbc"
 alterparam pd_off_level = 0
 reset
 tran 2p 50n 0 2p
-let twotone_out = v(outp) - v(outn)
-let twotone_f1 = 1e9
-let twotone_f2 = 1.1e9
-let twotone_from = 30n
-let twotone_to = 50n
-let twotone_pin_dbm = -30
 .endc
+.include twotone_window.ctl
 .include measure/twotone.ctl
 .control
 let iip3_off_dbm = $iip3_off

@@ -8,11 +8,7 @@ if twotone_f2 le twotone_f1 or twotone_f1 le 0
   set meas_error
   let twotone_beats = 0
 end
-if abs(twotone_beats - floor(twotone_beats + 0.5)) gt 1e-3 or twotone_beats lt 1
-  echo "no figure: twotone: the window must hold whole periods of both tones and their spacing"
-  set meas_error
-end
-if abs(twotone_periods - floor(twotone_periods + 0.5)) gt 1e-3
+if abs(twotone_beats - floor(twotone_beats + 0.5)) gt 1e-3 or twotone_beats lt 1 or abs(twotone_periods - floor(twotone_periods + 0.5)) gt 1e-3
   echo "no figure: twotone: the window must hold whole periods of both tones and their spacing"
   set meas_error
 end
