@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top a3 twotone twotone-mismatch trim trim-corners crossings layout layout-png test signoff check clean
+.PHONY: all top model model-correction a3 twotone twotone-mismatch trim trim-corners crossings layout layout-png datasheet test signoff check clean
 
 # whole circuit at tt
 all: top
@@ -15,6 +15,15 @@ top:
 # third-order coefficient against the code at tt, outside CI
 a3:
 	$(SIGNOFF) sim signoff/kobnc.toml a3 --corner tt
+
+# model fit and two-tone run at tt; copies the fit into model/kobnc_coefficients.svh
+model:
+	$(SIGNOFF) sim signoff/kobnc.toml model --corner tt
+	cp build/signoff/kobnc.sim.model/spec/model/tt/kobnc_coefficients.svh model/kobnc_coefficients.svh
+
+# phase correction of the model's post-distortion part, from make a3 and make trim at tt
+model-correction:
+	tclsh bench/model_correction.tcl
 
 # two-tone IIP3, post-distortion off and at the held code, at every corner
 twotone:
@@ -51,6 +60,14 @@ layout:
 # picture of the core layout, doc/kobnc_core_layout.png
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/render.py
+
+# datasheet plots and table from the last sign-off run; DATASHEET_FLAGS=--from-sim takes the curves from signoff sim
+DATASHEET_FLAGS ?=
+datasheet:
+	test -x build/venv/bin/python || python3 -m venv build/venv
+	build/venv/bin/python -c 'import matplotlib' 2>/dev/null || \
+		HOME=$(CURDIR)/build/venv build/venv/bin/pip install --no-cache-dir --disable-pip-version-check matplotlib==3.9.2
+	MPLCONFIGDIR=$(CURDIR)/build/venv/mplconfig build/venv/bin/python doc/datasheet_plots.py $(DATASHEET_FLAGS)
 
 # measurement tests
 test:

@@ -46,6 +46,12 @@ if $?meas_error
 else
   echo "gain_min_db = $&gain_min_db"
   echo "s11_max_db = $&s11_max_db"
+
+  * curves for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  let gain_db = vdb(outp, outn) - vdb(rf_in)
+  wrdata ac_curve.txt gain_db s11_db
 end
 .endc
 .end

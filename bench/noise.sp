@@ -34,6 +34,11 @@ if $?meas_error
   echo "no figure: noise: no figures, see the errors above"
 else
   echo "nf_max_db = $&band_result"
+
+  * curve for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise_curve.txt nf_db
 end
 .endc
 .end

@@ -28,6 +28,12 @@ if $?meas_error
   echo "no figure: psr: no figures, see the errors above"
 else
   echo "gain_max_db = $&band_result"
+
+  * curve for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  let supply_gain_db = vdb(outp, outn) - vdb(vdd)
+  wrdata psr_curve.txt supply_gain_db
 end
 .endc
 .end

@@ -173,6 +173,12 @@ else
   else
     echo "gain_db = $&gain_db"
   end
+
+  * reference current for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  let reference_current = settle_current
+  wrdata top_curve.txt reference_current
 end
 .endc
 .end

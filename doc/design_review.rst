@@ -29,7 +29,8 @@ First review
        best code mid-range.
      - Own rows pd_gain_tt and pd_gain (signoff run): the two-tone IIP3 rises from 5.54 to
        10.73 dBm at tt with the held code 8, and by 3.95 dB or more at every corner
-       (doc/linearity.rst). The model rows iip3 and iip3_pd_gain are pending.
+       (doc/linearity.rst). The model rows give 9.87 dBm and a PD gain of 4.92 dB at tt (signoff
+       run).
    * - 2
      - At ss_hot and 2.5 GHz the input carries 0.8 to 1.2 pF, not 0.37 pF, and S11 reaches -7.4 dB.
      - serious
@@ -99,14 +100,16 @@ Second review
      - serious
      - ac.sp and noise.sp simulate the whole macro: core, bias, buffer (off) and bus, with the pad
        and the 300 fF loads. The model's sweep netlist must do the same.
-     - gain row: 12.65 dB worst, at ss_hot (signoff run). The model's netlist is pending.
+     - gain row: 12.65 dB worst, at ss_hot (signoff run). The model bench fits on the same whole
+       macro, and model_agreement gives 0.008 dB at worst (signoff run).
    * - 2
      - A real a3 fitted to the fundamental's amplitude misses the part of Mpd's third-order current
        that lags M2's, so it overstates the post-distortion gain and misleads the trim.
      - serious
      - a1 and a3 are fitted from the fundamental's magnitude and phase. Findings 11 and 14 later
        replaced the fit as the trim's measure: the trim runs the two-tone transient, and the model
-       takes a3 from the third harmonic.
+       takes a3 from the third harmonic, with Mpd's part turned in phase ("The model's
+       third-order term" below).
      - Test fit_series recovers a known complex series. ``make a3`` shows the effect: a3/a1 turns
        from -180 deg with pd_off to -123 deg at code 6 (first DAC).
    * - 3
@@ -279,3 +282,31 @@ a phase that differs between 3 GHz and the 0.9 and 1.2 GHz products. It moves wi
 to -25 dBm by 0.2 dB with pd_off and by up to 0.5 dB near the optimum. The model therefore takes a3
 from the third harmonic, which errs on the safe side, and its IIP3 at the held code must be
 compared with ``make twotone`` and corrected where they differ by more than 1 dB.
+
+The model's third-order term
+----------------------------
+
+The model bench (bench/model.tcl) fits a3 from the third harmonic at -30 dBm and refers IIP3 to the
+available power of the 50 ohm source through the pad's share of the source EMF, which the same
+transient measures (0.53 at tt). The earlier table took the pad voltage as if it were across
+50 ohm, which reads 0.54 dB high. With that referral the third harmonic gives 4.83 dBm with pd_off
+against 5.54 dBm from the two-tone run, and 7.41 dBm at code 8 against 10.73 dBm. The model's PD
+gain would then be 2.6 dB, below the specification's 3 dB, although the transistors give 5.19 dB.
+
+The part of the harmonic that Mpd adds sits on a different phase than in the two-tone products.
+Mpd's gate follows outp through Cpd, and at 1 GHz it lags M2's gate by 0.30 rad (an .ac of the
+extracted macro at tt, run outside the project's benches). A third harmonic carries three times
+the lag of its tone, while the products at 0.9 and 1.2 GHz carry it once, so Mpd's cancelling term
+meets M2's with 0.6 rad more phase in the harmonic than in the two-tone run. Near the optimum the
+two terms are almost equal and opposite, so this phase sets the residue. Turning Mpd's part of the
+harmonic (the held code's harmonic less pd_off's, at equal pad amplitude) back by the full
+0.6 rad less the 0.15 rad that the output path adds between 1 and 3 GHz over-corrects. It gives
+12.5 dBm at code 8 and moves the best code to 9. The second harmonic at outp also reaches Mpd's gate
+and mixes with the tone, which neither of these estimates holds.
+
+The model therefore turns Mpd's part by one angle, fitted by least squares in dB to the two-tone
+IIP3 of all 16 codes at tt (``make model-correction`` from ``make a3`` and ``make trim``). The fit
+gives 0.31 rad with an rms error of 0.83 dB over the codes, and it keeps the best code at 8. The
+angle is held at every corner, in bench/model_correction.txt. At tt the model gives 4.95 dBm with
+pd_off and 9.87 dBm at code 8 (``signoff sim signoff/kobnc.toml model --corner tt``), 0.59 and
+0.86 dB below the two-tone run, and a PD gain of 4.92 dB against 5.19 dB.

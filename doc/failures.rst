@@ -116,3 +116,13 @@ When the outn padding MIMs shrank from 19 to 17 um, the layout script still plac
 of the larger cells. The metal4 drop that takes the Cpad and Ccas bottom plates to the vss bus then
 spread 1.5 um over the Ccas top plate, which is vcas, and LVS reported vss and vcas as one net. The
 script now places Cpad from its drawn bottom-plate strip, so the geometry follows the size.
+
+Third-harmonic model read the post-distortion gain low
+------------------------------------------------------
+
+The first model bench took a3 from the third harmonic at -30 dBm as it stands. At tt its PD gain
+was 2.5 dB, which misses the specification's 3 dB, while the two-tone run on the same extracted
+macro gives 5.19 dB. The harmonic triples the phase by which Mpd's gate lags M2's, so the
+cancellation looks worse than it is in the two-tone products. The fit now turns Mpd's part of the
+harmonic by an angle fitted once at tt against the two-tone IIP3 of every code (design review, "The
+model's third-order term"), and the model gives 4.92 dB.

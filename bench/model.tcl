@@ -1,0 +1,249 @@
+#!/usr/bin/env tclsh
+# Real-number model fit and two-tone run
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench model_fit.tcl]
+source [file join $root bench model_im3.tcl]
+set levels {-35 -30 -25}
+set level -30
+set window 5e-9
+
+proc fail {message} {
+    puts "error: model: $message"
+    exit 1
+}
+
+# read the run's settings
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set; run it as signoff sim signoff/kobnc.toml model --corner tt"
+    }
+}
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set folder $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+foreach tool {ngspice iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on PATH"
+    }
+}
+
+# read the held code and the correction
+set handle [open [file join $root bench trim_code.spice]]
+if {![regexp -line {^\.param pd_code = ([0-9]+)$} [read $handle] -> held_code]} {
+    fail "no held code in bench/trim_code.spice"
+}
+close $handle
+if {[catch {read_rotation [file join $root bench model_correction.txt]} angle]} {
+    fail $angle
+}
+puts "model: held code $held_code, post-distortion part turned by $angle rad"
+
+# write one state's deck: response, noise figure and a single-tone sweep
+proc deck {state} {
+    global root header netlist levels held_code
+    set text "kobnc model fit, $state\n"
+    foreach file [list $header $netlist $root/spice/coil.spice $root/spice/kobnc.spice \
+                      $root/bench/fixture.spice $root/bench/pins_static.spice] {
+        append text ".include $file\n"
+    }
+    append text {
+* tester on the buffer, 100 ohm differential
+rtester bufp bufn 100
+
+* supply and a 1.0 GHz tone from a noiseless 50 ohm source
+.param tone_emf = 2m
+vdd vdd 0 {vdd}
+vsource src 0 dc 0 sin(0 {tone_emf} 1e9) ac 1
+rsource src rf_in 50 noisy=0
+}
+    if {$state eq "off"} {
+        append text ".control\nalterparam pd_off_level = 1\nreset\n.endc\n"
+    } else {
+        append text ".control\nalterparam pd_off_level = 0\nalterparam pd_code = $held_code\nreset\n.endc\n"
+    }
+    append text ".include $root/bench/operating_point.ctl\n"
+    append text {.control
+if $?meas_error
+  echo "no figure: model: no operating point, see the errors above"
+  quit
+end
+
+* response from the pad at the tone and its harmonics
+ac lin 3 1e9 3e9
+let response = (v(outp) - v(outn))/v(rf_in)
+let r1 = real(response[0])
+let i1 = imag(response[0])
+let r2 = real(response[1])
+let i2 = imag(response[1])
+let r3 = real(response[2])
+let i3 = imag(response[2])
+echo "response $&r1 $&i1 $&r2 $&i2 $&r3 $&i3"
+destroy all
+
+* noise figure at 1 GHz, referred to a 290 K source
+noise v(outp, outn) vsource lin 3 0.9e9 1.1e9
+setplot noise1
+let nf_input_noise = inoise_spectrum[1]
+let nf_source_ohm = 50
+.endc
+}
+    append text ".include $root/bench/measure/nf.ctl\n"
+    append text {.control
+if $?meas_error
+  echo "no figure: model: no noise figure"
+  quit
+end
+echo "nf_db = $&nf_db"
+destroy all
+
+* Hold a fixed 2 ps step with tight tolerances, as the a3 sweep does.
+option reltol=1e-5 abstol=1e-13 vntol=1e-8
+save v(rf_in) v(outp) v(outn)
+}
+    foreach level $levels {
+        set emf [source_emf $level]
+        append text "alterparam tone_emf = $emf\nreset\ntran 2p 15n 0 2p\n"
+        append text {
+* correlate the pad and the output from 10 to 15 ns, five whole periods
+let omega = 2*pi*1e9
+let out = v(outp) - v(outn)
+let in_cos = v(rf_in)*cos(omega*time)
+let in_sin = v(rf_in)*sin(omega*time)
+let out_cos1 = out*cos(omega*time)
+let out_sin1 = out*sin(omega*time)
+let out_cos2 = out*cos(2*omega*time)
+let out_sin2 = out*sin(2*omega*time)
+let out_cos3 = out*cos(3*omega*time)
+let out_sin3 = out*sin(3*omega*time)
+}
+        set names {in_cos in_sin out_cos1 out_sin1 out_cos2 out_sin2 out_cos3 out_sin3}
+        set check {}
+        set values {}
+        foreach name $names {
+            append text "let m_$name = 1e30\nmeas tran m_$name integ $name from=10n to=15n\n"
+            lappend check "m_$name eq 1e30"
+            lappend values "\$&m_$name"
+        }
+        append text "if [join $check { or }]\n  echo \"no figure: model: a correlation failed at $level dBm\"\n"
+        append text "else\n  echo \"tone $level [join $values { }]\"\nend\ndestroy all\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# run both states side by side, one thread each
+set runs {}
+foreach state {off held} {
+    set name [file join $folder fit_$state]
+    set handle [open $name.sp w]
+    puts -nonewline $handle [deck $state]
+    close $handle
+    file delete -force $name.rc
+    exec sh -c "cd $folder && ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.rc" &
+    lappend runs $name
+}
+puts "model: fitting pd_off and code $held_code at $corner"
+set waited 0
+foreach name $runs {
+    while {![file exists $name.rc] || [file size $name.rc] == 0} {
+        after 1000
+        incr waited
+        if {$waited > 1800} {
+            fail "the fits took over half an hour"
+        }
+    }
+}
+
+# check the runs
+foreach name $runs {
+    set handle [open $name.rc]
+    set status [string trim [read $handle]]
+    close $handle
+    set handle [open $name.log]
+    set log [read $handle]
+    close $handle
+    foreach line [split $log \n] {
+        if {[regexp {^(Error|error):} $line] || [string match "no figure:*" $line]} {
+            puts $line
+            fail "[file tail $name].sp failed; see $name.log"
+        }
+    }
+    if {$status != 0} {
+        fail "ngspice stopped with status $status; see $name.log"
+    }
+}
+
+# fit the coefficients, and show the IIP3 against level
+if {[catch {
+    set off_log [read_fit_log [lindex $runs 0].log]
+    set held_log [read_fit_log [lindex $runs 1].log]
+    set fits [dict create]
+    foreach each $levels {
+        dict set fits $each [fit $off_log $held_log $each $angle $window]
+    }
+} message]} {
+    fail $message
+}
+set spread 0
+foreach state {off held} {
+    set values {}
+    foreach each $levels {
+        lappend values [dict get $fits $each $state iip3_dbm]
+        puts [format "model: %s at %d dBm, third-harmonic IIP3 %.2f dBm" $state $each [lindex $values end]]
+    }
+    set spread [expr {max($spread, [tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values])}]
+}
+set fit [dict get $fits $level]
+puts [format "harmonic_off_dbm = %.3f" [dict get $fit off iip3_dbm]]
+puts [format "harmonic_held_dbm = %.3f" [dict get $fit held iip3_dbm]]
+puts [format "harmonic_held_uncorrected_dbm = %.3f" [dict get $fit held harmonic_dbm]]
+puts [format "harmonic_spread_db = %.3f" $spread]
+
+# write the coefficients
+set names {A1 held a1 A2 held a2 A3 held a3 A1_OFF off a1 A2_OFF off a2 A3_OFF off a3}
+set handle [open [file join $folder kobnc_coefficients.svh] w]
+puts $handle "// kobnc model coefficients at $corner"
+puts $handle "// Generated by bench/model.tcl (make model) from the fit at $corner. Do not edit."
+set overrides {}
+foreach {name state key} $names {
+    set value [format %.6g [dict get $fit $state $key]]
+    puts $handle "`define KOBNC_$name $value"
+    lappend overrides -Pmodel_tb.$name=$value
+    puts [format "%s = %s" [string tolower $name] $value]
+}
+set nf [format %.4g [dict get $fit held nf_db]]
+puts $handle "`define KOBNC_NF_DB $nf"
+close $handle
+set pad_ratio [dict get $fit held pad_ratio]
+puts "nf_1ghz_db = $nf"
+puts [format "pad_ratio = %.4f" $pad_ratio]
+lappend overrides -Pmodel_tb.NF_DB=$nf -Pmodel_tb.PAD_RATIO=[format %.6g $pad_ratio]
+
+# run the model with two tones in Icarus
+set binary [file join $folder model_tb.vvp]
+if {[catch {exec iverilog -g2012 -o $binary -I [file join $root model] {*}$overrides \
+               [file join $root model kobnc.sv] [file join $root bench model_tb.sv] 2>@1} message]} {
+    fail "iverilog: $message"
+}
+if {[catch {exec vvp -n $binary > [file join $folder model_tb.log] 2>@1} message]} {
+    fail "vvp: $message"
+}
+if {[catch {
+    set tones [read_tones [file join $folder model_tb.log]]
+    set iip3_off [iip3_dbm $tones off -30]
+    set iip3_held [iip3_dbm $tones held -30]
+    set model_gain [gain_db $tones held]
+} message]} {
+    fail $message
+}
+
+# compare the gain with the transistors' .ac
+set ac_gain [expr {20 * log10([cabs [lindex [dict get $held_log response] 0]])}]
+puts [format "model_gain_db = %.3f" $model_gain]
+puts [format "ac_gain_db = %.3f" $ac_gain]
+puts [format "iip3_off_dbm = %.3f" $iip3_off]
+puts [format "iip3_dbm = %.3f" $iip3_held]
+puts [format "iip3_pd_gain_db = %.3f" [expr {$iip3_held - $iip3_off}]]
+puts [format "gain_error_db = %.3f" [expr {abs($model_gain - $ac_gain)}]]

@@ -1,0 +1,203 @@
+kobnc datasheet
+===============
+
+kobnc is a wideband balun LNA hard macro for SKY130. It takes a single-ended 50 ohm antenna input
+from 0.3 to 2.5 GHz and drives a differential mixer input with at least 10 dB of gain. The core is
+a noise-cancelling common-gate, common-source balun. The common-gate device M1 matches the source,
+and the AC-coupled, cascoded common-source device M2 gives the inverted output. With
+gm2*R2 = R1/Rs the channel noise of M1 cancels in the differential output. A small nfet in weak
+inversion (Mpd), driven from the CG drain through Cpd and loading the CS drain, cancels the
+compressive third-order current of the CS path. Its gate bias V_pd comes from a 4-bit DAC whose
+string hangs from a node that follows M2's gate bias, so one trimmed code serves every corner. A
+constant-gm reference with start-up biases the macro, a follower pair drives a tester's 100 ohm, and
+an analog test bus brings out V_pd, the CG drain bias or a copy of the CS bias current.
+
+Block diagram
+-------------
+
+::
+
+    rf_in --+-- Lin 100 nH -- vss
+            |
+            +--> M1 (CG) ---------------------------> outp -- R1 190 -- Lp1 12 nH -- vdd
+            |                                          |
+            +-- Cc2 --> M2 (CS) --> cascode --------> outn -- R2 48 --- Lp2 3.3 nH - vdd
+                                                       ^
+           outp -- Cpd --+-- Mpd (weak inversion) -----+
+                         |
+                 Rpd <-- V_pd <-- 4-bit DAC <-- code[3:0], pd_off
+
+    kobnc_bias    constant-gm reference and start-up --> ib1, ib2, ibd, ibt, ibuf, vcas
+    kobnc_buffer  followers outp, outn --> bufp, bufn (buf_en)
+    kobnc_bus     transmission gates --> abus (bus_sel[1:0])
+
+The three coils are lumped models with a Q of 8 at 1 GHz and lie outside the drawn core. The
+macro has no clock and no synthesised logic. Its control pins are static, and transistors decode
+them inside the blocks, so there is no logic view and no digital flow.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - rf_in
+     - in
+     - Antenna input at the pad, DC near 0 V through Lin
+   * - outp, outn
+     - out
+     - Differential output to the mixer, outp in phase with rf_in
+   * - bufp, bufn
+     - out
+     - Test buffer output into the tester's 100 ohm differential
+   * - abus
+     - inout
+     - Analog test bus, high impedance when bus_sel is 00
+   * - code[3:0]
+     - in
+     - V_pd DAC code, 1.8 V logic, held at 8 in operation
+   * - pd_off
+     - in
+     - Post-distortion off when high (Mpd's gate pulled to 0 V)
+   * - buf_en
+     - in
+     - Test buffer on when high
+   * - bus_sel[1:0]
+     - in
+     - 00 off, 01 V_pd, 10 CG drain bias, 11 CS bias current copy (1/50 of the CS branch, into
+       abus held near 0.9 V)
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 85 C
+   * - Band
+     - 0.3 to 2.5 GHz
+   * - Source
+     - 50 ohm, with a 150 fF pad
+   * - Load
+     - 300 fF on each output
+   * - Supply current, buffer off
+     - 10.62 mA at tt (limit 13 mA)
+   * - Core area
+     - 250 by 167 um
+
+Results
+-------
+
+Every figure below comes from one ``signoff run signoff/kobnc.toml``, which ended in SIGNOFF PASS.
+It simulates the whole macro with the core extracted from its layout (capacitance only) and the
+bias, buffer and bus blocks as schematics with estimated wire loads. The rows iip3, iip3_pd_gain,
+model_agreement and iip3_stretch come from the real-number model, fitted in the same run from the
+extracted core at each corner. The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C, resistors and
+capacitors high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V, -40 C, low) and ff_hot (1.71 V,
+85 C, low). The psr row gives the worst of 10 mismatch samples at each corner, and n/a marks a
+corner where a row does not apply.
+
+.. include:: datasheet_table.rst
+
+``signoff run signoff/kobnc_core.toml`` passes DRC (Magic and KLayout), LVS and extraction of the
+drawn core. Two planted circuit faults are caught by the run: a start-up device left unconnected
+fails function_tt, and Cpd wired to outn instead of outp fails iip3_pd_gain.
+
+.. figure:: datasheet_rf.png
+
+   Gain from the pad, NF and S11 at the five corners, extracted core (signoff run).
+
+.. figure:: datasheet_psr.png
+
+   Supply to differential output gain, 10 mismatch samples at each corner, extracted core
+   (signoff run).
+
+.. figure:: datasheet_startup.png
+
+   Reference current through the 10 us supply ramp, with the settling time of each corner,
+   extracted core (signoff run).
+
+Linearity and the held code
+---------------------------
+
+The post-distortion code is trimmed once, at tt and 27 C, and held. ``make trim`` runs a two-tone
+transient (1.0 and 1.1 GHz, -30 dBm each, from 50 ohm) on the whole macro for pd_off and each of
+the 16 codes, and writes the code with the highest IIP3 to bench/trim_code.spice. The best code is
+8, at 10.73 dBm against 5.54 dBm with pd_off. The same sweep at the other corners
+(``make trim-corners``) puts the best code at 8, except at ff_hot where it is 7, so the held code is
+within one code of the best everywhere. The two-tone run at the held code gives at least 3.95 dB
+more IIP3 than pd_off at every corner.
+
+.. figure:: datasheet_iip3.png
+
+   Left: two-tone IIP3 against the code at tt (make trim). Right: two-tone IIP3 with pd_off and at
+   the held code at each corner, with the model's IIP3 (signoff run). All on the extracted core.
+
+If you trim a part on the bench, use the analog bus at 01 to read V_pd, and step the code for the
+lowest IM3 at 1.0 and 1.1 GHz.
+
+Real-number model
+-----------------
+
+model/kobnc.sv models the macro for system simulation. It is a memoryless power series on the pad
+voltage, y = a1*x + a2*x^2 + a3*x^3, with y the differential output, outp = VCM + y/2 and
+outn = VCM - y/2. The pd_off pin selects the pd_off coefficients or those of the held code. An
+input-referred noise voltage is added to the pad, a Gaussian sequence held for NOISE_STEP (10 ps by
+default) with a variance of (F - 1) k T0 Rs / (2 NOISE_STEP), from the NF at 1 GHz and a fixed
+SEED. The two-tone IIP3 in pad amplitude is sqrt(4/3 \|a1/a3\|) (Razavi, RF Microelectronics,
+chapter 2). The default coefficients are the tt fit in model/kobnc_coefficients.svh, which
+``make model`` writes. To use the model, compile it with Icarus Verilog:
+
+::
+
+    iverilog -g2012 -I model -o sim.vvp model/kobnc.sv your_testbench.sv
+
+Override A1, A2, A3, A1_OFF, A2_OFF, A3_OFF and NF_DB with the fit of another corner from the table
+below, and set NOISE_ON to 0 where the noise would bury what you measure.
+
+The model bench (bench/model.tcl) fits the coefficients at each corner. It runs the extracted
+macro at pd_off and at the held code with a single 1.0 GHz tone at -35, -30 and -25 dBm, takes a1
+from the fundamental, a2 from the second harmonic and a3 from the third harmonic at -30 dBm, and
+refers the harmonics to the pad through the .ac response at 2 and 3 GHz. It reads the NF at 1 GHz
+from .noise. It then runs the model in Icarus with the two tones of the specification and reads
+IIP3 as Pin + (P1 - P3)/2 with the larger third-order product, as the transistor bench does.
+Over -35 to -25 dBm the third-harmonic IIP3 moves by at most 1.13 dB (ss_cold, figure
+harmonic_spread_db).
+
+The third harmonic reads the cancellation of M2 and Mpd poorly, because it carries three times the
+phase by which Mpd's gate lags M2's, where the two-tone products carry it once. Uncorrected, the
+model gives 7.41 dBm at the held code at tt against 10.73 dBm from the two-tone run. The fit
+therefore turns Mpd's part of the harmonic by 0.31 rad, an angle fitted once at tt to the two-tone
+IIP3 of all 16 codes (``make model-correction``, rms error 0.83 dB), and holds that angle at every
+corner. doc/design_review.rst gives the analysis.
+
+.. include:: datasheet_model.rst
+
+At tt the corrected model reads 0.59 dB low with pd_off and 0.86 dB low at the held code, so its
+PD gain is 4.92 dB against 5.19 dB from the two-tone run. At the other corners it reads low by up to
+3.33 dB at the held code (ff_cold) and 1.03 dB with pd_off (ff_cold), and high by 0.18 dB at the
+held code at ff_hot. Use the two-tone figures where the linearity margin matters. The model's gain
+at 1 GHz agrees with an .ac of the same netlist within 0.008 dB at every corner.
+
+Layout
+------
+
+.. figure:: kobnc_core_layout.png
+
+   The drawn core (make layout-png).
+
+The core is 250 by 167 um and is drawn by layout/kobnc_core.tcl from the kit's device generators.
+The floorplan is symmetric about rf_in. The CS bias mirror sits in common centroid inside M2's row,
+and the DAC's tracking device lies under that row. Every port is labelled on metal in the top cell.
+The coils, the bias, the buffer and the bus are outside the drawn core.

@@ -15,8 +15,9 @@ shared 1.71 to 1.89 V rail over -40 to 85 C.
 The circuit is hand-written SPICE for ngspice 45 on nfet_01v8, pfet_01v8, res_high_po and
 cap_mim_m3_1. The core (the balun, Mpd and the DAC) is drawn by one Magic script from the kit's
 device generators, and every sign-off row runs on its extracted netlist. The bias, buffer and bus
-stay schematic with estimated wire loads. The real-number model is still to come (see
-signoff/pending).
+stay schematic with estimated wire loads. A real-number SystemVerilog model (model/kobnc.sv) carries
+the gain, the noise figure and a third-order power series, fitted from the extracted core at each
+corner. doc/datasheet.rst is the datasheet.
 
 ## Block diagram
 
@@ -52,6 +53,7 @@ core (the bias, buffer and bus are schematic with estimated wire loads), at the 
 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V,
 -40 C, low) and ff_hot (1.71 V, 85 C, low). The supply-rejection row draws 10 mismatch samples at
 each corner. Worst is the worst over the corners where the row applies. The held V_pd code is 8.
+The run ended in SIGNOFF PASS, and doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -64,7 +66,10 @@ each corner. Worst is the worst over the corners where the row applies. The held
 | Start-up settling from the ramp | at most 12 us | 8.96 us | ss_cold | met, extracted core |
 | Two-tone IIP3 gain of the held code over pd_off, tt | at least 3 dB | 5.19 dB | tt | met, extracted core |
 | Two-tone IIP3 gain of the held code over pd_off, every corner | at least 0 dB | 3.95 dB | ss_hot | met, extracted core |
-| IIP3, IIP3 gain from post-distortion, model agreement | -10 dBm, 3 dB, 1 dB | not measured | | pending: the model is not built |
+| IIP3, model, held code | at least -10 dBm | 6.42 dBm | ss_hot | met, model fitted from the extracted core (9.87 dBm at tt) |
+| IIP3 gain from post-distortion, model, tt | at least 3 dB | 4.92 dB | tt | met, model fitted from the extracted core |
+| Model gain at 1 GHz against the transistors' .ac | at most 1 dB | 0.008 dB | ss_hot | met, model against extracted core |
+| IIP3 at tt, model (stretch) | at least -5 dBm | 9.87 dBm | tt | met, model fitted from the extracted core |
 | NF at tt (stretch) | at most 3.5 dB | 3.49 dB | tt | met, extracted core |
 | Test buffer gain into 100 ohm | -12 to 0 dB | -7.80 dB | ss_hot | met, extracted core |
 | Buffer off, current into two 50 ohm loads to ground | at most 10 uA | 3.67 uA | ff_hot | met, extracted core |
@@ -77,7 +82,9 @@ whose threshold it follows. M2's sources reach the vss bus through a metal4 and 
 at both row ends, 0.083 ohm by the hand figure in layout/kobnc_core.tcl, since the extraction
 sees capacitance only. Its own row, the core alone on ideal bias, gives
 at least 15.86 dB at 1 GHz (ff_hot). The planted layout fault (a mirror finger's gate on g2) is
-caught by LVS.
+caught by LVS. In signoff/kobnc.toml two planted circuit faults are caught: an unconnected
+start-up device fails function_tt, and Cpd wired to outn instead of outp (in the schematic and the
+layout alike) fails iip3_pd_gain, since the model's PD gain at tt falls to -1.83 dB (signoff run).
 
 Note that S11 has the least margin: the drawn core adds about 160 fF of wiring at rf_in and at M2's
 gate, which cost about 1.2 dB of S11 at 2.5 GHz and ss_hot against the schematic.
@@ -102,7 +109,7 @@ doc/failures.rst the design failures met on the way.
 | vdd, vss | supply | 1.71 to 1.89 V |
 
 The control pins are static. Their decode is transistor-level inside the blocks, so the macro has no
-clock.
+clock and no synthesised logic, and there is no logic view or digital flow.
 
 ## Commands
 
@@ -117,11 +124,15 @@ clock.
 | `make twotone` | two-tone IIP3 with pd_off and the held code at every corner |
 | `make twotone-mismatch` | the same at tt over 10 mismatch samples (about 3 minutes) |
 | `make crossings` | every bench at the crossings of bench/crossings.toml (about 4 minutes) |
+| `make model` | fits the real-number model at tt, runs its two-tone in Icarus and copies the fit into model/kobnc_coefficients.svh (under a minute) |
+| `make model-correction` | fits the phase correction of the model's post-distortion part to `make a3` and `make trim` at tt, into bench/model_correction.txt |
+| `make datasheet` | writes the datasheet's plots and tables in doc/ from the last `signoff run` (sets up build/venv with matplotlib from PyPI) |
 | `make a3` | single-tone sweep of pd_off and every code at tt, with the compression fit and the third-harmonic IIP3 (about 40 minutes on the extracted core) |
 
 The testbenches are in bench/: ac.sp (gain, S11), noise.sp (NF), psr.sp (supply rejection),
 top.sp (whole circuit), buffer_off.sp (buffer off into grounded loads), twotone.sp (two-tone IIP3),
-trim.tcl (the trim), a3.sp with a3_fit.tcl, and core.sp (the core alone, for its drawn
+trim.tcl (the trim), model.tcl (the model fit and its two-tone run, with model_fit.tcl,
+model_im3.tcl and model_tb.sv), a3.sp with a3_fit.tcl, and core.sp (the core alone, for its drawn
 configuration). Each prints its figures only when the operating point holds: the reference between
 25 and 90 uA, the start-up device under 1% of it, and the CG and CS branches on their mirror ratios
 (I1/ib1 within 14.8 to 30.8, I2/ib2 within 35.8 to 66.4). The measurements are ngspice control files
@@ -129,6 +140,10 @@ in bench/measure/, with known-answer tests in tests/cases/.
 
 ## Tools
 
-You need ngspice 45, the sky130A PDK under $PDK_ROOT, Magic, tclsh, make and `signoff`, the
+You need ngspice 45, the sky130A PDK under $PDK_ROOT, Magic, Icarus Verilog (iverilog -g2012 and vvp),
+tclsh, make and `signoff`, the
 project's sign-off command, which runs Magic, netgen and KLayout on the drawn core. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
+
+`make datasheet` also needs python3 with venv and pip, and reaches PyPI for matplotlib. `make layout-png`
+needs the klayout module of $PYTHON_EXE.
