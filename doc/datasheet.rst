@@ -99,7 +99,8 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from one ``signoff run signoff/kobnc.toml``, which ended in SIGNOFF PASS.
+Every figure below comes from one ``signoff run signoff/kobnc.toml --release``, which ended in
+SIGNOFF PASS with nothing pending.
 It simulates the whole macro with the core extracted from its layout (capacitance only) and the
 bias, buffer and bus blocks as schematics with estimated wire loads. The rows iip3, iip3_pd_gain,
 model_agreement and iip3_stretch come from the real-number model, fitted in the same run from the

@@ -53,7 +53,9 @@ core (the bias, buffer and bus are schematic with estimated wire loads), at the 
 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V,
 -40 C, low) and ff_hot (1.71 V, 85 C, low). The supply-rejection row draws 10 mismatch samples at
 each corner. Worst is the worst over the corners where the row applies. The held V_pd code is 8.
-The run ended in SIGNOFF PASS, and doc/datasheet.rst gives every row at every corner.
+The run ended in SIGNOFF PASS, and doc/datasheet.rst gives every row at every corner. The release
+run, `signoff run signoff/kobnc.toml --release`, ended with the line "SIGNOFF PASS kobnc: 3 passed;
+not applicable: logic, liberty, arcs, reference, rebuilt, goals".
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
