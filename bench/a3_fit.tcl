@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Third-order fit of the single-tone sweep
 
+source [file join [file dirname [info script]] common.tcl]
+
 # solve a small linear system by Gaussian elimination with pivoting
 proc solve {matrix vector} {
     set n [llength $vector]
@@ -71,16 +73,12 @@ proc fit_series {amplitudes gains} {
     return $result
 }
 
-# a plain decimal number, so nan, inf and a failed measure's text are refused
-proc is_number {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
 proc magnitude {pair} {
     return [expr {hypot([lindex $pair 0], [lindex $pair 1])}]
 }
 
-# read the phasor lines of a run log into a dict: state -> {amplitudes gains}
+# read the phasor lines of a run log into a dict: state -> list of
+# {denominator gain_re gain_im level in_c in_s out_c out_s}, the raw integrals last
 proc read_phasors {path} {
     set handle [open $path]
     set data [dict create]
@@ -92,10 +90,8 @@ proc read_phasors {path} {
             error "a3_fit: garbled line: $line"
         }
         lassign $line tag state level in_c in_s out_c out_s
-        foreach value [list $in_c $in_s $out_c $out_s] {
-            if {![is_number $value]} {
-                error "a3_fit: garbled line: $line"
-            }
+        if {![all_numbers [list $in_c $in_s $out_c $out_s]]} {
+            error "a3_fit: garbled line: $line"
         }
         # phasor = integral of y exp(-j w t), so the sine part enters negated
         set in_re $in_c
@@ -108,7 +104,7 @@ proc read_phasors {path} {
         }
         set gain_re [expr {($out_re * $in_re + $out_im * $in_im) / $denominator}]
         set gain_im [expr {($out_im * $in_re - $out_re * $in_im) / $denominator}]
-        dict lappend data $state [list $denominator $gain_re $gain_im $level]
+        dict lappend data $state [list $denominator $gain_re $gain_im $level $in_c $in_s $out_c $out_s]
     }
     close $handle
     if {[dict size $data] == 0} {
@@ -134,10 +130,8 @@ proc read_harmonics {path} {
                 error "a3_fit: garbled line: $line"
             }
             lassign $line tag state level cosine sine
-            foreach value [list $cosine $sine] {
-                if {![is_number $value]} {
-                    error "a3_fit: garbled line: $line"
-                }
+            if {![all_numbers [list $cosine $sine]]} {
+                error "a3_fit: garbled line: $line"
             }
             dict set data $state $level [list $cosine $sine]
         }
@@ -262,12 +256,10 @@ if {[info exists argv0] && [file tail $argv0] eq "a3_fit.tcl"} {
     # arguments: the held code (default: bench/trim_code.spice), then the run log (default: the signoff run folder's)
     set held [lindex $argv 0]
     if {$held eq "" || $held eq "-"} {
-        set handle [open [file join [file dirname [info script]] trim_code.spice]]
-        if {![regexp -line {^\.param pd_code = ([0-9]+)$} [read $handle] -> held]} {
-            puts stderr "error: a3_fit: no held code in bench/trim_code.spice"
+        if {[catch {read_held_code [file join [file dirname [info script]] ..]} held]} {
+            puts stderr "error: a3_fit: $held"
             exit 1
         }
-        close $handle
     }
     if {[llength $argv] > 1} {
         set log [lindex $argv 1]

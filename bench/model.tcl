@@ -2,6 +2,7 @@
 # Real-number model fit and two-tone run
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench common.tcl]
 source [file join $root bench model_fit.tcl]
 source [file join $root bench model_im3.tcl]
 set levels {-35 -30 -25}
@@ -14,15 +15,13 @@ proc fail {message} {
 }
 
 # read the run's settings
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set; run it as signoff sim signoff/kobnc.toml model --corner tt"
-    }
+if {[catch {signoff_settings model} settings]} {
+    fail $settings
 }
-set header $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
-set folder $env(SIGNOFF_DIR)
-set corner $env(SIGNOFF_CORNER)
+set header [dict get $settings SIGNOFF_HEADER]
+set netlist [dict get $settings SIGNOFF_NETLIST]
+set folder [dict get $settings SIGNOFF_DIR]
+set corner [dict get $settings SIGNOFF_CORNER]
 foreach tool {ngspice iverilog vvp} {
     if {[auto_execok $tool] eq ""} {
         fail "$tool is not on PATH"
@@ -30,11 +29,9 @@ foreach tool {ngspice iverilog vvp} {
 }
 
 # read the held code and the correction
-set handle [open [file join $root bench trim_code.spice]]
-if {![regexp -line {^\.param pd_code = ([0-9]+)$} [read $handle] -> held_code]} {
-    fail "no held code in bench/trim_code.spice"
+if {[catch {read_held_code $root} held_code]} {
+    fail $held_code
 }
-close $handle
 if {[catch {read_rotation [file join $root bench model_correction.txt]} angle]} {
     fail $angle
 }
@@ -140,38 +137,17 @@ foreach state {off held} {
     set handle [open $name.sp w]
     puts -nonewline $handle [deck $state]
     close $handle
-    file delete -force $name.rc
-    exec sh -c "cd $folder && ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.rc" &
     lappend runs $name
 }
 puts "model: fitting pd_off and code $held_code at $corner"
-set waited 0
-foreach name $runs {
-    while {![file exists $name.rc] || [file size $name.rc] == 0} {
-        after 1000
-        incr waited
-        if {$waited > 1800} {
-            fail "the fits took over half an hour"
-        }
-    }
+if {[catch {run_side_by_side $runs 30} message]} {
+    fail $message
 }
 
 # check the runs
 foreach name $runs {
-    set handle [open $name.rc]
-    set status [string trim [read $handle]]
-    close $handle
-    set handle [open $name.log]
-    set log [read $handle]
-    close $handle
-    foreach line [split $log \n] {
-        if {[regexp {^(Error|error):} $line] || [string match "no figure:*" $line]} {
-            puts $line
-            fail "[file tail $name].sp failed; see $name.log"
-        }
-    }
-    if {$status != 0} {
-        fail "ngspice stopped with status $status; see $name.log"
+    if {[catch {checked_log $name} message]} {
+        fail $message
     }
 }
 

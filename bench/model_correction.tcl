@@ -2,6 +2,7 @@
 # Post-distortion phase correction of the model fit
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench a3_fit.tcl]
 source [file join $root bench model_fit.tcl]
 set window 5e-9
 set level -30
@@ -16,58 +17,21 @@ proc read_sweep {path level window} {
     if {![file exists $path]} {
         error "no a3 run log $path; run make a3 first"
     }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    set response ""
-    set phasors [dict create]
-    set thirds [dict create]
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        switch -- [lindex $fields 0] {
-            response {
-                if {[llength $fields] != 3 || ![is_number [lindex $fields 1]] || ![is_number [lindex $fields 2]]} {
-                    error "garbled line: $line"
-                }
-                set response [list [list [lindex $fields 1] 0] {1 0} [list [lindex $fields 2] 0]]
-            }
-            phasor {
-                if {[lindex $fields 2] != $level} {
-                    continue
-                }
-                if {[llength $fields] != 7} {
-                    error "garbled line: $line"
-                }
-                foreach value [lrange $fields 3 end] {
-                    if {![is_number $value]} {
-                        error "garbled line: $line"
-                    }
-                }
-                dict set phasors [lindex $fields 1] [lrange $fields 3 end]
-            }
-            harmonic {
-                if {[lindex $fields 2] != $level} {
-                    continue
-                }
-                if {[llength $fields] != 5 || ![is_number [lindex $fields 3]] || ![is_number [lindex $fields 4]]} {
-                    error "garbled line: $line"
-                }
-                dict set thirds [lindex $fields 1] [lrange $fields 3 4]
-            }
-        }
-    }
-    if {$response eq ""} {
-        error "no response line in $path"
-    }
+    lassign [read_harmonics $path] magnitudes thirds
+    set response [list [list [lindex $magnitudes 0] 0] {1 0} [list [lindex $magnitudes 1] 0]]
     set states [dict create]
-    dict for {state values} $phasors {
-        if {![dict exists $thirds $state]} {
-            error "state $state has no third harmonic at $level dBm"
+    dict for {state points} [read_phasors $path] {
+        foreach point $points {
+            if {[lindex $point 3] != $level} {
+                continue
+            }
+            if {![dict exists $thirds $state $level]} {
+                error "state $state has no third harmonic at $level dBm"
+            }
+            lassign [dict get $thirds $state $level] c3 s3
+            set log [dict create levels [dict create $level [concat [lrange $point 4 7] 0 0 $c3 $s3]]]
+            dict set states $state [harmonics $log $level $window]
         }
-        lassign $values in_c in_s out_c out_s
-        lassign [dict get $thirds $state] c3 s3
-        set log [dict create levels [dict create $level [list $in_c $in_s $out_c $out_s 0 0 $c3 $s3]]]
-        dict set states $state [harmonics $log $level $window]
     }
     return [list $response $states]
 }

@@ -1,10 +1,7 @@
 #!/usr/bin/env tclsh
 # Model coefficients from single-tone sweeps
 
-# a plain decimal number, so nan, inf and a failed measure's text are refused
-proc is_number {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # complex numbers as {re im}
 proc cmul {a b} {
@@ -62,13 +59,8 @@ proc read_fit_log {path} {
         set fields [regexp -all -inline {\S+} $line]
         switch -- [lindex $fields 0] {
             response {
-                if {[llength $fields] != 7} {
+                if {[llength $fields] != 7 || ![all_numbers [lrange $fields 1 end]]} {
                     error "model_fit: garbled line: $line"
-                }
-                foreach value [lrange $fields 1 end] {
-                    if {![is_number $value]} {
-                        error "model_fit: garbled line: $line"
-                    }
                 }
                 set pairs {}
                 foreach {re im} [lrange $fields 1 end] {
@@ -86,13 +78,8 @@ proc read_fit_log {path} {
                 dict set result nf_db [lindex $fields 2]
             }
             tone {
-                if {[llength $fields] != 10} {
+                if {[llength $fields] != 10 || ![all_numbers [lrange $fields 1 end]]} {
                     error "model_fit: garbled line: $line"
-                }
-                foreach value [lrange $fields 1 end] {
-                    if {![is_number $value]} {
-                        error "model_fit: garbled line: $line"
-                    }
                 }
                 dict set result levels [lindex $fields 1] [lrange $fields 2 end]
             }

@@ -1,9 +1,6 @@
 # Two-tone figures of the kobnc model testbench
 
-# a plain decimal number, so nan, inf and text are refused
-proc model_number {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # find a frequency in a list within a relative tolerance
 proc model_find {frequencies wanted} {
@@ -91,7 +88,7 @@ proc read_tones {path} {
         if {$state ni {off held} || $name ni {pad out}} {
             error "model_im3: garbled line: $line"
         }
-        if {![model_number $frequency] || ![model_number $amplitude] || $frequency <= 0 || $amplitude < 0} {
+        if {![is_number $frequency] || ![is_number $amplitude] || $frequency <= 0 || $amplitude < 0} {
             error "model_im3: garbled line: $line"
         }
         set frequency [expr {double($frequency)}]
@@ -170,7 +167,7 @@ proc read_samples {path} {
             error "model_im3: garbled line: $line"
         }
         lassign $line tag state time value
-        if {$state ni {off held} || ![model_number $time] || ![model_number $value]} {
+        if {$state ni {off held} || ![is_number $time] || ![is_number $value]} {
             error "model_im3: garbled line: $line"
         }
         dict lappend samples $state [expr {double($value)}]

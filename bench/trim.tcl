@@ -2,6 +2,7 @@
 # V_pd code trim
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench common.tcl]
 set states {off 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 set groups 4
 
@@ -11,15 +12,13 @@ proc fail {message} {
 }
 
 # read the run's settings
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set; run it as signoff sim signoff/kobnc.toml trim --corner tt"
-    }
+if {[catch {signoff_settings trim} settings]} {
+    fail $settings
 }
-set header $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
-set folder $env(SIGNOFF_DIR)
-set corner $env(SIGNOFF_CORNER)
+set header [dict get $settings SIGNOFF_HEADER]
+set netlist [dict get $settings SIGNOFF_NETLIST]
+set folder [dict get $settings SIGNOFF_DIR]
+set corner [dict get $settings SIGNOFF_CORNER]
 
 # write one deck for a group of states
 proc deck {states} {
@@ -64,44 +63,25 @@ for {set first 0} {$first < [llength $states]} {incr first $size} {
     set handle [open $name.sp w]
     puts -nonewline $handle [deck [lrange $states $first [expr {$first + $size - 1}]]]
     close $handle
-    file delete -force $name.rc
-    exec sh -c "cd [file dirname $name] && ngspice -b [file tail $name].sp > [file tail $name].log 2>&1; echo \$? > [file tail $name].rc" &
     lappend runs $name
 }
-set waited 0
-foreach name $runs {
-    while {![file exists $name.rc] || [file size $name.rc] == 0} {
-        after 1000
-        incr waited
-        if {$waited > 3600} {
-            fail "the runs took over an hour"
-        }
-    }
+if {[catch {run_side_by_side $runs 60} message]} {
+    fail $message
 }
 
 # collect the IIP3 of every state
 set iip3 [dict create]
 foreach name $runs {
-    set handle [open $name.rc]
-    set status [string trim [read $handle]]
-    close $handle
-    set handle [open $name.log]
-    set log [read $handle]
-    close $handle
+    if {[catch {checked_log $name} log]} {
+        fail $log
+    }
     foreach line [split $log \n] {
-        if {[regexp {^(Error|error):} $line] || [string match "no figure:*" $line]} {
-            puts $line
-            fail "[file tail $name].sp failed; see $name.log"
-        }
         if {[regexp {^state (\S+) iip3_dbm = (\S+)$} $line -> state value]} {
             if {![string is double -strict $value]} {
                 fail "garbled line in [file tail $name].log: $line"
             }
             dict set iip3 $state $value
         }
-    }
-    if {$status != 0} {
-        fail "ngspice stopped with status $status; see $name.log"
     }
 }
 foreach state $states {
