@@ -136,7 +136,8 @@ top.sp (whole circuit), buffer_off.sp (buffer off into grounded loads), twotone.
 trim.tcl (the trim), model.tcl (the model fit and its two-tone run, with model_fit.tcl,
 model_im3.tcl and model_tb.sv), a3.sp with a3_fit.tcl, and core.sp (the core alone, for its drawn
 configuration). common.tcl holds what the command benches and the fits share: the settings, the
-side-by-side ngspice runs, their log checks and the number check. Each prints its figures only when the operating point holds: the reference between
+side-by-side ngspice runs, their log checks and the number check. Each testbench prints its figures
+only when the operating point holds: the reference between
 25 and 90 uA, the start-up device under 1% of it, and the CG and CS branches on their mirror ratios
 (I1/ib1 within 14.8 to 30.8, I2/ib2 within 35.8 to 66.4). The measurements are ngspice control files
 in bench/measure/, with known-answer tests in tests/cases/.
