@@ -34,8 +34,8 @@ XMsense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 a
 XMstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1 ps=1
 
 * output mirrors
-XMmir1 mid1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=20 ad=21.3 as=21.3 pd=13.1 ps=13.1
-XMcasc1 ib1 pcasc mid1 vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=20 ad=21.3 as=21.3 pd=13.1 ps=13.1
+XMmir1 mid1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=40 ad=41.6 as=41.6 pd=18.9 ps=18.9
+XMcasc1 ib1 pcasc mid1 vdd sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=40 ad=41.6 as=41.6 pd=18.9 ps=18.9
 XMmir2 mid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=210 l=1 nf=30 ad=31.5 as=31.5 pd=16 ps=16
 XMcasc2 ib2 pcasc mid2 vdd sky130_fd_pr__pfet_01v8 w=210 l=0.5 nf=30 ad=31.5 as=31.5 pd=16 ps=16
 * 10 uA into the DAC string

@@ -16,10 +16,13 @@ XRsense4 sense3 sense vss sky130_fd_pr__res_high_po w=0.35 l=24.2
 
 * CS bias current copy
 * The same units and cascode as the core's CS bias mirror, so the copy sees the mirror's own drain voltage.
-XMcopya copymid vb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcopyb copymid vb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcopyca copy vcas copymid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcopycb copy vcas copymid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Drawn as the mirror is: each pair at the centre of a run of ten, four dummies a side.
+XMcopya copymid vb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.66 as=0.66 pd=4.33 ps=4.33 sa=2.23 sb=2.71
+XMcopyb copymid vb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.66 as=0.66 pd=4.33 ps=4.33 sa=2.71 sb=2.23
+XMcopyca copy vcas copymid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.66 as=0.66 pd=4.33 ps=4.33 sa=2.23 sb=2.71
+XMcopycb copy vcas copymid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.66 as=0.66 pd=4.33 ps=4.33 sa=2.71 sb=2.23
+XMcopycda copymid vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.66 as=0.66 pd=4.33 ps=4.33 sa=1.75 sb=3.19
+XMcopycdb copymid vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.66 as=0.66 pd=4.33 ps=4.33 sa=3.19 sb=1.75
 
 * Select by bus_sel0
 * Two switches in series drop under 0.17 V at 150 uA at ss

@@ -3,17 +3,24 @@
 
 * CG input device
 * 2 mA at 42 uA/um, gm+gmb near 20 mS
-XM1 outp g1 rf_in vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+* M1 and its replica share one diffusion run on rf_in: two dummies, eight
+* M1 fingers, the two replica fingers, eight M1 fingers, two dummies.
+XM1a outp g1 rf_in vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=3.48 pd=26.32 ps=26.32 sa=1.27 sb=6.07 sd=0.33
+XM1b outp g1 rf_in vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=3.48 pd=26.32 ps=26.32 sa=6.07 sb=1.27 sd=0.33
+* The inner dummy at each run end sits between M1's outer source and a vss
+* strip, so it is an off device on rf_in; the outer dummies are all on vss.
+XM1da rf_in vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 sa=0.79 sb=9.91
+XM1db rf_in vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 sa=9.91 sb=0.79
 * R1, 190 ohm
 XR1a outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
 XR1b outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
 
 * M1 gate bias
-* M1 has 16 replica fingers, not 20, because its drain sits 0.45 V above the
-* replica's and DIBL adds about 25% to its current.
-XM1r ib1 ib1 src1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* Lin's 39.3 ohm scaled to 100 uA
-XRsrc1 src1 vss vss sky130_fd_pr__res_high_po w=2.85 l=4.8
+* The replica's source is rf_in itself, so no DC path that the board gives rf_in
+* moves M1 against it. Its two fingers sit at the centre of M1's run, and I1/ib1
+* is near 11.4 rather than 8, because M1's drain sits about 0.4 V above the
+* replica's and DIBL adds about 40% to its current.
+XM1r ib1 ib1 rf_in vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.29 ps=6.58 sa=5.11 sb=5.11 sd=0.33
 XRg1 ib1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 * gate decoupling, 4.4 pF
 XCg1a g1 vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
@@ -27,12 +34,12 @@ XCc2b g2 rf_in sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCc2c g2 rf_in sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XRg2 vb2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=60
 * 7.5 mA at 19 uA/um, g3 small and compressive
-XM2_1 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-XM2_2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-XM2_3 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-XM2_4 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+XM2_1 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 sa=0.31 sb=0.31 sd=0.33
+XM2_2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 sa=0.31 sb=0.31 sd=0.33
+XM2_3 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 sa=0.31 sb=0.31 sd=0.33
+XM2_4 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 sa=0.31 sb=0.31 sd=0.33
 * cascode
-XMcas outn vcas d2 vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100 ad=58.0 as=59.16 pd=429.0 ps=437.58
+XMcas outn vcas d2 vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100 ad=58.0 as=59.16 pd=429.0 ps=437.58 sa=0.31 sb=0.31 sd=0.33
 XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * R2, 48 ohm
 XR2a outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
@@ -44,10 +51,16 @@ XR2f outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
 
 * CS bias mirror
 * Copy M2 and its cascode at 1:50, so the diode drain sits at M2's drain voltage.
-XMb2a db2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMb2b db2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMb2ca ib2 vcas db2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMb2cb ib2 vcas db2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each pair of mirror fingers sits at the centre of its own run of ten, four
+* dummies a side, which puts their stress within about 3% of an M2 unit's
+* average at every corner; an isolated finger carries about 0.6 of it.
+XMb2a db2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.66 as=0.66 pd=4.33 ps=4.33 sa=2.23 sb=2.71
+XMb2b db2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.66 as=0.66 pd=4.33 ps=4.33 sa=2.71 sb=2.23
+XMb2ca ib2 vcas db2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.66 as=0.66 pd=4.33 ps=4.33 sa=2.23 sb=2.71
+XMb2cb ib2 vcas db2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.66 as=0.66 pd=4.33 ps=4.33 sa=2.71 sb=2.23
+* The cascode run's inner dummies sit between db2 and vss strips, off.
+XMb2cda db2 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.66 as=0.66 pd=4.33 ps=4.33 sa=1.75 sb=3.19
+XMb2cdb db2 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.66 as=0.66 pd=4.33 ps=4.33 sa=3.19 sb=1.75
 * The link keeps ib2 and vb2 as separate pins on one net.
 XRb2 ib2 vb2 vss sky130_fd_pr__res_high_po w=1.41 l=2
 

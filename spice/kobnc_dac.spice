@@ -2,8 +2,10 @@
 .subckt kobnc_dac vdd vss ibd ibt code0 code1 code2 code3 pd_off vpd
 
 * track M2's threshold
-* M2's length at 0.25 uA/um (50 uA), and 30 um2 holds its offset to about 0.05 code
-XMtrack ibt ibt vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+* Two units drawn exactly as M2's, 200 um at 0.25 uA/um (50 uA), so stress and
+* length follow M2; 200 um2 holds its offset to about 0.05 code.
+XMtrack_1 ibt ibt vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 sa=0.31 sb=0.31 sd=0.33
+XMtrack_2 ibt ibt vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 sa=0.31 sb=0.31 sd=0.33
 
 * scale it by 0.76
 * The best V_pd moves about 0.76 times as far as M2's threshold does. Ra is drawn narrow, so the
