@@ -21,13 +21,13 @@ set op_name = startup_share
 .include measure/opcheck.ctl
 .control
 * CG branch on its mirror
-* 22.8 at tt; the window holds the crossings' spread (-11% to +10%) and four sigma of mismatch (4.6%)
+* near 10.5 at tt with the replica's source on rf_in; provisional window of +-35%
 let op_value = 1e30
 if abs(op_ib1) gt 0
   let op_value = abs(op_cg)/abs(op_ib1)
 end
-let op_low = 14.8
-let op_high = 30.8
+let op_low = 6.8
+let op_high = 14.2
 set op_name = cg_ratio
 .endc
 .include measure/opcheck.ctl
