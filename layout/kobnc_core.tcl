@@ -4,8 +4,7 @@
 # width is the total over its fingers, as in the netlist.
 set size(M1)    {w 48 l 0.15 nf 16}
 set size(R1)    {w 5.73 l 5.42 count 2}
-set size(M1r)   {w 3 l 0.15 nf 1}
-set size(Rsrc1) {w 2.85 l 4.8}
+set size(M1r)   {w 6 l 0.15 nf 2}
 set size(Rg1)   {w 0.35 l 20}
 set size(Cg1)   {w 27 l 27 count 3}
 set size(Cc2)   {w 27 l 27 count 3}
@@ -17,11 +16,11 @@ set size(R2)    {w 5.73 l 3.8 count 6}
 set size(Mb2)   {w 4 l 0.15 nf 1 count 2}
 set size(Mb2c)  {w 4 l 0.15 nf 1 count 2}
 set size(Rb2)   {w 1.41 l 2}
-set size(Cpad)  {w 17 l 17 count 2}
+set size(Cpad)  {w 15 l 15 count 2}
 set size(Cpd)   {w 20 l 20}
 set size(Rpd)   {w 0.35 l 60}
 set size(Mpd)   {w 54 l 0.3 nf 18}
-set size(Mtrack) {w 200 l 0.15 nf 40}
+set size(Mtrack) {w 100 l 0.15 nf 25 count 2}
 set size(Ra)    {w 0.35 l 20 count 4}
 set size(Rb)    {w 1.41 l 4.75 count 11}
 set size(Ru)    {w 1.41 l 4.75 count 16}
@@ -31,6 +30,30 @@ set size(Msw)   {w 1 l 0.15 nf 1}
 
 # The CS row dummies have no netlist entry: every terminal is on vss.
 set size(Mdummy) {w 8 l 0.15 nf 2}
+
+# Shared-diffusion runs, by the net of each strip and each gate, west to east.
+# M1's run: two dummies, eight M1 fingers, the replica pair on its own centre
+# strip, eight M1 fingers, two dummies.
+set m1_strips [concat {vss vss} [lrepeat 4 rf_in outp] {rf_in ib1} [lrepeat 4 rf_in outp] {rf_in vss vss}]
+set m1_gates [concat {vss vss} [lrepeat 8 g1] {ib1 ib1} [lrepeat 8 g1] {vss vss}]
+# The CS mirror and its cascode: the two fingers at the centre of ten, four
+# dummies a side, at M2's pitch.
+set mb_strips [concat [lrepeat 5 vss] db2 [lrepeat 5 vss]]
+set mb_gates [concat [lrepeat 4 vss] {vb2 vb2} [lrepeat 4 vss]]
+set mbc_strips [concat [lrepeat 4 vss] {db2 ib2 db2} [lrepeat 4 vss]]
+set mbc_gates [concat [lrepeat 4 vss] {vcas vcas} [lrepeat 4 vss]]
+
+# check each device's fingers in its run against its size
+foreach {name run_size gates net} [list M1 M1 $m1_gates g1 M1r M1 $m1_gates ib1 \
+        Mb2 Mb2 $mb_gates vb2 Mb2c Mb2c $mbc_gates vcas] {
+    set entry $size($name)
+    set count [expr {[dict exists $entry count] ? [dict get $entry count] : 1}]
+    set finger [expr {[dict get $size($run_size) w] / double([dict get $size($run_size) nf])}]
+    set drawn [expr {[llength [lsearch -all $gates $net]] * $finger}]
+    if {abs($drawn - [dict get $entry w] * $count) > 1e-6} {
+        error "$name: $drawn um drawn in its run, [expr {[dict get $entry w] * $count}] um in the netlist"
+    }
+}
 
 # set the paths
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -100,8 +123,8 @@ proc path {layer width points} {
     }
 }
 
-proc pin {name layer x y} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+proc pin {name layer x y {half_x 0.1} {half_y 0.1}} {
+    box values [um [expr {$x - $half_x}]] [um [expr {$y - $half_y}]] [um [expr {$x + $half_x}]] [um [expr {$y + $half_y}]]
     label $name c $layer
     port make
 }
@@ -213,6 +236,12 @@ proc mos_parameters {entry {units 1}} {
     return [list w $w l [dict get $entry l] nf $nf]
 }
 
+# Generator parameters for a shared-diffusion run at a device's finger size.
+proc run_parameters {entry gates} {
+    set w [expr {[dict get $entry w] / double([dict get $entry nf])}]
+    return [list w $w l [dict get $entry l] nf [llength $gates]]
+}
+
 # The diffusion contacts of a placed MOS, left to right.
 proc strips {instance} {
     set found {}
@@ -311,7 +340,12 @@ proc wire_unit {instance upper} {
 proc island {unit bar {up 0}} {
     lassign [dict get $unit $bar] x1 y1 x2 y2
     set x1 [expr {[dict get $unit strap] + 0.55}]
-    if {$bar eq "upper"} {set y1 [expr {$y1 + 0.05}]} else {set y2 [expr {$y2 - 0.05}]}
+    return [island_over [list $x1 $y1 $x2 $y2] $bar $up]
+}
+
+proc island_over {bar half up} {
+    lassign $bar x1 y1 x2 y2
+    if {$half eq "upper"} {set y1 [expr {$y1 + 0.05}]} else {set y2 [expr {$y2 - 0.05}]}
     rect m3 $x1 $y1 $x2 $y2
     rect via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
     if {$up} {
@@ -326,6 +360,11 @@ proc straps {unit bar y count {width 0.5}} {
     lassign [dict get $unit $bar] x1 y1 x2 y2
     set left [expr {[dict get $unit strap] + 0.75}]
     set right [expr {$x2 - 0.25}]
+    return [straps_over [dict get $unit $bar] $bar $left $right $y $count $width]
+}
+
+proc straps_over {bar half left right y count width} {
+    lassign $bar x1 y1 x2 y2
     set places {}
     for {set i 0} {$i < $count} {incr i} {
         if {$count == 1} {
@@ -334,17 +373,176 @@ proc straps {unit bar y count {width 0.5}} {
             set x [expr {$left + ($right - $left) * $i / ($count - 1.0)}]
         }
         set x [grid $x]
-        set half [expr {$width / 2.0}]
-        rect via2 [expr {$x - $half + 0.06}] [expr {$y1 + 0.05}] [expr {$x + $half - 0.06}] [expr {$y2 - 0.05}]
-        set from [expr {$bar eq "upper" ? $y1 + 0.05 : $y2 - 0.05}]
+        set half_width [expr {$width / 2.0}]
+        rect via2 [expr {$x - $half_width + 0.06}] [expr {$y1 + 0.05}] [expr {$x + $half_width - 0.06}] [expr {$y2 - 0.05}]
+        set from [expr {$half eq "upper" ? $y1 + 0.05 : $y2 - 0.05}]
         if {$y > $from} {
-            rect m3 [expr {$x - $half}] [expr {$y1}] [expr {$x + $half}] $y
+            rect m3 [expr {$x - $half_width}] [expr {$y1}] [expr {$x + $half_width}] $y
         } else {
-            rect m3 [expr {$x - $half}] $y [expr {$x + $half}] $y2
+            rect m3 [expr {$x - $half_width}] $y [expr {$x + $half_width}] $y2
         }
         lappend places $x
     }
     return $places
+}
+
+# Wire a run whose fingers belong to different devices, from the net of each
+# strip and each gate, west to east. A strip goes to the upper metal2 bar if
+# its net is in upper and to the lower one otherwise, and a bar breaks where
+# its net changes. A gate on the net of a strip beside it is tied to that
+# strip on metal1. The other gates go to metal2 rows above and below the run,
+# one net to a row, each ending in a via2 pad at the west or the east strap
+# as ends gives; rows that end at the same strap are joined on metal3.
+proc wire_run {instance strip_nets gate_nets upper ends} {
+    set list [strips $instance]
+    if {[llength $list] != [llength $strip_nets] || [llength $list] != [llength $gate_nets] + 1} {
+        error "[lindex $instance 0] has [llength $list] strips, not [llength $strip_nets] strip and [llength $gate_nets] gate nets"
+    }
+    lassign [lindex $list 0] -> ylow -> yhigh
+    set ylow [expr {$ylow - 0.06}]
+    set yhigh [expr {$yhigh + 0.06}]
+    set ymid [expr {($ylow + $yhigh) / 2.0}]
+    set xs {}
+    foreach strip $list {lappend xs [lindex [centre $strip] 0]}
+    set result [dict create w [expr {[lindex $xs 0] - 0.7}] e [expr {[lindex $xs end] + 0.7}] \
+        first [lindex $xs 0] last [lindex $xs end] ylow $ylow yhigh $yhigh ring [ring $instance]]
+
+    # sort the gate contacts into tied and routed, by row
+    set rows [dict create top {} bottom {}]
+    foreach pad [lsort -command by_x [shapes_of $instance polycont]] {
+        lassign [centre $pad] x y
+        set finger 0
+        while {[lindex $xs [expr {$finger + 1}]] < $x} {incr finger}
+        set net [lindex $gate_nets $finger]
+        set side [expr {$y > $ymid ? "top" : "bottom"}]
+        set tie ""
+        foreach strip [list $finger [expr {$finger + 1}]] {
+            if {$tie eq "" && [lindex $strip_nets $strip] eq $net} {set tie $strip}
+        }
+        dict lappend rows $side [list $x $net $pad $tie]
+    }
+
+    # tie gates to their strips: the strip's metal1 runs on to the contact
+    foreach side {top bottom} {
+        foreach item [dict get $rows $side] {
+            lassign $item x net pad tie
+            if {$tie eq ""} continue
+            lassign $pad px1 py1 px2 py2
+            set xt [lindex $xs $tie]
+            if {$side eq "top"} {
+                rect m1 [expr {$xt - 0.115}] [expr {$yhigh - 0.1}] [expr {$xt + 0.115}] [expr {$py2 + 0.03}]
+            } else {
+                rect m1 [expr {$xt - 0.115}] [expr {$py1 - 0.03}] [expr {$xt + 0.115}] [expr {$ylow + 0.1}]
+            }
+            rect m1 $xt [expr {$py1 - 0.03}] $x [expr {$py2 + 0.03}]
+        }
+    }
+
+    # gate rows: metal1 over each group of routed contacts, metal2 to the strap
+    foreach side {top bottom} {
+        set routed {}
+        set groups {}
+        set group {}
+        foreach item [dict get $rows $side] {
+            if {[lindex $item 3] eq ""} {
+                lappend routed $item
+                lappend group $item
+            } elseif {[llength $group]} {
+                lappend groups $group
+                set group {}
+            }
+        }
+        if {[llength $group]} {lappend groups $group}
+        if {![llength $routed]} continue
+        set nets [lsort -unique [lmap item $routed {lindex $item 1}]]
+        if {[llength $nets] > 1} {error "[lindex $instance 0]: the $side row carries $nets"}
+        lassign [lindex $routed 0 2] x1 y1 x2 y2
+        if {$side eq "top"} {
+            set y1 [expr {$y1 - 0.03}]
+            set y2 [expr {$y1 + 0.26}]
+        } else {
+            set y2 [expr {$y2 + 0.03}]
+            set y1 [expr {$y2 - 0.26}]
+        }
+        foreach group $groups {
+            rect m1 [expr {[lindex $group 0 0] - 0.25}] $y1 [expr {[lindex $group end 0] + 0.25}] $y2
+        }
+        foreach item $routed {
+            set x [lindex $item 0]
+            rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        }
+        set strap [dict get $result [dict get $ends $side]]
+        if {[dict get $ends $side] eq "w"} {
+            rect m2 [expr {$strap - 0.21}] $y1 [expr {[lindex $routed end 0] + 0.25}] $y2
+        } else {
+            rect m2 [expr {[lindex $routed 0 0] - 0.25}] $y1 [expr {$strap + 0.21}] $y2
+        }
+        set yc [expr {($y1 + $y2) / 2.0}]
+        rect m2 [expr {$strap - 0.21}] [expr {$yc - 0.21}] [expr {$strap + 0.21}] [expr {$yc + 0.21}]
+        rect m3 [expr {$strap - 0.2}] [expr {$yc - 0.2}] [expr {$strap + 0.2}] [expr {$yc + 0.2}]
+        rect via2 [expr {$strap - 0.14}] [expr {$yc - 0.14}] [expr {$strap + 0.14}] [expr {$yc + 0.14}]
+        dict set result $side $yc
+    }
+    if {[dict exists $result top] && [dict exists $result bottom] && [dict get $ends top] eq [dict get $ends bottom]} {
+        set strap [dict get $result [dict get $ends top]]
+        rect m3 [expr {$strap - 0.2}] [dict get $result bottom] [expr {$strap + 0.2}] [dict get $result top]
+    }
+
+    # diffusion bars, each strip's via1 in its own half as in wire_unit
+    set bars {}
+    foreach half {upper lower} {
+        if {$half eq "upper"} {
+            set y1 [expr {$ymid + 0.15}]
+            set y2 [expr {$yhigh - 0.1}]
+            set v1 [expr {$ymid + 0.18}]
+            set v2 [expr {$yhigh - 0.13}]
+        } else {
+            set y1 [expr {$ylow + 0.1}]
+            set y2 [expr {$ymid - 0.15}]
+            set v1 [expr {$ylow + 0.13}]
+            set v2 [expr {$ymid - 0.18}]
+        }
+        set net ""
+        foreach x $xs strip_net $strip_nets {
+            if {($strip_net in $upper) != ($half eq "upper")} continue
+            if {$strip_net ne $net} {
+                if {$net ne ""} {lappend bars [list $net $half [list $bx1 $y1 $bx2 $y2]]}
+                set net $strip_net
+                set bx1 [expr {$x - 0.13}]
+            }
+            set bx2 [expr {$x + 0.13}]
+            rect m1 [expr {$x - 0.13}] [expr {$v1 - 0.03}] [expr {$x + 0.13}] [expr {$v2 + 0.03}]
+            rect via1 [expr {$x - 0.13}] $v1 [expr {$x + 0.13}] $v2
+        }
+        if {$net ne ""} {lappend bars [list $net $half [list $bx1 $y1 $bx2 $y2]]}
+    }
+    foreach bar $bars {rect m2 {*}[lindex $bar 2]}
+    dict set result bars $bars
+    return $result
+}
+
+# The bars of a wired run on one net, west to east.
+proc bars_of {run net} {
+    set found {}
+    foreach bar [dict get $run bars] {
+        if {[lindex $bar 0] eq $net} {lappend found $bar}
+    }
+    if {![llength $found]} {error "no bar on $net"}
+    return $found
+}
+
+proc run_island {bar {up 0}} {
+    lassign $bar net half rect
+    return [island_over $rect $half $up]
+}
+
+# Straps over one bar of a run, kept 0.25 um in from its ends.
+proc run_straps {bar y count {width 0.5}} {
+    lassign $bar net half rect
+    lassign $rect x1 y1 x2 y2
+    set left [expr {min($x1 + 0.25, ($x1 + $x2) / 2.0)}]
+    set right [expr {max($x2 - 0.25, ($x1 + $x2) / 2.0)}]
+    return [straps_over $rect $half $left $right $y $count $width]
 }
 
 # A metal3 to metal4 via on a strap or strip end, 0.32 square.
@@ -404,21 +602,21 @@ set top kobnc_core
 load $top
 
 # draw one cell for each device size
-device kobnc_m1 sky130_fd_pr__nfet_01v8 [mos_parameters $size(M1)]
+# XMtrack's units are M2's own cell.
+if {[mos_parameters $size(Mtrack)] ne [mos_parameters $size(M2)]} {error "XMtrack's unit differs from M2's"}
+device kobnc_m1 sky130_fd_pr__nfet_01v8 [run_parameters $size(M1) $m1_gates]
 device kobnc_m2 sky130_fd_pr__nfet_01v8 [mos_parameters $size(M2)]
 device kobnc_mcas sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mcas) [dict get $size(Mcas) units]]
-device kobnc_mb sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mb2)]
-device kobnc_mbc sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mb2c)]
+device kobnc_mb sky130_fd_pr__nfet_01v8 [run_parameters $size(Mb2) $mb_gates]
+device kobnc_mbc sky130_fd_pr__nfet_01v8 [run_parameters $size(Mb2c) $mbc_gates]
 device kobnc_dummy sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mdummy)]
-device kobnc_m1r sky130_fd_pr__nfet_01v8 [mos_parameters $size(M1r)]
 device kobnc_mpd sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mpd)]
-device kobnc_mtrack sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mtrack)]
 foreach name {R1 R2} {
     set entry $size($name)
     device kobnc_[string tolower $name] [resistor_generator [dict get $entry w]] \
         [list w [dict get $entry w] l [dict get $entry l] nx [dict get $entry count]]
 }
-foreach name {Rsrc1 Rg1 Rg2 Rb2 Rpd} {
+foreach name {Rg1 Rg2 Rb2 Rpd} {
     set entry $size($name)
     device kobnc_[string tolower $name] [resistor_generator [dict get $entry w]] \
         [list w [dict get $entry w] l [dict get $entry l]]
@@ -433,9 +631,12 @@ foreach name {Cg1 Cc2 Cpad Ccas Cpd} {
 # floorplan
 # The core is mirrored about x = 0 where rf_in runs on metal5: the CG side
 # (M1, R1, pk1) lies west and the CS side (M2, cascode, R2, pk2) east, with
-# the MIM columns Cg1 and Cc2 either side of the axis. XMtrack sits under the
-# CS row, just below the g2 and vb2 lines, with Rg2 under it. The DAC, Mpd,
-# Cpd and Rpd lie south of the vss bus.
+# the MIM columns Cg1 and Cc2 either side of the axis. M1 and its replica
+# share one run. The CS mirror is the centre of M2's row and its cascode the
+# centre of the cascode row. XMtrack's two M2 units sit under the CS row,
+# just below the g2 and vb2 lines, with Rg2 under them, and a metal5 sheet
+# joins the row's source plate to the vss bus over all of them. The DAC,
+# Mpd, Cpd and Rpd lie south of the vss bus.
 set ycs 0.0
 set ycas 8.5
 set xcs 40.0
@@ -448,8 +649,8 @@ set out_bottom 13.8
 set ibt_x 36.5
 set ibt_y [expr {[lindex $vss_bus 0] - 3.75}]
 
-# place the CS row: dummy, M2 M2, Mb Mb, M2 M2, dummy
-set order {dummy M2_1 M2_2 Mb2a Mb2b M2_3 M2_4 dummy}
+# place the CS row: dummy, M2 M2, mirror run, M2 M2, dummy
+set order {dummy M2_1 M2_2 Mb2 M2_3 M2_4 dummy}
 set cursor $xcs
 set row {}
 foreach name $order {
@@ -461,36 +662,40 @@ foreach name $order {
     set probe [list $cell 0 0 0]
     set left [expr {min([lindex [ring $probe] 0], [lindex [centre [lindex [strips $probe] 0]] 0] - 0.92)}]
     set right [lindex [ring $probe] 2]
+    if {$name eq "Mb2"} {
+        set right [expr {max($right, [lindex [centre [lindex [strips $probe] end]] 0] + 0.92)}]
+    }
     set x [grid [expr {$cursor - $left}]]
     lappend row $name [place $cell $x $ycs]
     set cursor [expr {$x + $right + 1.0}]
 }
 set row_end $cursor
 
-# place the cascode row above, unit by unit over M2 and Mb
+# place the cascode row above, unit by unit over M2 and the mirror
 set cascode {}
 foreach {name instance} $row {
     set x [lindex $instance 1]
     switch -glob -- $name {
         M2_* {lappend cascode Mcas[string index $name end] [place kobnc_mcas $x $ycas]}
-        Mb2a {lappend cascode Mb2ca [place kobnc_mbc $x $ycas]}
-        Mb2b {lappend cascode Mb2cb [place kobnc_mbc $x $ycas]}
+        Mb2  {lappend cascode Mb2c [place kobnc_mbc $x $ycas]}
     }
 }
 
 # wire the CS row
-# The sources sit on the vss plate, metal4 and metal5 over the row joined
-# by a via4 array, tied to the metal5 vss bus at both row ends. Only
-# capacitance is extracted, so its resistance is a hand figure:
-#   plate: met4 0.047 and met5 0.029 ohm/sq in parallel, 0.018 ohm/sq;
-#     79 um by 6.4 um is 12.4 squares, 0.22 ohm end to end, and fed from
-#     both ends with the source current spread along the row the mean drop
-#     is a twelfth of that, 0.019 ohm
+# The sources sit on the vss plate, metal4 and metal5 over the row joined by
+# a via4 array. A metal5 sheet the width of the plate carries it down to the
+# vss bus, and the vss pin is the stretch of bus under the sheet, so the top
+# level meets the supply where M2's current lands. Only capacitance is
+# extracted, so the resistance from M2's sources to the pin is estimated here:
 #   sources: each M2 unit reaches the plate through 120 via2 and 120 via3
 #     cuts of 3.41 ohm, 0.057 ohm, and the four units 0.014 ohm
-#   ties: met5 8 um wide and 28 um long to the bus, 3.5 squares or 0.10 ohm
-#     each, 0.05 ohm for the two
-#   total 0.083 ohm, so gm2 * Rw is about 0.7% with gm2 near 80 mS.
+#   plate and sheet: met5 at 0.029 ohm/sq, 81 um wide, from the source
+#     islands 23 um down to the pin's centre line, 0.29 squares or 0.008
+#     ohm straight down, and 0.009 ohm by a resistive grid of the sheet fed
+#     over the four units' stretches
+#   total 0.023 ohm, so gm2 * Rw is about 0.2% with gm2 near 80 mS.
+# The same grid gives 0.035 ohm for the sheet, 0.049 ohm in all, if the top
+# level lands on only 2.5 um at the middle of the pin.
 set plate [list [expr {$xcs - 4.5}] -3.2 [expr {$row_end + 3.5}] 3.2]
 rect m4 {*}$plate
 rect m5 {*}$plate
@@ -500,8 +705,10 @@ set g2_straps {}
 set vb2_straps {}
 set d2_places {}
 foreach {name instance} $row {
-    set unit [wire_unit $instance 0]
-    set strap [dict get $unit strap]
+    if {$name ne "Mb2"} {
+        set unit [wire_unit $instance 0]
+        set strap [dict get $unit strap]
+    }
     switch -glob -- $name {
         dummy {
             island $unit upper 1
@@ -515,12 +722,17 @@ foreach {name instance} $row {
             via3_at $strap [expr {[lindex $g_line 0] + 0.5}]
             lappend g2_straps $strap
         }
-        Mb2* {
-            island $unit lower 1
-            lappend d2_places $name [straps $unit upper [expr {$ycas - 0.3}] 1]
-            path m3 0.4 [list $strap [dict get $unit bottom] $strap [expr {[lindex $vb2_line 0] + 0.1}]]
-            via3_at $strap [expr {[lindex $vb2_line 0] + 0.5}]
-            lappend vb2_straps $strap
+        Mb2 {
+            set run [wire_run $instance $mb_strips $mb_gates {db2} {bottom w top e}]
+            run_island [lindex [bars_of $run vss] 0] 1
+            lappend d2_places db2 [run_straps [lindex [bars_of $run db2] 0] [expr {$ycas - 0.3}] 1]
+            # Mb2a's gate leaves by the bottom row at the west strap, Mb2b's by the top row at the east one
+            foreach {side end} {bottom w top e} {
+                set x [dict get $run $end]
+                path m3 0.4 [list $x [dict get $run $side] $x [expr {[lindex $vb2_line 0] + 0.1}]]
+                via3_at $x [expr {[lindex $vb2_line 0] + 0.5}]
+                lappend vb2_straps $x
+            }
         }
     }
 }
@@ -528,6 +740,21 @@ foreach {name instance} $row {
 # wire the cascode row: sources from the straps below, drains up to outn, gates to vcas
 set vcas_straps {}
 foreach {name instance} $cascode {
+    if {$name eq "Mb2c"} {
+        set run [wire_run $instance $mbc_strips $mbc_gates {ib2} {bottom w top e}]
+        foreach {side end} {bottom w top e} {
+            set x [dict get $run $end]
+            path m3 0.4 [list $x [dict get $run $side] $x [expr {[lindex $vcas_line 1] - 0.1}]]
+            via3_at $x [expr {[lindex $vcas_line 1] - 0.4}]
+            lappend vcas_straps $x
+        }
+        set ib2_places [run_straps [lindex [bars_of $run ib2] 0] [expr {$ib2_y + 0.35}] 1]
+        # take the dummies' vss strips down to the plate
+        foreach bar [bars_of $run vss] {
+            foreach x [run_straps $bar 2.5 1 0.4] {via3_at $x 2.75}
+        }
+        continue
+    }
     set unit [wire_unit $instance 0]
     set strap [dict get $unit strap]
     lassign [dict get $unit lower] x1 y1 x2 y2
@@ -535,35 +762,24 @@ foreach {name instance} $cascode {
     path m3 0.4 [list $strap [dict get $unit top] $strap [expr {[lindex $vcas_line 1] - 0.1}]]
     via3_at $strap [expr {[lindex $vcas_line 1] - 0.4}]
     lappend vcas_straps $strap
-    if {[string match Mcas* $name]} {
-        foreach x [straps $unit upper [expr {$out_bottom + 0.8}] 5] {
-            via3_at $x [expr {$out_bottom + 0.4}]
-        }
-    } else {
-        set ib2_strap [straps $unit upper [expr {$ib2_y + 0.35}] 1]
-        lappend ib2_places [lindex $ib2_strap 0]
+    foreach x [straps $unit upper [expr {$out_bottom + 0.8}] 5] {
+        via3_at $x [expr {$out_bottom + 0.4}]
     }
 }
 
-# land the d2 and db2 straps on the cascode sources, and join the units on metal4
+# land the d2 and db2 straps on the cascode sources, and join the M2 units on metal4
 set d2_y 4.4
-set db2_y 5.65
 set d2_all {}
-set db2_all {}
 foreach {name places} $d2_places {
     foreach x $places {
         rect via2 [expr {$x - 0.19}] [expr {$ycas - 1.8}] [expr {$x + 0.19}] [expr {$ycas - 0.35}]
-        if {[string match M2_* $name]} {
+        if {$name ne "db2"} {
             via3_at $x $d2_y
             lappend d2_all $x
-        } else {
-            via3_at $x $db2_y
-            lappend db2_all $x
         }
     }
 }
 rect m4 [expr {[lindex $d2_all 0] - 0.3}] [expr {$d2_y - 0.4}] [expr {[lindex $d2_all end] + 0.3}] [expr {$d2_y + 0.4}]
-rect m4 [expr {[lindex $db2_all 0] - 0.2}] [expr {$db2_y - 0.25}] [expr {[lindex $db2_all end] + 0.2}] [expr {$db2_y + 0.25}]
 
 # place the MIM columns either side of the axis
 set column_y 20.0
@@ -594,27 +810,34 @@ rect m4 [expr {$px2 - 1.0}] {*}[lrange $g_line 0 0] [expr {[lindex $g2_straps en
 set rb2_x [expr {$row_end + 7.0}]
 rect m4 [expr {[lindex $vb2_straps 0] - 0.3}] [lindex $vb2_line 0] [expr {$rb2_x - 1.0}] [lindex $vb2_line 1]
 
-# place XMtrack under the row centre, fingers the same way as M2's, its top under the vb2 line
-set probe [list kobnc_mtrack 0 0 0]
-set x_track [grid [expr {($xcs + $row_end) / 2.0}]]
+# place XMtrack's two units under the row centre, fingers the same way as M2's, their tops under the vb2 line
+set probe [list kobnc_m2 0 0 0]
+set left [expr {min([lindex [ring $probe] 0], [lindex [centre [lindex [strips $probe] 0]] 0] - 0.92)}]
+set right [expr {max([lindex [ring $probe] 2], [lindex [centre [lindex [strips $probe] end]] 0] + 0.92)}]
+set track_pitch [expr {$right - $left + 1.0}]
+set x_track [expr {($xcs + $row_end) / 2.0}]
 set y_track [grid [expr {[lindex $vb2_line 0] - 0.5 - [lindex [ring $probe] 3]}]]
-set track [place kobnc_mtrack $x_track $y_track]
-set unit [wire_unit $track 1]
-set strap [dict get $unit strap]
+set track_straps {}
+foreach offset {-0.5 0.5} {
+    set track [place kobnc_m2 [grid [expr {$x_track + $offset * $track_pitch}]] $y_track]
+    set unit [wire_unit $track 1]
+    set strap [dict get $unit strap]
 
-# join the drains to the gate strap on metal3
-lassign [island $unit upper] x1 y1 x2 y2
-rect m3 [expr {$strap - 0.2}] $y1 $x1 $y2
-set ibt_top [grid [expr {($y1 + $y2) / 2.0}]]
+    # join the drains to the gate strap on metal3
+    lassign [island $unit upper] x1 y1 x2 y2
+    rect m3 [expr {$strap - 0.2}] $y1 $x1 $y2
+    set ibt_top [grid [expr {($y1 + $y2) / 2.0}]]
+    via3_at $strap $ibt_top
+    lappend track_straps $strap
 
-# take the sources down to the vss bus on metal5
-lassign [island $unit lower 1] x1 y1 x2 y2
-rect via4 [expr {$x1 + 0.15}] $y1 [expr {$x2 - 0.15}] $y2
-rect m5 $x1 [lindex $vss_bus 1] $x2 $y2
+    # take the sources up to the metal5 sheet
+    lassign [island $unit lower 1] x1 y1 x2 y2
+    rect via4 [expr {$x1 + 0.15}] $y1 [expr {$x2 - 0.15}] $y2
+    rect m5 $x1 $y1 $x2 $y2
+}
 
 # take ibt west on metal4, then down beside outn on metal3 to below the vss bus
-via3_at $strap $ibt_top
-path m4 0.4 [list $strap $ibt_top $ibt_x $ibt_top]
+path m4 0.4 [list [lindex $track_straps end] $ibt_top $ibt_x $ibt_top]
 via3_at $ibt_x $ibt_top
 path m3 0.4 [list $ibt_x $ibt_top $ibt_x $ibt_y]
 via3_at $ibt_x $ibt_y
@@ -652,7 +875,7 @@ via 2 3 $ib2_x $ib2_y
 path m3 0.4 [list $ib2_x $ib2_y $ib2_x $y]
 
 # draw the vcas line east to Ccas
-set ccas [place kobnc_ccas [expr {$row_end + 26.0}] -8.0]
+set ccas [place kobnc_ccas [expr {$row_end + 24.4}] -8.0]
 lassign [bbox [shapes_of $ccas mimcapcontact]] cx1 cy1 cx2 cy2
 set vcas_x [expr {$row_end + 10.0}]
 rect m4 [expr {[lindex $vcas_straps 0] - 0.3}] [lindex $vcas_line 0] [expr {$vcas_x + 0.3}] [lindex $vcas_line 1]
@@ -699,24 +922,22 @@ lassign [bbox [concat [plate_strips $cpad] [plate_strips $ccas]]] ex1 ey1 ex2 ey
 rect m4 [expr {$ex1 - 0.08}] [lindex $vss_bus 0] [expr {$ex2 + 0.08}] [expr {$ey2 + 0.08}]
 stack 4 5 [expr {$ex1 - 0.08}] [expr {[lindex $vss_bus 0] + 0.2}] [expr {$ex1 - 0.08 + 1.6}] [expr {[lindex $vss_bus 1] - 0.2}]
 
-# tie the plate to the vss bus at both row ends
-foreach x [list [expr {[lindex $plate 0] + 1.5}] [expr {[lindex $plate 2] - 1.5}]] {
-    rect m5 [expr {$x - 4.0}] [lindex $vss_bus 0] [expr {$x + 4.0}] [lindex $plate 3]
-}
+# join the plate to the vss bus by a metal5 sheet the width of the row
+rect m5 [lindex $plate 0] [lindex $vss_bus 0] [lindex $plate 2] [lindex $plate 3]
 
-# place the CG side
+# place the CG side: M1 and its replica in one run
 set xm1 -48.0
 set m1 [place kobnc_m1 $xm1 $ycs]
-set unit [wire_unit $m1 1]
-set strap [dict get $unit strap]
+set run [wire_run $m1 $m1_strips $m1_gates {outp ib1} {bottom w top w}]
+set strap [dict get $run w]
 
-# join the M1 source to rf_in on metal5
-lassign [island $unit lower 1] x1 y1 x2 y2
+# join the M1 and replica sources to rf_in on metal5
+lassign [run_island [lindex [bars_of $run rf_in] 0] 1] x1 y1 x2 y2
 rect via4 [expr {$x1 + 0.15}] $y1 [expr {$x2 - 0.15}] $y2
 rect m5 $x1 [expr {$y1 - 0.2}] 1.5 [expr {$y1 - 0.2 + 1.6}]
 
 # join the M1 gate to the g1 line and the Cg1 top plates
-path m3 0.4 [list $strap [dict get $unit bottom] $strap [expr {[lindex $g_line 0] + 0.1}]]
+path m3 0.4 [list $strap [dict get $run bottom] $strap [expr {[lindex $g_line 0] + 0.1}]]
 via3_at $strap [expr {[lindex $g_line 0] + 0.5}]
 lassign [bbox [shapes_of $cg1 mimcapcontact]] px1 py1 px2 py2
 set g1_start [expr {$strap - 0.3}]
@@ -738,47 +959,45 @@ lassign [bbox $bottoms] -> -> -> outp_top
 lassign [bbox $tops] pk1_x1 pk1_y1 pk1_x2 pk1_y2
 rect m4 $pk1_x1 $pk1_y1 $pk1_x2 [expr {$pk1_y2 + 6.0}]
 set outp_x -35.0
-rect m4 [expr {min($pk1_x1, [dict get $unit first])}] $out_bottom [expr {$outp_x + 0.3}] $outp_top
+rect m4 [expr {min($pk1_x1, [dict get $run first])}] $out_bottom [expr {$outp_x + 0.3}] $outp_top
 
-# take the M1 drain up to the outp sheet
-foreach x [straps $unit upper [expr {$out_bottom + 0.8}] 4] {
-    via3_at $x [expr {$out_bottom + 0.4}]
+# take the M1 drains up to the outp sheet
+foreach bar [bars_of $run outp] {
+    foreach x [run_straps $bar [expr {$out_bottom + 0.8}] 2] {
+        via3_at $x [expr {$out_bottom + 0.4}]
+    }
 }
 
-# bias the M1 gate: M1r diode, Rsrc1 to vss, Rg1 to g1
-set ib1_y -11.0
-set m1r [place kobnc_m1r -66.0 -14.5]
-set unit [wire_unit $m1r 0]
-set strap [dict get $unit strap]
-path m3 0.4 [list $strap [dict get $unit bottom] $strap $ib1_y]
-set ib1_x [lindex [straps $unit upper $ib1_y 1] 0]
+# take the dummies' vss strips down to a metal4 line, and that to the vss bus
+set dummy_y -7.0
+set places {}
+foreach bar [bars_of $run vss] {
+    foreach x [run_straps $bar [expr {$dummy_y - 0.2}] 1 0.4] {
+        via3_at $x $dummy_y
+        lappend places $x
+    }
+}
+set x [lindex $places end]
+path m4 0.8 [list [lindex $places 0] $dummy_y $x $dummy_y $x [lindex $vss_bus 0]]
+stack 4 5 [expr {$x - 0.8}] [expr {[lindex $vss_bus 0] + 0.1}] [expr {$x + 0.8}] [expr {[lindex $vss_bus 1] - 0.1}]
+
+# bias the M1 gate: ib1 from the replica's centre strip west on metal4, Rg1 to g1
+set ib1_y 6.0
+set x [lindex [run_straps [lindex [bars_of $run ib1] 0] [expr {$ib1_y + 0.2}] 1] 0]
+via3_at $x $ib1_y
 set rg1 [place kobnc_rg1 -67.0 -7.5 90]
 set pads [lsort -command by_x [shapes_of $rg1 viali]]
 lassign [centre [lindex $pads 0]] xa ya
 lassign [centre [lindex $pads end]] xb yb
 via 1 3 $xa $ya
 via 1 3 $xb $yb
-path m3 0.4 [list $xa $ya $xa $ib1_y $ib1_x $ib1_y]
+path m4 0.4 [list $x $ib1_y $xa $ib1_y]
+via3_at $xa $ib1_y
+path m3 0.4 [list $xa $ib1_y $xa $ya]
 path m3 0.4 [list $xb $yb $xb [expr {[lindex $g_line 0] + 0.7}]]
 via3_at $xb [expr {[lindex $g_line 0] + 0.5}]
 rect m4 [expr {min($xb - 0.3, $g1_start)}] [lindex $g_line 0] $g1_start [lindex $g_line 1]
-set ib1_pin [list [expr {$xa - 0.0}] $ib1_y]
-
-# Rsrc1 hangs from its top end, so a longer one grows towards the vss bus.
-set probe [list kobnc_rsrc1 0 0 0]
-set src1_y -18.0
-set rsrc1_y [grid [expr {$src1_y - [lindex [bbox [shapes_of $probe viali]] 3]}]]
-set rsrc1 [place kobnc_rsrc1 -58.0 $rsrc1_y]
-set pads [lsort -command by_y [shapes_of $rsrc1 viali]]
-set src1_pad [lindex $pads end]
-set vss_pad [lindex $pads 0]
-lassign [centre $src1_pad] x y
-via 1 3 $x $y
-set src1_places [straps $unit lower [expr {$y - 0.2}] 1]
-path m3 0.4 [list [lindex $src1_places 0] [expr {$y}] $x $y]
-lassign $vss_pad x1 y1 x2 y2
-stack 1 5 $x1 $y1 $x2 $y2
-rect m5 $x1 [lindex $vss_bus 0] $x2 $y2
+set ib1_pin [list $xa 0.0]
 
 # DAC
 # The DAC is drawn in its own region south-west of the vss bus: Ra across
@@ -1078,7 +1297,8 @@ pin outp m4 [expr {$outp_x - 0.5}] [expr {$out_bottom + 1.0}]
 pin outn m4 [expr {$outn_x + 0.5}] [expr {$out_bottom + 1.0}]
 pin pk1 m4 $xm1 [expr {$pk1_y2 + 3.0}]
 pin pk2 m4 $r2_x [expr {$pk2_y2 + 3.0}]
-pin vss m5 0 [expr {([lindex $vss_bus 0] + [lindex $vss_bus 1]) / 2.0}]
+pin vss m5 [expr {([lindex $plate 0] + [lindex $plate 2]) / 2.0}] [expr {([lindex $vss_bus 0] + [lindex $vss_bus 1]) / 2.0}] \
+    [expr {([lindex $plate 2] - [lindex $plate 0]) / 2.0}] [expr {([lindex $vss_bus 1] - [lindex $vss_bus 0]) / 2.0}]
 pin ib1 m3 {*}$ib1_pin
 pin ib2 m3 $ib2_x 0
 pin ibt m4 [expr {$ibt_x + 2.0}] $ibt_top

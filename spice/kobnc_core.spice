@@ -5,12 +5,12 @@
 * 2 mA at 42 uA/um, gm+gmb near 20 mS
 * M1 and its replica share one diffusion run on rf_in: two dummies, eight
 * M1 fingers, the two replica fingers, eight M1 fingers, two dummies.
-XM1a outp g1 rf_in vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=3.48 pd=26.32 ps=26.32 sa=1.27 sb=6.07 sd=0.33
-XM1b outp g1 rf_in vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=3.48 pd=26.32 ps=26.32 sa=6.07 sb=1.27 sd=0.33
+XM1a outp g1 rf_in vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.96 as=3.96 pd=26.64 ps=26.64 sa=1.27 sb=6.07 sd=0.33
+XM1b outp g1 rf_in vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.96 as=3.96 pd=26.64 ps=26.64 sa=6.07 sb=1.27 sd=0.33
 * The inner dummy at each run end sits between M1's outer source and a vss
 * strip, so it is an off device on rf_in; the outer dummies are all on vss.
-XM1da rf_in vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 sa=0.79 sb=9.91
-XM1db rf_in vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 sa=9.91 sb=0.79
+XM1da rf_in vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.495 as=0.495 pd=3.33 ps=3.33 sa=0.79 sb=9.91
+XM1db rf_in vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.495 as=0.495 pd=3.33 ps=3.33 sa=9.91 sb=0.79
 * R1, 190 ohm
 XR1a outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
 XR1b outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
@@ -20,7 +20,7 @@ XR1b outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
 * moves M1 against it. Its two fingers sit at the centre of M1's run, and I1/ib1
 * is near 11.4 rather than 8, because M1's drain sits about 0.4 V above the
 * replica's and DIBL adds about 40% to its current.
-XM1r ib1 ib1 rf_in vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.29 ps=6.58 sa=5.11 sb=5.11 sd=0.33
+XM1r ib1 ib1 rf_in vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=0.99 pd=6.66 ps=6.66 sa=5.11 sb=5.11 sd=0.33
 XRg1 ib1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 * gate decoupling, 4.4 pF
 XCg1a g1 vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
@@ -34,12 +34,16 @@ XCc2b g2 rf_in sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCc2c g2 rf_in sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XRg2 vb2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=60
 * 7.5 mA at 19 uA/um, g3 small and compressive
-XM2_1 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 sa=0.31 sb=0.31 sd=0.33
-XM2_2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 sa=0.31 sb=0.31 sd=0.33
-XM2_3 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 sa=0.31 sb=0.31 sd=0.33
-XM2_4 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 sa=0.31 sb=0.31 sd=0.33
+XM2_1 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
+XM2_2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
+XM2_3 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
+XM2_4 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
 * cascode
-XMcas outn vcas d2 vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100 ad=58.0 as=59.16 pd=429.0 ps=437.58 sa=0.31 sb=0.31 sd=0.33
+* Four units of 25, one over each M2 unit, so each carries its own run's stress.
+XMcas_1 outn vcas d2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
+XMcas_2 outn vcas d2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
+XMcas_3 outn vcas d2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
+XMcas_4 outn vcas d2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
 XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * R2, 48 ohm
 XR2a outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
@@ -66,14 +70,14 @@ XRb2 ib2 vb2 vss sky130_fd_pr__res_high_po w=1.41 l=2
 
 * outn padding
 * Make R2*C2 equal R1*C1, so supply ripple reaches both outputs as common mode.
-XCpada outn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XCpadb outn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCpada outn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCpadb outn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * post-distortion device
 XCpd gpd outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XRpd vpd gpd vss sky130_fd_pr__res_high_po w=0.35 l=60
 * IC below 1 at the top code
-XMpd outn gpd vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.3 nf=18 ad=7.83 as=8.7 pd=59.22 ps=65.8
+XMpd outn gpd vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.3 nf=18 ad=7.83 as=8.7 pd=59.22 ps=65.8 sa=0.29 sb=0.29 sd=0.29
 
 * V_pd DAC
 Xdac vdd vss ibd ibt code0 code1 code2 code3 pd_off vpd kobnc_dac

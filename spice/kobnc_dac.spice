@@ -4,8 +4,8 @@
 * track M2's threshold
 * Two units drawn exactly as M2's, 200 um at 0.25 uA/um (50 uA), so stress and
 * length follow M2; 200 um2 holds its offset to about 0.05 code.
-XMtrack_1 ibt ibt vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 sa=0.31 sb=0.31 sd=0.33
-XMtrack_2 ibt ibt vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54 sa=0.31 sb=0.31 sd=0.33
+XMtrack_1 ibt ibt vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
+XMtrack_2 ibt ibt vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
 
 * scale it by 0.76
 * The best V_pd moves about 0.76 times as far as M2's threshold does. Ra is drawn narrow, so the
@@ -48,52 +48,52 @@ XRu14 t14 t15 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
 XRu15 t15 ibd vss sky130_fd_pr__res_high_po w=1.41 l=4.75
 
 * invert the code bits
-XMinv_code0_p code0_n code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMinv_code0_n code0_n code0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMinv_code1_p code1_n code1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMinv_code1_n code1_n code1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMinv_code2_p code2_n code2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMinv_code2_n code2_n code2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMinv_code3_p code3_n code3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMinv_code3_n code3_n code3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMinv_pd_off_p pd_on pd_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMinv_pd_off_n pd_on pd_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMinv_code0_p code0_n code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+XMinv_code0_n code0_n code0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 sa=0.29 sb=0.29
+XMinv_code1_p code1_n code1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+XMinv_code1_n code1_n code1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 sa=0.29 sb=0.29
+XMinv_code2_p code2_n code2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+XMinv_code2_n code2_n code2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 sa=0.29 sb=0.29
+XMinv_code3_p code3_n code3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+XMinv_code3_n code3_n code3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 sa=0.29 sb=0.29
+XMinv_pd_off_p pd_on pd_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+XMinv_pd_off_n pd_on pd_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 sa=0.29 sb=0.29
 
 * select the tap
-XMsw0_0 s0_0 code0_n t0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_1 s0_0 code0 t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_2 s0_1 code0_n t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_3 s0_1 code0 t3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_4 s0_2 code0_n t4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_5 s0_2 code0 t5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_6 s0_3 code0_n t6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_7 s0_3 code0 t7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_8 s0_4 code0_n t8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_9 s0_4 code0 t9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_10 s0_5 code0_n t10 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_11 s0_5 code0 t11 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_12 s0_6 code0_n t12 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_13 s0_6 code0 t13 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_14 s0_7 code0_n t14 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw0_15 s0_7 code0 t15 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw1_0 s1_0 code1_n s0_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw1_1 s1_0 code1 s0_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw1_2 s1_1 code1_n s0_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw1_3 s1_1 code1 s0_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw1_4 s1_2 code1_n s0_4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw1_5 s1_2 code1 s0_5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw1_6 s1_3 code1_n s0_6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw1_7 s1_3 code1 s0_7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw2_0 s2_0 code2_n s1_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw2_1 s2_0 code2 s1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw2_2 s2_1 code2_n s1_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw2_3 s2_1 code2 s1_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw3_0 tap code3_n s2_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw3_1 tap code3 s2_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsw0_0 s0_0 code0_n t0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw0_1 s0_0 code0 t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
+XMsw0_2 s0_1 code0_n t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw0_3 s0_1 code0 t3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
+XMsw0_4 s0_2 code0_n t4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw0_5 s0_2 code0 t5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
+XMsw0_6 s0_3 code0_n t6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw0_7 s0_3 code0 t7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
+XMsw0_8 s0_4 code0_n t8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw0_9 s0_4 code0 t9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
+XMsw0_10 s0_5 code0_n t10 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw0_11 s0_5 code0 t11 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
+XMsw0_12 s0_6 code0_n t12 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw0_13 s0_6 code0 t13 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
+XMsw0_14 s0_7 code0_n t14 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw0_15 s0_7 code0 t15 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
+XMsw1_0 s1_0 code1_n s0_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw1_1 s1_0 code1 s0_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
+XMsw1_2 s1_1 code1_n s0_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw1_3 s1_1 code1 s0_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
+XMsw1_4 s1_2 code1_n s0_4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw1_5 s1_2 code1 s0_5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
+XMsw1_6 s1_3 code1_n s0_6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw1_7 s1_3 code1 s0_7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
+XMsw2_0 s2_0 code2_n s1_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw2_1 s2_0 code2 s1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
+XMsw2_2 s2_1 code2_n s1_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw2_3 s2_1 code2 s1_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
+XMsw3_0 tap code3_n s2_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
+XMsw3_1 tap code3 s2_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
 
 * pass the tap to V_pd
-XMon vpd pd_on tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMon vpd pd_on tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.31 sb=0.79
 * pull V_pd down when off
-XMoff vpd pd_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff vpd pd_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.165 as=0.31 pd=1.33 ps=2.62 sa=0.79 sb=0.31
 
 .ends kobnc_dac
