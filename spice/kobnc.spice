@@ -1,4 +1,8 @@
 * kobnc balun LNA
+
+* DC resistance of Lin, 0 for the coil model's split loss
+.param lin_rdc = 0
+
 .subckt kobnc rf_in outp outn bufp bufn abus code0 code1 code2 code3 bus_sel0 bus_sel1 buf_en pd_off vdd vss
 
 * blocks
@@ -8,7 +12,7 @@ xbuffer outp outn bufp bufn buf_en ibuf vdd vss kobnc_buffer
 xbus abus bus_sel0 bus_sel1 vpd outp vb2 vcas vdd vss kobnc_bus
 
 * input and shunt-peaking coils
-xlin rf_in vss coil l=100n
+xlin rf_in vss coil l=100n rdc={lin_rdc}
 xlp1 pk1 vdd coil l=12n
 xlp2 pk2 vdd coil l=3.3n
 
