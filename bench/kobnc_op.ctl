@@ -43,3 +43,41 @@ let op_high = 66.4
 set op_name = cs_ratio
 .endc
 .include measure/opcheck.ctl
+.control
+* reference pair saturated
+* Start each margin from a refused value, because a let that names a vector the
+* bench never read fails and keeps the old value. The window is one-sided, since
+* no margin reaches 2 V on a 1.89 V supply.
+let op_value = -1
+let op_value = op_diode_vds - op_diode_vdsat
+let op_low = 50m
+let op_high = 2
+set op_name = pair_diode_margin
+.endc
+.include measure/opcheck.ctl
+.control
+let op_value = -1
+let op_value = op_degen_vds - op_degen_vdsat
+let op_low = 50m
+let op_high = 2
+set op_name = pair_degen_margin
+.endc
+.include measure/opcheck.ctl
+.control
+* M1 saturated
+let op_value = -1
+let op_value = op_m1_vds - op_m1_vdsat
+let op_low = 50m
+let op_high = 2
+set op_name = m1_margin
+.endc
+.include measure/opcheck.ctl
+.control
+* M2 saturated
+let op_value = -1
+let op_value = op_m2_vds - op_m2_vdsat
+let op_low = 50m
+let op_high = 2
+set op_name = m2_margin
+.endc
+.include measure/opcheck.ctl

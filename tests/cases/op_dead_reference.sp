@@ -8,10 +8,18 @@ set num_threads=1
 op
 let op_reference = 2n
 let op_startup = 1n
-let op_ib1 = -4n
+let op_ib1 = 8n
 let op_cg = -80n
-let op_ib2 = -6n
+let op_ib2 = 6n
 let op_cs = -0.3m
+let op_diode_vds = 0.219
+let op_diode_vdsat = 0.143
+let op_degen_vds = 0.25
+let op_degen_vdsat = 0.055
+let op_m1_vds = 1.364
+let op_m1_vdsat = 0.124
+let op_m2_vds = 0.315
+let op_m2_vdsat = 0.119
 .endc
 .include ../../bench/kobnc_op.ctl
 .control

@@ -7,11 +7,19 @@ rload vdd 0 1k
 set num_threads=1
 op
 let op_reference = 100u
-let op_startup = 1n
-let op_ib1 = -200u
-let op_cg = -4.56m
-let op_ib2 = -300u
-let op_cs = 15.4m
+let op_startup = 0.09p
+let op_ib1 = 400u
+let op_cg = -3.92m
+let op_ib2 = 300u
+let op_cs = -15.5m
+let op_diode_vds = 0.219
+let op_diode_vdsat = 0.143
+let op_degen_vds = 0.25
+let op_degen_vdsat = 0.055
+let op_m1_vds = 1.364
+let op_m1_vdsat = 0.124
+let op_m2_vds = 0.315
+let op_m2_vdsat = 0.119
 .endc
 .include ../../bench/kobnc_op.ctl
 .control

@@ -6,12 +6,20 @@ rload vdd 0 1k
 .control
 set num_threads=1
 op
-let op_reference = 50u
+let op_reference = 50.0u
 let op_startup = 3u
-let op_ib1 = -100u
-let op_cg = -2.28m
-let op_ib2 = -150u
-let op_cs = 7.68m
+let op_ib1 = 200u
+let op_cg = -1.96m
+let op_ib2 = 150u
+let op_cs = -7.76m
+let op_diode_vds = 0.219
+let op_diode_vdsat = 0.143
+let op_degen_vds = 0.25
+let op_degen_vdsat = 0.055
+let op_m1_vds = 1.364
+let op_m1_vdsat = 0.124
+let op_m2_vds = 0.315
+let op_m2_vdsat = 0.119
 .endc
 .include ../../bench/kobnc_op.ctl
 .control
