@@ -2,6 +2,7 @@ kobnc whole circuit from power-up
 .include ../spice/coil.spice
 .include ../spice/kobnc.spice
 .include fixture.spice
+.include twins.spice
 
 * tester on the buffer, 100 ohm differential
 rtester bufp bufn 100
@@ -55,6 +56,10 @@ save v(rf_in) v(outp) v(outn) v(bufp) v(bufn) v(abus) v(xdut.vpd) i(vdd) i(vhold
 save l.xdut.xlp1.ls#branch l.xdut.xlp2.ls#branch
 save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xbias.xmcasc1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmcasc2.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xbias.xmdiode.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmdiode.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbias.xmdegen.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmdegen.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xtwin_m1.msky130_fd_pr__nfet_01v8[vds] @m.xtwin_m1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xtwin_m2.msky130_fd_pr__nfet_01v8[vds] @m.xtwin_m2.msky130_fd_pr__nfet_01v8[vdsat]
 * Tighten the step control, since the default tolerances read the tone gain 0.7 dB high.
 option trtol=1 reltol=1e-4 chgtol=1e-16
 tran 0.1n $&t_end 0 50n
@@ -81,6 +86,22 @@ meas tran op_ib1 find @m.xdut.xbias.xmcasc1.msky130_fd_pr__pfet_01v8[id] at=$&t_
 meas tran op_ib2 find @m.xdut.xbias.xmcasc2.msky130_fd_pr__pfet_01v8[id] at=$&t_settled
 meas tran op_cg find l.xdut.xlp1.ls#branch at=$&t_settled
 meas tran op_cs find l.xdut.xlp2.ls#branch at=$&t_settled
+let op_diode_vds = 0
+let op_diode_vdsat = 1
+let op_degen_vds = 0
+let op_degen_vdsat = 1
+let op_m1_vds = 0
+let op_m1_vdsat = 1
+let op_m2_vds = 0
+let op_m2_vdsat = 1
+meas tran op_diode_vds find @m.xdut.xbias.xmdiode.msky130_fd_pr__nfet_01v8[vds] at=$&t_settled
+meas tran op_diode_vdsat find @m.xdut.xbias.xmdiode.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_settled
+meas tran op_degen_vds find @m.xdut.xbias.xmdegen.msky130_fd_pr__nfet_01v8[vds] at=$&t_settled
+meas tran op_degen_vdsat find @m.xdut.xbias.xmdegen.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_settled
+meas tran op_m1_vds find @m.xtwin_m1.msky130_fd_pr__nfet_01v8[vds] at=$&t_settled
+meas tran op_m1_vdsat find @m.xtwin_m1.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_settled
+meas tran op_m2_vds find @m.xtwin_m2.msky130_fd_pr__nfet_01v8[vds] at=$&t_settled
+meas tran op_m2_vdsat find @m.xtwin_m2.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_settled
 .endc
 .include kobnc_op.ctl
 .control
