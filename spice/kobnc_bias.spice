@@ -1,64 +1,107 @@
 * kobnc bias reference
 .subckt kobnc_bias vdd vss ib1 ib2 ibd ibt ibuf vcas
 
-* reference pair
-* Run the pair at four times Iref, because the threshold offset of a single 1.68 um device moves Iref by about 20% (one sigma).
-* 200 uA at 30 uA/um, core device length
-XMdiode nmid1 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=4 ad=1.22 as=1.22 pd=3.13 ps=3.13
-* 16 times the width of XMdiode at a quarter of its current, so Rb drops about 0.2 V
-XMdegen nmid2 ngate nsource vss sky130_fd_pr__nfet_01v8 w=107.52 l=0.15 nf=64 ad=15.8 as=15.8 pd=20.5 ps=20.5
-XRb nsource vss vss sky130_fd_pr__res_high_po w=1.41 l=15.9
+* Each device carries the sa, sb and sd of its drawn row, since pfet_01v8 has the stress
+* terms too (kvth0 and ku0 in every bin, kvth0 about three times nfet_01v8's). The kit's
+* generator puts the diffusion edge 0.31 um from the outer gate and the gates at a 0.48 um
+* pitch at l = 0.15, and 0.29 um and a pitch of l + 0.29 um at l = 0.5 and longer (read
+* from sky130::sky130_fd_pr__nfet_01v8_draw and _pfet_01v8_draw). Dummy and gap gates are
+* tied off and carry no current, so they are left out.
 
-* Bias both cascodes from ngate in weak inversion, so the pair drains sit near 0.22 V without a separate bias.
-XMcascref ngate ngate nmid1 vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=29.7 as=29.7 pd=16.9 ps=16.9
-XMcascdegen pgate ngate nmid2 vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.97 as=7.97 pd=8.19 ps=8.19
+* reference pair
+* One row of 80 gates at l = 0.15, two dummies at each end. XMdiode's four fingers sit
+* every 19 gates among XMdegen's 64, in common centroid, with a gap gate on each side
+* because the two sources differ.
+* 200 uA at 30 uA/um, core device length
+XMdiode nmid1 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=4 ad=2.22 as=2.22 pd=2.64 ps=2.64 sa=5.59 sb=5.59 sd=8.97
+* 16 times the width of XMdiode at a quarter of its current
+* Its fingers are not evenly spaced, so sd is the value that gives the drawn mean
+* inverse distance to the diffusion edges.
+XMdegen nmid2 ngate nsource vss sky130_fd_pr__nfet_01v8 w=107.52 l=0.15 nf=64 ad=17.74 as=20.51 pd=21.12 ps=24.42 sa=1.27 sb=1.27 sd=0.40
+* 4.55 kohm, 50 uA at tt
+XRb nsource vss vss sky130_fd_pr__res_high_po w=1.41 l=18.55
+
+* pair cascodes
+* Each gate sits a resistor drop above XMvc, a diode near the cascodes' density, so both
+* follow the cascode threshold and the pair keeps 150 mV or more above Vdsat at every
+* corner. A gate on ngate leaves XMdegen linear, and one fixed gate for both sides cannot
+* serve both ss_cold and ff_hot at 1.71 V.
+* One row at l = 0.5 with XMvc between the two cascodes, gap gates between the sources.
+XMcascref ngate ndiodecas nmid1 vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=11.6 ps=12.18 sa=1.87 sb=20.83 sd=0.29
+* 0.5 uA/um, so Vdsat stays near 50 mV under pgate's 0.56 V at ss_cold
+XMcascdegen pgate ndegencas nmid2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=5.8 ps=6.38 sa=36.63 sb=1.87 sd=0.29
+* about 12 uA, uncascoded because ndegencas sits too near vdd for a cascode
+XMmirvc ndegencas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=1.16 ps=1.74 sa=1.87 sb=259.41 sd=0.29
+* 6.4 kohm, XMdegen's drain about 0.1 V above XMdiode's
+XRvcdegen ndegencas ndiodecas vss sky130_fd_pr__res_high_po w=0.35 l=5.5
+* 37 kohm, about 0.34 V on XMdiode at ss_cold
+XRvcdiode ndiodecas ncasbase vss sky130_fd_pr__res_high_po w=0.35 l=36
+* 1.2 uA/um against the cascodes' 0.5 and 1 uA/um
+XMvc ncasbase ncasbase vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=1.16 sa=34.26 sb=18.46 sd=0.29
 
 * pfet mirror
-* 4 to 1, 7 um fingers at 0.71 uA/um, L=1 for matching
-XMmirref pmid1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=40 ad=41.6 as=41.6 pd=18.9 ps=18.9
-XMcpref ngate pcasc pmid1 vdd sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=40 ad=41.6 as=41.6 pd=18.9 ps=18.9
-XMmirdiode pmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=10 ad=11.2 as=11.2 pd=10.2 ps=10.2
-XMcpdiode pgate pcasc pmid2 vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 ad=11.2 as=11.2 pd=10.2 ps=10.2
+* Every mirror device shares one row of 334 gates at l = 0.5, sources on vdd shared between
+* neighbours, two dummies at each end. The copies that need the least accuracy (XMmirvc
+* and XMmirtrack at one end, XMmirbuf at the other) stand where the stress moves a
+* device's current by 3 to 7%. The cascodes share a second row, gap gates between their
+* sources.
+* 4 to 1, 7 um fingers at 0.36 uA/um
+* L = 0.5 at twice the width of L = 1 keeps the gate area and lifts pgate by about 0.1 V,
+* which XMcascdegen needs at ss_cold.
+XMmirref pmid1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=80 ad=81.2 as=83.23 pd=23.2 ps=23.78 sa=120.37 sb=80.87 sd=0.29
+XMcpref ngate pcasc pmid1 vdd sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=40 ad=40.6 as=42.63 pd=11.6 ps=12.18 sa=72.18 sb=35.05 sd=0.29
+XMmirdiode pmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=20 ad=20.3 as=22.33 pd=5.8 ps=6.38 sa=104.57 sb=144.07 sd=0.29
+XMcpdiode pgate pcasc pmid2 vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 ad=10.15 as=12.18 pd=2.9 ps=3.48 sa=63.49 sb=67.44 sd=0.29
 
+* pfet cascode gate
 * The pfet cascode gate comes from a resistor divider, never from the loop, because a loop-fed gate lets the reference lock at zero.
-XMcpbias pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=3.38 ps=3.38
-* 4 uA, about 0.25 V across the mirror devices
-XRcptop pdiode pcasc vss sky130_fd_pr__res_high_po w=0.35 l=70
-XRcpbottom pcasc vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+XMcpbias pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=3.38 ps=3.38 sa=0.29 sb=0.29
+* 3 to 5 uA, about 0.17 V across the mirror devices at ss_cold
+XRcptop pdiode pcasc vss sky130_fd_pr__res_high_po w=0.35 l=85
+XRcpbottom pcasc vss vss sky130_fd_pr__res_high_po w=0.35 l=90
 
 * start-up
+* XMsense copies XMref, which runs on a mirrored copy of the loop current, so the kick
+* holds until the loop carries about the pull-up's 3 uA. It must not sense ngate, which a
+* dead loop can leave charged.
 * XMstart pulls pgate to vss. Tying it between pgate and ngate instead can hold the loop at a low-current point.
 * about 3 uA pull-up
-XMpullup kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1 ps=1
-XMsense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=2.26 ps=2.26
-XMstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+XMpullup kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1 ps=1 sa=0.29 sb=0.29
+* drawn beside XMref, sharing its source
+XMsense kick casdiode vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.554 as=0.554 pd=0.66 ps=0.66 sa=1.75 sb=1.27
+XMstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1 ps=1 sa=0.29 sb=0.29
 
 * output mirrors
-XMmir1 mid1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=40 ad=41.6 as=41.6 pd=18.9 ps=18.9
-XMcasc1 ib1 pcasc mid1 vdd sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=40 ad=41.6 as=41.6 pd=18.9 ps=18.9
-XMmir2 mid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=210 l=1 nf=30 ad=31.5 as=31.5 pd=16 ps=16
-XMcasc2 ib2 pcasc mid2 vdd sky130_fd_pr__pfet_01v8 w=210 l=0.5 nf=30 ad=31.5 as=31.5 pd=16 ps=16
+* 235 uA, so M1 carries about 2.2 mA
+XMmir1 mid1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=658 l=0.5 nf=94 ad=95.41 as=97.44 pd=27.26 ps=27.84 sa=30.31 sb=159.87 sd=0.29
+XMcasc1 ib1 pcasc mid1 vdd sky130_fd_pr__pfet_01v8 w=336 l=0.5 nf=48 ad=48.72 as=50.75 pd=13.92 ps=14.5 sa=24.78 sb=76.13 sd=0.29
+* 150 uA into the CS mirror
+XMmir2 mid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=60 ad=60.9 as=62.93 pd=17.4 ps=17.98 sa=183.57 sb=33.47 sd=0.29
+XMcasc2 ib2 pcasc mid2 vdd sky130_fd_pr__pfet_01v8 w=210 l=0.5 nf=30 ad=30.45 as=32.48 pd=8.7 ps=9.28 sa=104.57 sb=10.56 sd=0.29
 * 10 uA into the DAC string
-XMmirdac middac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-XMcascdac ibd pcasc middac vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+XMmirdac middac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=1.16 ps=1.74 sa=27.15 sb=234.13 sd=0.29
+XMcascdac ibd pcasc middac vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=0.58 ps=1.16 sa=22.41 sb=114.84 sd=0.29
 * 70 uA into the DAC tracking device and its divider
-XMmirtrack midtrack pgate vdd vdd sky130_fd_pr__pfet_01v8 w=98 l=1 nf=14 ad=14.21 as=16.24 pd=102.1 ps=116.6
-XMcasctrack ibt pcasc midtrack vdd sky130_fd_pr__pfet_01v8 w=98 l=0.5 nf=14 ad=14.21 as=16.24 pd=102.1 ps=116.6
-XMmirbuf midbuf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=10 ad=11.2 as=11.2 pd=10.2 ps=10.2
-XMcascbuf ibuf pcasc midbuf vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 ad=11.2 as=11.2 pd=10.2 ps=10.2
+XMmirtrack midtrack pgate vdd vdd sky130_fd_pr__pfet_01v8 w=196 l=0.5 nf=28 ad=28.42 as=30.45 pd=8.12 ps=8.7 sa=5.03 sb=237.29 sd=0.29
+XMcasctrack ibt pcasc midtrack vdd sky130_fd_pr__pfet_01v8 w=98 l=0.5 nf=14 ad=14.21 as=16.24 pd=4.06 ps=4.64 sa=10.56 sb=117.21 sd=0.29
+* 50 uA into the buffer sink diode
+XMmirbuf midbuf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=20 ad=20.3 as=22.33 pd=5.8 ps=6.38 sa=246.77 sb=1.87 sd=0.29
+XMcascbuf ibuf pcasc midbuf vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 ad=10.15 as=12.18 pd=2.9 ps=3.48 sa=1.87 sb=129.06 sd=0.29
 
 * cascode gate output
-XMmircas midcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=10 ad=11.2 as=11.2 pd=10.2 ps=10.2
-XMcasccas vcas pcasc midcas vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 ad=11.2 as=11.2 pd=10.2 ps=10.2
+XMmircas midcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=20 ad=20.3 as=22.33 pd=5.8 ps=6.38 sa=230.97 sb=17.67 sd=0.29
+XMcasccas vcas pcasc midcas vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 ad=10.15 as=12.18 pd=2.9 ps=3.48 sa=129.06 sb=1.87 sd=0.29
 * 5.6 kohm, about 0.28 V at 50 uA
 XRcas vcas casdiode vss sky130_fd_pr__res_high_po w=0.69 l=10.7
 * XMref runs on a mirrored copy of the reference current, so its own threshold offset moves vcas and never Iref.
 * 50 uA at 30 uA/um, core device length
-XMref casdiode casdiode vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=2.26 ps=2.26
+XMref casdiode casdiode vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.554 as=0.554 pd=0.66 ps=0.66 sa=1.27 sb=1.75
 
 * estimated wire loads
 Cwpgate pgate vss 40f
 Cwngate ngate vss 20f
+Cwndiodecas ndiodecas vss 20f
+Cwndegencas ndegencas vss 20f
 Cwpcasc pcasc vss 20f
 Cwib1 ib1 vss 20f
 Cwib2 ib2 vss 20f
