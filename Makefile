@@ -4,13 +4,19 @@ SIGNOFF ?= signoff
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top model model-correction a3 twotone twotone-mismatch trim trim-corners crossings layout layout-png datasheet test signoff check clean
+.PHONY: all top bias-loop model model-correction a3 twotone twotone-mismatch trim trim-corners crossings layout layout-png datasheet test signoff check clean
 
 # whole circuit at tt
 all: top
 
 top:
 	$(SIGNOFF) sim signoff/kobnc.toml top --corner tt
+
+# the reference's loop broken at pgate, swept at every corner
+bias-loop:
+	@for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/kobnc.toml bias_loop --corner $$corner || exit 1; \
+	done
 
 # third-order coefficient against the code at tt, outside CI
 a3:
