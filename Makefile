@@ -14,7 +14,7 @@ top: $(GDS)
 	$(SIGNOFF) sim signoff/kobnc.toml top --corner tt
 
 # the reference's loop broken at pgate, swept at every corner
-bias-loop:
+bias-loop: $(GDS)
 	@for corner in $(CORNERS); do \
 		$(SIGNOFF) sim signoff/kobnc.toml bias_loop --corner $$corner || exit 1; \
 	done
