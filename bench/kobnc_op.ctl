@@ -21,19 +21,20 @@ set op_name = startup_share
 .include measure/opcheck.ctl
 .control
 * CG branch on its mirror
-* near 10.5 at tt with the replica's source on rf_in; provisional window of +-35%
+* 9.47 at tt; the window holds the corners' spread (-7% to +11%), room for the crossings and
+* four sigma of mismatch (4.0%)
 let op_value = 1e30
 if abs(op_ib1) gt 0
   let op_value = abs(op_cg)/abs(op_ib1)
 end
 let op_low = 6.8
-let op_high = 14.2
+let op_high = 12.6
 set op_name = cg_ratio
 .endc
 .include measure/opcheck.ctl
 .control
 * CS branch on its mirror
-* 51.1 at tt; the window holds the crossings' spread (-6% to +6%) and four sigma of mismatch (5.2%)
+* 51.1 at tt; the window holds the crossings' spread (-6% to +6%) and four sigma of mismatch (5.9%)
 let op_value = 1e30
 if abs(op_ib2) gt 0
   let op_value = abs(op_cs)/abs(op_ib2)

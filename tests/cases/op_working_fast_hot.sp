@@ -1,26 +1,26 @@
-Operating point of a working macro at fs, 85 C, 1.71 V
+Operating point of a working macro at ff, 85 C, 1.71 V
 * expect accepted 1 0
 * absent-error op:
-* schematic at fs, 85 C, 1.71 V, res and cap low, with the degenerated pair device at 0.25 V
+* extracted core at ff_hot, from the bias bench
 vdd vdd 0 1.8
 rload vdd 0 1k
 .control
 set num_threads=1
 op
-let op_reference = 68.96u
-let op_startup = 0.73p
-let op_ib1 = 275.9u
-let op_cg = -2.47m
-let op_ib2 = 207.0u
-let op_cs = -11.11m
-let op_diode_vds = 0.262
-let op_diode_vdsat = 0.186
-let op_degen_vds = 0.25
-let op_degen_vdsat = 0.069
-let op_m1_vds = 1.217
-let op_m1_vdsat = 0.167
-let op_m2_vds = 0.374
-let op_m2_vdsat = 0.151
+let op_reference = 67.20u
+let op_startup = 2.6p
+let op_ib1 = 312.7u
+let op_cg = -2.791m
+let op_ib2 = 199.7u
+let op_cs = -10.31m
+let op_diode_vds = 0.4434
+let op_diode_vdsat = 0.1641
+let op_degen_vds = 0.2902
+let op_degen_vdsat = 0.0574
+let op_m1_vds = 1.1514
+let op_m1_vdsat = 0.1689
+let op_m2_vds = 0.3671
+let op_m2_vdsat = 0.1457
 .endc
 .include ../../bench/kobnc_op.ctl
 .control
