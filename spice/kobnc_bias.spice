@@ -74,7 +74,16 @@ XMstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0
 * output mirrors
 * 235 uA, so M1 carries about 2.2 mA
 XMmir1 mid1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=658 l=0.5 nf=94 ad=95.41 as=97.44 pd=27.26 ps=27.84 sa=30.31 sb=159.87 sd=0.29
-XMcasc1 ib1 pcasc mid1 vdd sky130_fd_pr__pfet_01v8 w=336 l=0.5 nf=48 ad=48.72 as=50.75 pd=13.92 ps=14.5 sa=24.78 sb=76.13 sd=0.29
+XMcasc1 ib1f pcasc mid1 vdd sky130_fd_pr__pfet_01v8 w=336 l=0.5 nf=48 ad=48.72 as=50.75 pd=13.92 ps=14.5 sa=24.78 sb=76.13 sd=0.29
+* ib1 noise filter
+* ib1 feeds M1's replica, whose source is rf_in, so the mirror's noise current would
+* reach the input. The 4.4 pF MIM shunts it, and the 1.3 kohm resistor lets the
+* replica's diode cancel most of its own noise; a larger one takes XMcasc1 out of
+* saturation at ff_hot.
+XRf1 ib1f ib1 vss sky130_fd_pr__res_high_po w=1.41 l=3.8
+XCf1a ib1f vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCf1b ib1f vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCf1c ib1f vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * 150 uA into the CS mirror
 XMmir2 mid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=60 ad=60.9 as=62.93 pd=17.4 ps=17.98 sa=183.57 sb=33.47 sd=0.29
 XMcasc2 ib2 pcasc mid2 vdd sky130_fd_pr__pfet_01v8 w=210 l=0.5 nf=30 ad=30.45 as=32.48 pd=8.7 ps=9.28 sa=104.57 sb=10.56 sd=0.29
@@ -93,6 +102,11 @@ XMmircas midcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=20 ad=20.3 
 XMcasccas vcas pcasc midcas vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 ad=10.15 as=12.18 pd=2.9 ps=3.48 sa=129.06 sb=1.87 sd=0.29
 * 5.6 kohm, about 0.28 V at 50 uA
 XRcas vcas casdiode vss sky130_fd_pr__res_high_po w=0.69 l=10.7
+* Decouple vcas here too, because the L = 0.5 um mirror's noise current into Rcas
+* would otherwise reach the cascode gates in the band.
+XCvcasa vcas vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCvcasb vcas vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCvcasc vcas vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * XMref runs on a mirrored copy of the reference current, so its own threshold offset moves vcas and never Iref.
 * 50 uA at 30 uA/um, core device length
 XMref casdiode casdiode vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.554 as=0.554 pd=0.66 ps=0.66 sa=1.27 sb=1.75
