@@ -46,7 +46,9 @@ Ports
      - Function
    * - rf_in
      - in
-     - Antenna input at the pad, DC near 0 V through Lin
+     - Antenna input at the pad, DC near 0 V through Lin. M1's current does not depend on the
+       antenna side's DC path: a 50 ohm path, a grounded antenna or shunt coil, or none behind a
+       series DC block
    * - outp, outn
      - out
      - Differential output to the mixer, outp in phase with rf_in
@@ -58,7 +60,7 @@ Ports
      - Analog test bus, high impedance when bus_sel is 00
    * - code[3:0]
      - in
-     - V_pd DAC code, 1.8 V logic, held at 8 in operation
+     - V_pd DAC code, 1.8 V logic, held at 6 in operation
    * - pd_off
      - in
      - Post-distortion off when high (Mpd's gate pulled to 0 V)
@@ -92,15 +94,16 @@ Operating conditions
    * - Load
      - 300 fF on each output
    * - Supply current, buffer off
-     - 10.62 mA at tt (limit 13 mA)
+     - 10.71 mA at tt (limit 13 mA), extracted core
    * - Core area
      - 250 by 167 um
 
 Results
 -------
 
-Every figure below comes from one ``signoff run signoff/kobnc.toml --release``, which ended in
-SIGNOFF PASS with nothing pending.
+Every figure below comes from one ``signoff run signoff/kobnc.toml``, which ended in SIGNOFF PASS
+with nothing pending. The stretch row for NF at tt is missed (3.65 dB against 3.5); it is printed
+and gates nothing.
 It simulates the whole macro with the core extracted from its layout (capacitance only) and the
 bias, buffer and bus blocks as schematics with estimated wire loads. The rows iip3, iip3_pd_gain,
 model_agreement and iip3_stretch come from the real-number model, fitted in the same run from the
@@ -114,6 +117,18 @@ corner where a row does not apply.
 ``signoff run signoff/kobnc_core.toml`` passes DRC (Magic and KLayout), LVS and extraction of the
 drawn core. Two planted circuit faults are caught by the run: a start-up device left unconnected
 fails function_tt, and Cpd wired to outn instead of outp fails iip3_pd_gain.
+
+The own rows source_gain, source_s11, source_nf and source_cg_shift run the macro over four DC
+conditions of the antenna side: a 50 ohm path beside Lin, a series DC block, a 10 uH shunt of
+3 ohm from rf_in to ground, and Lin at a real coil's 2 ohm. The CG branch current moves by at most
+2.12% (ff_hot) against the 50 ohm path, so you may use any of them. The rows pair_margin,
+m1_margin and m2_margin give the saturation margin of the reference pair (at least 187 mV, ss_cold),
+M1 (983 mV, ff_hot) and M2 (155 mV, ss_cold).
+
+``signoff run signoff/kobnc_stress.toml`` runs the schematic of every block with each core
+device's drawn sa, sb and sd, which the capacitance extraction leaves out. It ended in SIGNOFF
+PASS: supply current 10.78 mA at tt, I1/ib1 8.81 to 10.30, I2/ib2 50.58 to 53.42, and a two-tone
+PD gain of 7.10 dB at tt and at least 4.25 dB (ss_hot) at every corner.
 
 .. figure:: datasheet_rf.png
 
@@ -135,10 +150,11 @@ Linearity and the held code
 The post-distortion code is trimmed once, at tt and 27 C, and held. ``make trim`` runs a two-tone
 transient (1.0 and 1.1 GHz, -30 dBm each, from 50 ohm) on the whole macro for pd_off and each of
 the 16 codes, and writes the code with the highest IIP3 to bench/trim_code.spice. The best code is
-8, at 10.73 dBm against 5.54 dBm with pd_off. The same sweep at the other corners
-(``make trim-corners``) puts the best code at 8, except at ff_hot where it is 7, so the held code is
-within one code of the best everywhere. The two-tone run at the held code gives at least 3.95 dB
-more IIP3 than pd_off at every corner.
+6, at 12.48 dBm against 6.87 dBm with pd_off. The same sweep at the other corners
+(``make trim-corners``) puts the best code at 6 at ff_cold, 7 at ss_hot and ss_cold and 5 at
+ff_hot, so the held code is within one code of the best everywhere. The two-tone run at the held
+code gives at least 3.32 dB (ss_hot) more IIP3 than pd_off at every corner. All on the extracted
+core; doc/linearity.rst gives every code at every corner.
 
 .. figure:: datasheet_iip3.png
 
@@ -173,22 +189,24 @@ from the fundamental, a2 from the second harmonic and a3 from the third harmonic
 refers the harmonics to the pad through the .ac response at 2 and 3 GHz. It reads the NF at 1 GHz
 from .noise. It then runs the model in Icarus with the two tones of the specification and reads
 IIP3 as Pin + (P1 - P3)/2 with the larger third-order product, as the transistor bench does.
-Over -35 to -25 dBm the third-harmonic IIP3 moves by at most 1.13 dB (ss_cold, figure
+Over -35 to -25 dBm the third-harmonic IIP3 moves by at most 0.63 dB (ss_cold, figure
 harmonic_spread_db).
 
 The third harmonic reads the cancellation of M2 and Mpd poorly, because it carries three times the
 phase by which Mpd's gate lags M2's, where the two-tone products carry it once. Uncorrected, the
-model gives 7.41 dBm at the held code at tt against 10.73 dBm from the two-tone run. The fit
+model gives 7.72 dBm at the held code at tt against 12.48 dBm from the two-tone run. The fit
 therefore turns Mpd's part of the harmonic by 0.31 rad, an angle fitted once at tt to the two-tone
-IIP3 of all 16 codes (``make model-correction``, rms error 0.83 dB), and holds that angle at every
-corner. doc/design_review.rst gives the analysis.
+IIP3 of all 16 codes of the earlier circuit (``make model-correction``, rms error 0.83 dB), and holds
+that angle at every corner. It was not fitted again for the present circuit. doc/design_review.rst
+gives the analysis.
 
 .. include:: datasheet_model.rst
 
-At tt the corrected model reads 0.59 dB low with pd_off and 0.86 dB low at the held code, so its
-PD gain is 4.92 dB against 5.19 dB from the two-tone run. At the other corners it reads low by up to
-3.33 dB at the held code (ff_cold) and 1.03 dB with pd_off (ff_cold), and high by 0.18 dB at the
-held code at ff_hot. Use the two-tone figures where the linearity margin matters. The model's gain
+At tt the corrected model reads 1.06 dB low with pd_off and 3.18 dB low at the held code, so its
+PD gain is 3.49 dB against 5.62 dB from the two-tone run (signoff run, model fitted from the
+extracted core). At the other corners it reads low by 1.15 to 1.64 dB with pd_off and by 1.83
+(ff_hot) to 4.34 dB (ff_cold) at the held code, so it errs low at every corner. Use the two-tone
+figures where the linearity margin matters. The model's gain
 at 1 GHz agrees with an .ac of the same netlist within 0.008 dB at every corner.
 
 Layout
@@ -200,5 +218,10 @@ Layout
 
 The core is 250 by 167 um and is drawn by layout/kobnc_core.tcl from the kit's device generators.
 The floorplan is symmetric about rf_in. The CS bias mirror sits in common centroid inside M2's row,
-and the DAC's tracking device lies under that row. Every port is labelled on metal in the top cell.
+its two fingers at the centre of a ten-finger run at M2's pitch with four dummies a side, and the
+DAC's tracking device, two units drawn as M2's, lies under that row. M1's replica shares M1's
+diffusion run and its source on rf_in. Each device's drawn sa, sb and sd are typed into the
+schematic, since the capacitance extraction writes none, and ``signoff run
+signoff/kobnc_stress.toml`` runs that stress-aware schematic. M2's sources reach the vss pin through
+0.023 ohm by the layout script's hand figure. Every port is labelled on metal in the top cell.
 The coils, the bias, the buffer and the bus are outside the drawn core.

@@ -143,7 +143,8 @@ the code. A later review of the revised plan, by hand calculation, added finding
      - serious
      - ff_hot is the fifth sign-off corner. Lin is 100 nH (was 60 nH), which lifts the input's
        shunt resistance at 0.3 GHz, so the output-side noise is referred through more gain. The
-       replica's source resistor follows Lin's 39.3 ohm.
+       replica's source resistor followed Lin's 39.3 ohm; since finding 19 the replica's source is
+       rf_in itself.
      - nf row at ff_hot: 4.09 dB on the extracted core (signoff run).
    * - 10
      - The 30% operating-point window withheld every figure of working macros at ff and fs, 85 C
@@ -151,7 +152,8 @@ the code. A later review of the revised plan, by hand calculation, added finding
      - serious
      - The check now judges what the design holds: the reference between 25 and 90 uA, the
        start-up device under 1% of it, I1/ib1 within 14.8 to 30.8 (22.8 at tt) and I2/ib2 within
-       35.8 to 66.4 (51.1 at tt). Each ratio window holds its spread over the corners and the
+       35.8 to 66.4 (51.1 at tt). With the replica on rf_in (finding 19) the I1/ib1 window is 6.8
+       to 12.6, set the same way. Each ratio window holds its spread over the corners and the
        crossings plus four sigma of mismatch (40 samples at tt, ff_hot and ff_cold).
      - Tests op_working_fast_hot and op_working_slow_cold pass working macros; op_dead_reference,
        op_reference_stuck_high, op_startup_on, op_cs_stuck_high and op_cg_off_mirror are refused.
@@ -182,7 +184,8 @@ the code. A later review of the revised plan, by hand calculation, added finding
      - The outn padding was sized again on the extracted core, where outn carries about 150 fF more
        wiring than outp: two 17 um MIMs (were 19 um). An extracted sweep of the padding put the
        nominal PSR below -22 dB at tt, ss_hot, ss_cold and ff_hot with 17 um, against -15.5 dB with
-       19 um.
+       19 um. The redraw of finding 18 moved the wiring again, and a second sweep set 15 um, which
+       gives -23.09 dB at tt against -17.85 dB with 17 um.
      - psr row with 10 samples at five corners, on the extracted core (signoff run).
    * - 14
      - A short single-tone fit of a3 is swamped by the bias step at the tone's onset.
@@ -201,8 +204,8 @@ the code. A later review of the revised plan, by hand calculation, added finding
      - A capacitance-only extraction cannot see the resistance of M2's source bus.
      - serious
      - M2's sources go up through via arrays to a metal4 and metal5 plate tied to the vss bus at both
-       row ends. The script states the hand figure beside the plate: 0.083 ohm in all, so gm2*Rw
-       is about 0.7%.
+       row ends. The script states the hand figure beside the plate. The first figure, 0.083 ohm,
+       stopped at the plate (finding 26); the whole path to the vss pin is now 0.023 ohm.
      - The layout script's comment; nf row on the extracted core.
    * - 17
      - A 30% ratio window would refuse about 2% of mismatch samples.
@@ -210,6 +213,93 @@ the code. A later review of the revised plan, by hand calculation, added finding
      - The ratio windows of finding 10. Their mismatch sigma measured here is 4.6% for I1/ib1 and
        5.2% for I2/ib2, smaller than the review's estimate.
      - psr row with its samples at five corners.
+
+Review of the whole circuit
+---------------------------
+
+A review of the whole circuit ran the macro as silicon would see it, outside the project's benches:
+the kit's stress terms on the drawn finger geometry, the antenna port's DC condition and the
+reference's operating point at five corners. This table keeps the faults that the redraw and the
+reworked bias mend. Its later findings (the model's fitted angle, the balun's balance at the top of
+the band, the post-distortion at the band edges, power-down) are left for later work and are not
+built here. Figures are from ``signoff run signoff/kobnc.toml`` (extracted core) unless the row
+names ``signoff run signoff/kobnc_stress.toml`` (the stress-aware schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The CS mirror and M1's replica were drawn as isolated fingers, while M2's and M1's fingers
+       share diffusion. With the drawn sa, sb and sd the kit's model gave an isolated finger about
+       0.66 of the current at tt, a CS branch of 11.8 mA instead of 7.7 and a supply current of
+       15.2 mA. The capacitance extraction writes no sa, sb or sd.
+     - serious
+     - Every ratioed pair shares finger width, length and pitch. The CS mirror and its cascode sit at
+       the centre of ten-finger runs at M2's pitch with four dummies a side, the replica at the
+       centre of M1's run, and the tracking diode is two units drawn as M2's. Each core device's
+       drawn sa, sb and sd stand in spice/kobnc_core.spice and spice/kobnc_dac.spice, and the
+       schematic-only blocks carry the geometry that they will be drawn with.
+     - The stress-aware schematic: supply current 10.78 mA at tt, I1/ib1 8.81 to 10.30, I2/ib2
+       50.58 to 53.42, PD gain 7.10 dB at tt and 4.25 to 8.90 dB at every corner. Test case
+       stress_finger shows the kit's stress term moving an isolated finger against one in a run.
+   * - 19
+     - M1's replica copied Lin's DC resistance, so a series DC block took I1/ib1 down 17% at tt and
+       a grounded antenna side lifted it 40 to 48%.
+     - serious
+     - The replica's source is rf_in itself, two fingers at the centre of M1's run. The port
+       tables state rf_in's DC condition.
+     - Own rows over four DC conditions (50 ohm beside Lin, a series DC block, a 10 uH shunt of
+       3 ohm, Lin at 2 ohm): gain at least 13.43 dB (ss_hot), S11 at most -8.32 dB (ss_hot), NF at
+       most 4.15 dB (ff_hot), CG branch current within 2.12% (ff_hot) of the 50 ohm path.
+   * - 20
+     - The constant-gm pair's degenerated device had 21.5 to 28 mV of Vds against 41 to 68 mV of
+       Vdsat, since the nfet cascodes took their gate from ngate.
+     - serious
+     - Each side's cascode gate sits a resistor drop above a diode at the cascodes' density, so it
+       tracks a threshold on its own (finding 31). The operating-point check refuses a pair device,
+       M1 or M2 with less than 50 mV of Vds above Vdsat.
+     - Own row pair_margin: at least 186.98 mV (ss_cold), up to 232.84 mV. Rows m1_margin
+       (982.94 mV, ff_hot) and m2_margin (155.18 mV, ss_cold). Test cases show each refusal and a
+       working macro.
+   * - 26
+     - The stated 0.083 ohm of M2's source path stopped at the plate.
+     - minor
+     - A metal5 sheet as wide as the row carries the plate to the vss pin, which is the stretch of
+       bus under it. The layout script states the whole path: 0.023 ohm (0.049 ohm if the top level
+       lands on only 2.5 um of the pin).
+     - The layout script's figure.
+   * - 28
+     - M1 or M2 near the triode edge would pass the current windows.
+     - serious
+     - The operating-point check reads M1's and M2's margins from unloaded twins (bench/twins.spice),
+       since the extracted core renumbers its devices.
+     - Rows m1_margin and m2_margin; test case op_headroom_unread.
+   * - 31
+     - One cascode gate for both sides of the pair cannot hold both at every corner, and a dead
+       loop can leave ngate charged.
+     - serious
+     - Threshold-tracking cascode gates for each side; the start-up senses the loop's own current
+       and holds its kick until it flows.
+     - Row startup: at most 9.02 us (ss_cold). ``make bias-loop`` forces the pfet gate from 0 to
+       vdd and finds one non-zero operating point at each corner, at 50.60 uA (tt), 47.84 uA
+       (ss_hot), 38.95 uA (ss_cold), 53.31 uA (ff_cold) and 67.20 uA (ff_hot).
+
+Two faults came up while mending these, each with its note in doc/failures.rst. With the replica's
+source on rf_in, the noise of the pfet mirror that feeds ib1 reached the input uncancelled (NF at
+tt 3.49 to 3.82 dB); a 1.3 kohm and 4.4 pF filter on ib1 and 13 pF of MIM on vcas bring it to
+3.65 dB. The vcas MIMs in turn moved the two-tone optimum: at the old code 8 the PD gain fell to
+2.15 dB at tt and 1.00 dB at ff_hot, and a 250 ns run of the same deck showed it steady state, not
+the window. The code was trimmed again to 6, and the DAC's shaping kept: the best code is 5 to 7
+over the corners (doc/linearity.rst).
+
+The next two sections were written for the circuit before this review, with the held code 8; their
+figures are of that circuit.
 
 Which linearity measure agrees with the two-tone run
 ----------------------------------------------------

@@ -126,3 +126,102 @@ macro gives 5.19 dB. The harmonic triples the phase by which Mpd's gate lags M2'
 cancellation looks worse than it is in the two-tone products. The fit now turns Mpd's part of the
 harmonic by an angle fitted once at tt against the two-tone IIP3 of every code (design review, "The
 model's third-order term"), and the model gives 4.92 dB.
+
+Mirror fingers were blind to stress
+-----------------------------------
+
+The first drawn core had the CS mirror as two isolated 4 um fingers and M1's replica as one
+isolated finger, each with its diffusion edge 0.29 um from the gate, while M2's and M1's fingers
+share long diffusion runs. The kit's nfet model moves the threshold with the distances to the
+diffusion edges (sa, sb, sd), and the capacitance extraction writes none of them, so the sign-off
+run could not see it. With the drawn distances typed into the schematic, an isolated finger carried
+about 0.66 of the current of one inside a run, the CS branch ran at 11.8 mA instead of 7.7 at tt,
+and the supply current reached 15.2 mA against the limit of 13. The redrawn core puts each mirror
+device's fingers inside a shared-diffusion run at the pitch of the device that it copies, with
+dummies at each end: the CS mirror and its cascode at the centre of ten-finger runs at M2's pitch,
+the replica at the centre of M1's run, and the tracking diode as two units drawn as M2's. Every
+device's drawn sa, sb and sd stand in the schematic, and signoff/kobnc_stress.toml runs it. The
+test case stress_finger.tcl shows the shift of one finger against the kit's model card.
+
+M1's current followed the board's DC path
+-----------------------------------------
+
+M1's replica took its source through a resistor that copied Lin's DC resistance, so M1's current
+held only while the board gave rf_in the same 50 ohm DC path as the benches. Behind a series DC
+block I1/ib1 fell by 17% at tt, and with a 10 uH shunt to ground it rose by 40 to 48%, which the
+operating-point check refused. The replica's source is now rf_in itself, its two fingers at the
+centre of M1's run, and bench/source.sp runs four DC conditions of the antenna side with their own
+rows.
+
+Reference pair's degenerated device ran linear
+----------------------------------------------
+
+The nfet cascodes of the constant-gm pair took their gates from ngate, which left the degenerated
+device 21.5 to 28 mV of Vds against 41 to 68 mV of Vdsat at the five corners; an offset of 5 mV on
+a cascode gate then moved the reference by 1.4 to 1.8%. Each cascode gate now sits a resistor drop
+above a diode at the cascodes' density, so it follows their threshold, and both pair devices keep
+at least 150 mV of Vds above Vdsat at every corner. The operating-point check refuses a pair device
+under 50 mV of margin, and the pair_margin row holds 150 mV.
+
+Degenerated side ran out of headroom under pgate
+------------------------------------------------
+
+With its own cascode gate, the degenerated side's cascode drain is pgate itself, and the first cut
+with the pfet mirror at L = 1 um left too little of pgate's voltage for that cascode to stay
+saturated at ss_cold. The pfet mirror is now L = 0.5 um at twice the width, which keeps the gate
+area and lifts pgate by about 0.1 V, and the degenerated side's cascode runs at 0.5 uA/um so its
+Vdsat stays near 50 mV.
+
+Supply rejection fell after the redraw
+--------------------------------------
+
+The redraw moved outp's and outn's wiring, and with the outn padding still at two 17 um MIMs the
+nominal PSR of the extracted core at tt was -17.85 dB, against -24.04 dB before. A sweep of the
+padding on the extracted netlist put it at 15 um a side, which gives -23.09 dB.
+
+Whole-circuit bench did not read the new margins
+------------------------------------------------
+
+The operating-point check gained the saturation margins of the pair, M1 and M2, but the
+whole-circuit bench saved only the currents, so its check would have found the margins missing and
+withheld every figure. The extracted core also renumbers its devices, so M1's and M2's margins are
+read from unloaded twins (bench/twins.spice) that top.sp includes and measures at the settled time.
+The test case op_headroom_unread shows that a missing margin is refused.
+
+Replica on rf_in carried the mirror's noise into the input
+----------------------------------------------------------
+
+With the replica's source on rf_in, the noise current of the pfet mirror that feeds ib1 flows
+through the replica into the input, where nothing cancels it. The NF at tt rose from 3.49 to
+3.82 dB and at ff_hot from 4.09 to 4.44 dB on the extracted core. A 1.3 kohm resistor and 4.4 pF
+of MIM now filter ib1 in the bias block, which brings the NF at tt to 3.71 dB; a larger resistor
+takes the mirror's cascode out of saturation at ff_hot.
+
+Start-up fault stopped applying
+-------------------------------
+
+The planted start-up fault is a patch to the bias block, and the reworked reference moved the lines
+that it changes, so it no longer applied. It was regenerated against the new block, and the faults
+check shows it caught again.
+
+Make on a fresh clone found no drawn core
+-----------------------------------------
+
+``make`` runs the whole-circuit bench on the extracted core, but the top target did not build the
+core's layout, so a fresh clone stopped with no build/layout/kobnc_core.gds and measured nothing.
+Every target that simulates the drawn core (top, a3, model, twotone, trim, crossings, bias-loop)
+now depends on the GDS, which ``make layout`` draws.
+
+Decoupling vcas moved the best code
+-----------------------------------
+
+The 13 pF of MIM that now hold vcas in the bias block took the two-tone PD gain at tt from 5.51 to
+2.15 dB at the held code 8 (``signoff sim signoff/kobnc.toml twotone --corner tt``, with and without
+the three MIMs), and to 1.00 dB at ff_hot. It is not the bench's short window: the same deck run to
+250 ns, read in 20 ns windows from 30 to 250 ns, gives IIP3 within 0.15 dB of the 30 to 50 ns
+window with the MIMs and without them. Before, vcas had only the core's 0.8 pF against about
+7 kohm, so M2's cascode gate carried part of the second-order product at the 100 MHz spacing, and
+that term had taken part in the cancellation that the code was trimmed to. With vcas held, pd_off
+improves (6.87 against 5.45 dBm at tt) and the best code moves to 6. The MIMs stay, since a bias
+node that a capacitor defines is the one that silicon reproduces, and the code was trimmed again:
+code 6 is held, and it is within one code of the best at every corner.

@@ -15,9 +15,11 @@ Trim
 ``make trim`` runs the trim bench (bench/trim.tcl) at tt. It sweeps pd_off and all 16 codes, picks
 the code with the highest IIP3, and writes it to bench/trim_code.spice, which the testbenches
 include. ``make trim-corners`` runs the same sweep at the other four corners and writes nothing. The
-table gives IIP3 in dBm from those runs, with the best code of each corner in bold. The held code
-is 8. The best code is 8 at four corners and 7 at ff_hot, so the held code is within one code of the
-best everywhere.
+table gives IIP3 in dBm from those runs on the extracted core, with the best code of each corner in
+bold. The held code is 6. The best code is 6 at tt and ff_cold, 7 at ss_hot and ss_cold and 5 at
+ff_hot, so the held code is within one code of the best everywhere; against each corner's best it
+gives up 0.20 dB at ss_hot, 0.70 dB at ss_cold and 0.37 dB at ff_hot. The DAC's shaping was not
+fitted again for this spread, which is one step of the string.
 
 .. list-table::
    :header-rows: 1
@@ -29,150 +31,155 @@ best everywhere.
      - ff_cold
      - ff_hot
    * - pd_off
-     - 5.54
-     - 4.61
-     - 5.01
-     - 7.79
-     - 7.08
+     - 6.87
+     - 5.84
+     - 6.65
+     - 8.63
+     - 7.85
    * - code 0
-     - 6.05
-     - 5.16
-     - 5.26
-     - 7.58
-     - 7.84
+     - 7.68
+     - 6.61
+     - 6.95
+     - 8.58
+     - 8.89
    * - code 1
-     - 6.28
-     - 5.34
-     - 5.46
-     - 7.80
-     - 8.11
-   * - code 2
-     - 6.57
-     - 5.57
-     - 5.72
-     - 8.10
-     - 8.46
-   * - code 3
-     - 6.97
-     - 5.88
-     - 6.08
-     - 8.48
-     - 8.94
-   * - code 4
-     - 7.53
-     - 6.30
-     - 6.58
-     - 9.03
-     - 9.61
-   * - code 5
-     - 8.30
+     - 8.03
      - 6.84
-     - 7.26
-     - 9.79
-     - 10.58
+     - 7.22
+     - 8.94
+     - 9.30
+   * - code 2
+     - 8.50
+     - 7.14
+     - 7.57
+     - 9.44
+     - 9.87
+   * - code 3
+     - 9.15
+     - 7.54
+     - 8.04
+     - 10.16
+     - 10.71
+   * - code 4
+     - 10.04
+     - 8.04
+     - 8.66
+     - 11.23
+     - 11.92
+   * - code 5
+     - 11.29
+     - 8.61
+     - 9.53
+     - 13.01
+     - **13.38**
    * - code 6
-     - 9.36
-     - 7.49
-     - 8.27
-     - 10.97
-     - 11.91
+     - **12.48**
+     - 9.15
+     - 10.58
+     - **15.93**
+     - 13.01
    * - code 7
-     - 10.64
-     - 8.12
-     - 9.64
-     - 12.89
-     - **12.99**
+     - 11.22
+     - **9.35**
+     - **11.28**
+     - 14.28
+     - 10.78
    * - code 8
-     - **10.73**
-     - **8.56**
-     - **10.36**
-     - **15.23**
-     - 11.89
+     - 9.01
+     - 8.93
+     - 10.25
+     - 10.62
+     - 8.85
    * - code 9
-     - 9.05
-     - 8.49
-     - 8.65
-     - 12.42
-     - 9.93
-   * - code 10
-     - 7.28
-     - 8.00
-     - 6.60
-     - 9.38
-     - 8.36
-   * - code 11
-     - 5.94
+     - 7.19
+     - 8.09
+     - 8.24
+     - 8.21
      - 7.43
-     - 4.95
-     - 7.23
-     - 7.26
-   * - code 12
-     - 5.01
-     - 7.08
-     - 3.67
-     - 5.56
-     - 6.56
-   * - code 13
-     - 4.45
-     - 7.07
-     - 2.72
-     - 4.21
-     - 6.26
-   * - code 14
-     - 4.26
-     - 7.45
-     - 2.05
-     - 3.12
+   * - code 10
+     - 5.80
+     - 7.27
+     - 6.42
      - 6.37
+     - 6.45
+   * - code 11
+     - 4.76
+     - 6.68
+     - 4.95
+     - 4.88
+     - 5.86
+   * - code 12
+     - 4.04
+     - 6.41
+     - 3.76
+     - 3.64
+     - 5.67
+   * - code 13
+     - 3.63
+     - 6.52
+     - 2.81
+     - 2.62
+     - 5.92
+   * - code 14
+     - 3.55
+     - 7.09
+     - 2.09
+     - 1.81
+     - 6.78
    * - code 15
-     - 4.48
-     - 8.11
-     - 1.66
-     - 2.25
-     - 7.02
+     - 3.84
+     - 8.16
+     - 1.59
+     - 1.21
+     - 8.63
 
 Held code at every corner
 -------------------------
 
 The own rows pd_gain_tt (at least 3 dB at tt) and pd_gain (at least 0 dB at every corner) judge the
 two-tone bench bench/twotone.sp in CI. ``make twotone`` runs it at the five corners. The figures
-below are from the sign-off run (``signoff run signoff/kobnc.toml``).
+below are from the sign-off run (``signoff run signoff/kobnc.toml``, extracted core).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - IIP3, pd_off
-     - IIP3, code 8
+     - IIP3, code 6
      - Post-distortion gain
    * - tt
-     - 5.54 dBm
-     - 10.73 dBm
-     - 5.19 dB
+     - 6.87 dBm
+     - 12.48 dBm
+     - 5.62 dB
    * - ss_hot
-     - 4.61 dBm
-     - 8.56 dBm
-     - 3.95 dB
+     - 5.84 dBm
+     - 9.15 dBm
+     - 3.32 dB
    * - ss_cold
-     - 5.01 dBm
-     - 10.36 dBm
-     - 5.35 dB
+     - 6.65 dBm
+     - 10.58 dBm
+     - 3.93 dB
    * - ff_cold
-     - 7.79 dBm
-     - 15.23 dBm
-     - 7.43 dB
+     - 8.63 dBm
+     - 15.93 dBm
+     - 7.30 dB
    * - ff_hot
-     - 7.08 dBm
-     - 11.89 dBm
-     - 4.81 dB
+     - 7.85 dBm
+     - 13.01 dBm
+     - 5.16 dB
+
+On the stress-aware schematic (``signoff run signoff/kobnc_stress.toml``), which carries each
+device's drawn sa, sb and sd, the held code gains 7.10 dB at tt and 4.25 to 8.90 dB at the other
+corners.
 
 Over 10 mismatch samples at tt (``make twotone-mismatch``), the post-distortion gain of the held
 code runs from 3.45 to 5.54 dB (sigma 0.81 dB), and the IIP3 at the held code from 8.66 to
 11.35 dBm. The crossings (doc/crossings.rst) give 2.7 to 6.0 dB.
 
-Note that the drawn core moved the optimum by about half a code. On the schematic the trim picked
-code 7 (12.21 dBm against 10.49 dBm at code 8), and on the extracted core codes 7 and 8 lie within
-0.1 dB of each other. Run ``make trim`` again after every change to the core's layout.
+Note that the optimum moves with what surrounds M2, not only with the DAC. Decoupling the
+cascode's gate bias vcas with 13 pF moved the best code at tt from 8 to 6 and took the PD gain of
+code 8 down to 2.15 dB (doc/failures.rst). Run ``make trim`` again after every change to the core,
+its layout or the bias block.
 
 The first DAC
 -------------

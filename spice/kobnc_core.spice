@@ -18,8 +18,8 @@ XR1b outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
 * M1 gate bias
 * The replica's source is rf_in itself, so no DC path that the board gives rf_in
 * moves M1 against it. Its two fingers sit at the centre of M1's run, and I1/ib1
-* is near 9.9 rather than 8 at tt, because M1's drain sits about 0.4 V above the
-* replica's and DIBL adds about 23% to its current.
+* is near 9.5 rather than 8 at tt, because M1's drain sits about 0.4 V above the
+* replica's and DIBL adds about 18% to its current.
 XM1r ib1 ib1 rf_in vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=0.99 pd=6.66 ps=6.66 sa=5.11 sb=5.11 sd=0.33
 XRg1 ib1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 * gate decoupling, 4.4 pF

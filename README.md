@@ -52,37 +52,51 @@ The figures below come from `signoff run signoff/kobnc.toml` on the whole macro 
 core (the bias, buffer and bus are schematic with estimated wire loads), at the corners tt (1.80 V,
 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V,
 -40 C, low) and ff_hot (1.71 V, 85 C, low). The supply-rejection row draws 10 mismatch samples at
-each corner. Worst is the worst over the corners where the row applies. The held V_pd code is 8.
-The run ended in SIGNOFF PASS, and doc/datasheet.rst gives every row at every corner. The release
-run, `signoff run signoff/kobnc.toml --release`, ended with the line "SIGNOFF PASS kobnc: 3 passed;
-not applicable: logic, liberty, arcs, reference, rebuilt, goals".
+each corner. Worst is the worst over the corners where the row applies. The held V_pd code is 6.
+The run ended in SIGNOFF PASS, with nothing pending, and doc/datasheet.rst gives every row at every
+corner. The stretch row for NF at tt is missed (3.65 dB against 3.5); it is printed and gates
+nothing.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain from the pad, least over 0.3 to 2.5 GHz | at least 10 dB | 12.65 dB | ss_hot | met, extracted core |
-| NF over the band | at most 4.5 dB | 4.09 dB | ff_hot | met, extracted core |
-| S11 over the band | at most -8 dB | -8.47 dB | ss_hot | met, extracted core |
-| VDD to differential output, 1 MHz to 2.5 GHz, mismatch | at most -10 dB | -20.20 dB | ff_cold, sample 7 | met, extracted core |
-| Supply current, buffer off | at most 13 mA | 10.62 mA | tt | met, extracted core |
-| Whole circuit, 1.0 GHz tone after a 10 us ramp | at least 10 dB | 16.44 dB | ss_hot | met, extracted core (17.03 dB at tt) |
-| Start-up settling from the ramp | at most 12 us | 8.96 us | ss_cold | met, extracted core |
-| Two-tone IIP3 gain of the held code over pd_off, tt | at least 3 dB | 5.19 dB | tt | met, extracted core |
-| Two-tone IIP3 gain of the held code over pd_off, every corner | at least 0 dB | 3.95 dB | ss_hot | met, extracted core |
-| IIP3, model, held code | at least -10 dBm | 6.42 dBm | ss_hot | met, model fitted from the extracted core (9.87 dBm at tt) |
-| IIP3 gain from post-distortion, model, tt | at least 3 dB | 4.92 dB | tt | met, model fitted from the extracted core |
+| Gain from the pad, least over 0.3 to 2.5 GHz | at least 10 dB | 13.47 dB | ss_hot | met, extracted core |
+| NF over the band | at most 4.5 dB | 4.15 dB | ff_hot | met, extracted core |
+| S11 over the band | at most -8 dB | -8.37 dB | ss_hot | met, extracted core |
+| VDD to differential output, 1 MHz to 2.5 GHz, mismatch | at most -10 dB | -11.95 dB | ff_cold, sample 5 | met, extracted core |
+| Supply current, buffer off | at most 13 mA | 10.71 mA | tt | met, extracted core |
+| Whole circuit, 1.0 GHz tone after a 10 us ramp | at least 10 dB | 16.68 dB | ss_hot | met, extracted core (17.31 dB at tt) |
+| Start-up settling from the ramp | at most 12 us | 9.02 us | ss_cold | met, extracted core |
+| Two-tone IIP3 gain of the held code over pd_off, tt | at least 3 dB | 5.62 dB | tt | met, extracted core |
+| Two-tone IIP3 gain of the held code over pd_off, every corner | at least 0 dB | 3.32 dB | ss_hot | met, extracted core |
+| IIP3, model, held code | at least -10 dBm | 6.28 dBm | ss_hot | met, model fitted from the extracted core (9.30 dBm at tt) |
+| IIP3 gain from post-distortion, model, tt | at least 3 dB | 3.49 dB | tt | met, model fitted from the extracted core |
 | Model gain at 1 GHz against the transistors' .ac | at most 1 dB | 0.008 dB | ss_hot | met, model against extracted core |
-| IIP3 at tt, model (stretch) | at least -5 dBm | 9.87 dBm | tt | met, model fitted from the extracted core |
-| NF at tt (stretch) | at most 3.5 dB | 3.49 dB | tt | met, extracted core |
-| Test buffer gain into 100 ohm | -12 to 0 dB | -7.80 dB | ss_hot | met, extracted core |
+| IIP3 at tt, model (stretch) | at least -5 dBm | 9.30 dBm | tt | met, model fitted from the extracted core |
+| NF at tt (stretch) | at most 3.5 dB | 3.65 dB | tt | missed, extracted core |
+| Test buffer gain into 100 ohm | -12 to 0 dB | -7.67 dB | ss_hot | met, extracted core |
 | Buffer off, current into two 50 ohm loads to ground | at most 10 uA | 3.67 uA | ff_hot | met, extracted core |
-| Analog bus readings (V_pd, CG drain, CS copy) | 10 mV, 20 mV, 0.7 to 1.3 | 0.0024 mV, 0.67 mV, 0.95 | | met, extracted core |
+| Analog bus readings (V_pd, CG drain, CS copy) | 10 mV, 20 mV, 0.7 to 1.3 | 0.0013 mV, 0.72 mV, 1.10 | | met, extracted core |
+| Gain, S11 and NF over four DC conditions of the antenna side (own rows) | as the rows above | 13.43 dB, -8.32 dB, 4.15 dB | ss_hot, ss_hot, ff_hot | met, extracted core |
+| CG branch current over those conditions against the 50 ohm path (own row) | at most 5% | 2.12% | ff_hot | met, extracted core |
+| Reference pair, Vds above Vdsat of its lesser device (own row) | at least 150 mV | 187 mV | ss_cold | met, schematic of the bias block |
+| M1 and M2, Vds above Vdsat (own rows) | at least 50 mV | 983 mV, 155 mV | ff_hot, ss_cold | met, extracted core |
+| I1/ib1 and I2/ib2 (own rows, the operating-point windows) | 6.8 to 12.6, 35.8 to 66.4 | 8.84 to 10.47, 50.42 to 52.73 | | met, extracted core |
+
+The four DC conditions of the antenna side are a 50 ohm path beside Lin (the benches' default), a
+series DC block, a 10 uH shunt of 3 ohm from rf_in to ground (a grounded antenna or a protection
+coil), and Lin at a real coil's 2 ohm of DC resistance (bench/source.sp).
+
+`signoff run signoff/kobnc_stress.toml` runs the schematic of every block with each core device's
+drawn sa, sb and sd, which the capacitance extraction leaves out, on the rows that stress moves. It
+ended in SIGNOFF PASS: supply current 10.78 mA at tt, I1/ib1 8.81 to 10.30, I2/ib2 50.58 to 53.42,
+and a two-tone PD gain of 7.10 dB at tt and at least 4.25 dB (ss_hot) at every corner.
 
 `signoff run signoff/kobnc_core.toml` passes DRC (Magic and KLayout), LVS (netgen) and extraction
 of the drawn core, which measures 250 by 167 um. The floorplan is symmetric about rf_in, with the
 CS mirror in common centroid inside M2's row and the DAC's tracking device under that row, by M2,
-whose threshold it follows. M2's sources reach the vss bus through a metal4 and metal5 plate tied
-at both row ends, 0.083 ohm by the hand figure in layout/kobnc_core.tcl, since the extraction
-sees capacitance only. Its own row, the core alone on ideal bias, gives
+whose threshold it follows. M2's sources reach the vss pin through a metal4 and metal5 plate and a metal5 sheet as wide as the
+row, 0.023 ohm from the sources to the pin by the hand figure in layout/kobnc_core.tcl, since the
+extraction sees capacitance only. Its own row, the core alone on ideal bias, gives
 at least 15.86 dB at 1 GHz (ff_hot). The planted layout fault (a mirror finger's gate on g2) is
 caught by LVS. In signoff/kobnc.toml two planted circuit faults are caught: an unconnected
 start-up device fails function_tt, and Cpd wired to outn instead of outp (in the schematic and the
@@ -100,11 +114,11 @@ doc/failures.rst the design failures met on the way.
 
 | Port | Direction | Function |
 |---|---|---|
-| rf_in | in | antenna input at the pad, DC near 0 V through Lin |
+| rf_in | in | antenna input at the pad, DC near 0 V through Lin (M1's current is the same whether the antenna side has a 50 ohm DC path, a grounded one, or none behind a series DC block) |
 | outp, outn | out | differential output to the mixer (outp is the CG drain, in phase with rf_in), 300 fF load each |
 | bufp, bufn | out | test buffer output into the tester's 100 ohm differential |
 | abus | inout | analog test bus, high impedance when bus_sel = 00 |
-| code[3:0] | in | V_pd DAC code, 1.8 V logic (code 8 is the held trim, from bench/trim_code.spice) |
+| code[3:0] | in | V_pd DAC code, 1.8 V logic (code 6 is the held trim, from bench/trim_code.spice) |
 | bus_sel[1:0] | in | 00 off, 01 V_pd, 10 CG drain bias, 11 CS bias current (1/50 of the CS branch, with abus held near 0.9 V) |
 | buf_en | in | test buffer on when high; off draws no buffer current into any load |
 | pd_off | in | post-distortion off when high (Mpd gate pulled to 0 V) |
@@ -117,7 +131,7 @@ clock and no synthesised logic, and there is no logic view or digital flow.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole-circuit testbench at tt (supply ramp, settling, bus steps, 1.0 GHz tone, buffer) and prints its figures |
+| `make` | draws the core if needed, then runs the whole-circuit testbench at tt (supply ramp, settling, bus steps, 1.0 GHz tone, buffer) and prints its figures |
 | `make check` | runs the measurement tests, draws the core, then runs `signoff run` on every configuration in signoff/ (this is what CI runs) |
 | `make layout` | draws the core with Magic into build/layout/kobnc_core.gds |
 | `make layout-png` | renders doc/kobnc_core_layout.png from the drawn core (needs the klayout module of $PYTHON_EXE) |
@@ -125,6 +139,7 @@ clock and no synthesised logic, and there is no logic view or digital flow.
 | `make trim-corners` | the same sweep at the other four corners, without writing (about 5 minutes) |
 | `make twotone` | two-tone IIP3 with pd_off and the held code at every corner |
 | `make twotone-mismatch` | the same at tt over 10 mismatch samples (about 3 minutes) |
+| `make bias-loop` | forces the reference's pfet gate from 0 to vdd at every corner and counts its operating points, with the start-up held off and free |
 | `make crossings` | every bench at the crossings of bench/crossings.toml (about 4 minutes) |
 | `make model` | fits the real-number model at tt, runs its two-tone in Icarus and copies the fit into model/kobnc_coefficients.svh (under a minute) |
 | `make model-correction` | fits the phase correction of the model's post-distortion part to `make a3` and `make trim` at tt, into bench/model_correction.txt |
@@ -133,13 +148,17 @@ clock and no synthesised logic, and there is no logic view or digital flow.
 
 The testbenches are in bench/: ac.sp (gain, S11), noise.sp (NF), psr.sp (supply rejection),
 top.sp (whole circuit), buffer_off.sp (buffer off into grounded loads), twotone.sp (two-tone IIP3),
+source.sp (gain, S11, NF and M1's current over four DC conditions of the antenna side), bias.sp
+(the operating point's ratios and margins), bias_loop.sp (the reference's operating points),
 trim.tcl (the trim), model.tcl (the model fit and its two-tone run, with model_fit.tcl,
 model_im3.tcl and model_tb.sv), a3.sp with a3_fit.tcl, and core.sp (the core alone, for its drawn
 configuration). common.tcl holds what the command benches and the fits share: the settings, the
 side-by-side ngspice runs, their log checks and the number check. Each testbench prints its figures
 only when the operating point holds: the reference between
 25 and 90 uA, the start-up device under 1% of it, and the CG and CS branches on their mirror ratios
-(I1/ib1 within 14.8 to 30.8, I2/ib2 within 35.8 to 66.4). The measurements are ngspice control files
+(I1/ib1 within 6.8 to 12.6, I2/ib2 within 35.8 to 66.4), with each reference pair device, M1 and M2
+at least 50 mV of Vds above Vdsat (M1 and M2 are read from unloaded twins in bench/twins.spice,
+since the extracted core renumbers its devices). The measurements are ngspice control files
 in bench/measure/, with known-answer tests in tests/cases/.
 
 ## Tools
