@@ -172,9 +172,9 @@ On the stress-aware schematic (``signoff run signoff/kobnc_stress.toml``), which
 device's drawn sa, sb and sd, the held code gains 7.10 dB at tt and 4.25 to 8.90 dB at the other
 corners.
 
-Over 10 mismatch samples at tt (``make twotone-mismatch``), the post-distortion gain of the held
-code runs from 3.45 to 5.54 dB (sigma 0.81 dB), and the IIP3 at the held code from 8.66 to
-11.35 dBm. The crossings (doc/crossings.rst) give 2.7 to 6.0 dB.
+Over 10 mismatch samples at tt (``make twotone-mismatch``, extracted core), the post-distortion
+gain of the held code runs from 3.79 to 5.83 dB (sigma 0.59 dB), and the IIP3 at the held code from
+9.49 to 13.04 dBm. The crossings (doc/crossings.rst) give 3.40 to 6.88 dB.
 
 Note that the optimum moves with what surrounds M2, not only with the DAC. Decoupling the
 cascode's gate bias vcas with 13 pF moved the best code at tt from 8 to 6 and took the PD gain of
