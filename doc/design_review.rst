@@ -266,7 +266,19 @@ names ``signoff run signoff/kobnc_stress.toml`` (the stress-aware schematic).
        M1 or M2 with less than 50 mV of Vds above Vdsat.
      - Own row pair_margin: at least 186.98 mV (ss_cold), up to 232.84 mV. Rows m1_margin
        (982.94 mV, ff_hot) and m2_margin (155.18 mV, ss_cold). Test cases show each refusal and a
-       working macro.
+       working macro. The bias bench's operating point at five corners with every device of the
+       reference read (the sign-off run's deck with a probe added, run outside the project's
+       benches): each of the eleven is at least 96 mV above Vdsat, the least being the degenerated
+       side's cascode at ss_cold, and the pfet mirror at least 102 mV (ss_cold).
+   * - 30
+     - A resistor from rf_in carrying the replica's 80 to 125 uA would drop 0.16 to 0.25 V, a servo
+       is a new loop to prove, and a grounded case built from the coil model has 3.9 kohm and never
+       grounds rf_in.
+     - serious
+     - The replica's source is rf_in itself (finding 19), with no resistor and no loop. The grounded
+       case is a 10 uH inductor with an explicit 3 ohm, and a fourth case puts Lin at 2 ohm.
+     - The source-condition rows of finding 19; NF at tt 3.65 dB with the replica's noise filtered
+       (doc/failures.rst).
    * - 26
      - The stated 0.083 ohm of M2's source path stopped at the plate.
      - minor
@@ -289,6 +301,55 @@ names ``signoff run signoff/kobnc_stress.toml`` (the stress-aware schematic).
      - Row startup: at most 9.02 us (ss_cold). ``make bias-loop`` forces the pfet gate from 0 to
        vdd and finds one non-zero operating point at each corner, at 50.60 uA (tt), 47.84 uA
        (ss_hot), 38.95 uA (ss_cold), 53.31 uA (ff_cold) and 67.20 uA (ff_hot).
+
+The review's other findings are open and left for later work. Each keeps its failing case from the
+review; none is built yet, and none has a row here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 52
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix planned
+   * - 21
+     - The model turns Mpd's third-harmonic part by an angle fitted once at tt to the two-tone run,
+       so a fitted constant decides a model row.
+     - serious
+     - Each branch's phase from the corner's own run, and the model's IIP3 held within 1 dB of the
+       same bench's two-tone run at every corner.
+   * - 22
+     - The model's pad referral is a testbench default, its noise is referred as if the pad were
+       matched, and its seed is fixed.
+     - minor
+     - The pad ratio written with the coefficients, the noise referred through it, a seed per
+       instance.
+   * - 23
+     - The model's range and error are not stated.
+     - minor
+     - The model's header and the datasheet give its range and signed error at each corner.
+   * - 24
+     - Phase error of outp against -outn reaches 14.5 to 18.2 degrees at 2.5 GHz.
+     - serious
+     - Admittance-scaled paths, with amplitude and phase rows over the band.
+   * - 25
+     - The post-distortion adds about 1 dB of IIP3 at 2.3/2.4 GHz.
+     - serious
+     - Two-tone rows at 0.4/0.5 and 2.3/2.4 GHz: never below 0 dB, full gain in the lower band.
+   * - 27
+     - The model's gain check compares a netlist with itself.
+     - minor
+     - It stays, as the specification's row; finding 21's row is the check with teeth.
+   * - 29
+     - With balance, the angle between Mpd's and M2's third-order currents is outp's load phase.
+     - serious
+     - The band-edge rows of finding 25 ask that the post-distortion never hurt there.
+   * - 32
+     - The planned power-down leaves the outputs at vdd, so with en low the buffer's header, its
+       keeper and the bus could still draw up to 18 uA from the pins.
+     - serious
+     - en low overrides buf_en and bus_sel, with an off-current row at the worst pin state.
 
 Two faults came up while mending these, each with its note in doc/failures.rst. With the replica's
 source on rf_in, the noise of the pfet mirror that feeds ib1 reached the input uncancelled (NF at
