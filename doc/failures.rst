@@ -195,7 +195,9 @@ With the replica's source on rf_in, the noise current of the pfet mirror that fe
 through the replica into the input, where nothing cancels it. The NF at tt rose from 3.49 to
 3.82 dB and at ff_hot from 4.09 to 4.44 dB on the extracted core. A 1.3 kohm resistor and 4.4 pF
 of MIM now filter ib1 in the bias block, which brings the NF at tt to 3.71 dB; a larger resistor
-takes the mirror's cascode out of saturation at ff_hot.
+takes the mirror's cascode out of saturation at ff_hot. A further 13 pF of MIM on vcas keeps the
+output mirror's noise current in the cascode bias resistor off the cascode gates, which brings the
+NF at tt to 3.65 dB (``signoff run signoff/kobnc.toml``, extracted core).
 
 Start-up fault stopped applying
 -------------------------------

@@ -103,7 +103,8 @@ XMcasccas vcas pcasc midcas vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 ad=10.1
 * 5.6 kohm, about 0.28 V at 50 uA
 XRcas vcas casdiode vss sky130_fd_pr__res_high_po w=0.69 l=10.7
 * Decouple vcas here too, because the L = 0.5 um mirror's noise current into Rcas
-* would otherwise reach the cascode gates in the band.
+* would otherwise reach the cascode gates in the band. The held V_pd code is trimmed
+* with these in place, and taking them out moves the two-tone optimum: trim again.
 XCvcasa vcas vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCvcasb vcas vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCvcasc vcas vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
