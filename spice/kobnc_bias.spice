@@ -72,18 +72,10 @@ XMsense kick casdiode vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.55
 XMstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1 ps=1 sa=0.29 sb=0.29
 
 * output mirrors
-* 235 uA, so M1 carries about 2.2 mA
-XMmir1 mid1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=658 l=0.5 nf=94 ad=95.41 as=97.44 pd=27.26 ps=27.84 sa=30.31 sb=159.87 sd=0.29
-XMcasc1 ib1f pcasc mid1 vdd sky130_fd_pr__pfet_01v8 w=336 l=0.5 nf=48 ad=48.72 as=50.75 pd=13.92 ps=14.5 sa=24.78 sb=76.13 sd=0.29
-* ib1 noise filter
-* ib1 feeds M1's replica, whose source is rf_in, so the mirror's noise current would
-* reach the input. The 4.4 pF MIM shunts it, and the 1.3 kohm resistor lets the
-* replica's diode cancel most of its own noise; a larger one takes XMcasc1 out of
-* saturation at ff_hot.
-XRf1 ib1f ib1 vss sky130_fd_pr__res_high_po w=1.41 l=3.8
-XCf1a ib1f vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCf1b ib1f vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCf1c ib1f vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* 275 uA, so M1 carries about 2.2 mA
+* ib1 sits at the core's cascode gate, up to 1.29 V at ff_hot.
+XMmir1 mid1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=777 l=0.5 nf=111 ad=95.41 as=97.44 pd=27.26 ps=27.84 sa=30.31 sb=159.87 sd=0.29
+XMcasc1 ib1 pcasc mid1 vdd sky130_fd_pr__pfet_01v8 w=392 l=0.5 nf=56 ad=48.72 as=50.75 pd=13.92 ps=14.5 sa=24.78 sb=76.13 sd=0.29
 * 150 uA into the CS mirror
 XMmir2 mid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=60 ad=60.9 as=62.93 pd=17.4 ps=17.98 sa=183.57 sb=33.47 sd=0.29
 XMcasc2 ib2 pcasc mid2 vdd sky130_fd_pr__pfet_01v8 w=210 l=0.5 nf=30 ad=30.45 as=32.48 pd=8.7 ps=9.28 sa=104.57 sb=10.56 sd=0.29

@@ -2,26 +2,40 @@
 .subckt kobnc_core rf_in outp outn pk1 pk2 vdd vss ib1 ib2 ibd ibt vcas code0 code1 code2 code3 pd_off vpd vb2
 
 * CG input device
-* 2 mA at 42 uA/um, gm+gmb near 20 mS
+* 2.2 mA at 46 uA/um, gm+gmb near 20 mS
 * M1 and its replica share one diffusion run on rf_in: two dummies, eight
 * M1 fingers, the two replica fingers, eight M1 fingers, two dummies.
-XM1a outp g1 rf_in vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.96 as=3.96 pd=26.64 ps=26.64 sa=1.27 sb=6.07 sd=0.33
-XM1b outp g1 rf_in vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.96 as=3.96 pd=26.64 ps=26.64 sa=6.07 sb=1.27 sd=0.33
+XM1a d1 g1 rf_in vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.96 as=3.96 pd=26.64 ps=26.64 sa=1.27 sb=6.07 sd=0.33
+XM1b d1 g1 rf_in vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.96 as=3.96 pd=26.64 ps=26.64 sa=6.07 sb=1.27 sd=0.33
 * The inner dummy at each run end sits between M1's outer source and a vss
 * strip, so it is an off device on rf_in; the outer dummies are all on vss.
 XM1da rf_in vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.495 as=0.495 pd=3.33 ps=3.33 sa=0.79 sb=9.91
 XM1db rf_in vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.495 as=0.495 pd=3.33 ps=3.33 sa=9.91 sb=0.79
+
+* CG cascode
+* Its source pole at d1 gives outp the lag that M2's cascode gives outn. Fingers
+* of 4.5 um put the pole where the balance holds at every corner, and lower its
+* Vgs so that M1 keeps 100 mV over Vdsat.
+XM1ca outp ib1 d1 vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8 ad=5.94 as=5.94 pd=39.96 ps=39.96 sa=1.27 sb=6.07 sd=0.33
+XM1cb outp ib1 d1 vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8 ad=5.94 as=5.94 pd=39.96 ps=39.96 sa=6.07 sb=1.27 sd=0.33
 * R1, 190 ohm
 XR1a outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
 XR1b outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
 
-* M1 gate bias
-* The replica's source is rf_in itself, so no DC path that the board gives rf_in
-* moves M1 against it. Its two fingers sit at the centre of M1's run, and I1/ib1
-* is near 9.5 rather than 8 at tt, because M1's drain sits about 0.4 V above the
-* replica's and DIBL adds about 18% to its current.
-XM1r ib1 ib1 rf_in vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=0.99 pd=6.66 ps=6.66 sa=5.11 sb=5.11 sd=0.33
-XRg1 ib1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* M1 bias
+* The replica is a cascoded copy of M1 and its cascode at M1's density, so the
+* two drains sit alike and I1/ib1 is the width ratio, 8. Its source is rf_in
+* itself, so no DC path that the board gives rf_in moves M1 against it.
+XM1rc b1 ib1 r1 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.485 as=1.485 pd=9.99 ps=9.99 sa=5.11 sb=5.11 sd=0.33
+XM1r r1 b1 rf_in vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=0.99 pd=6.66 ps=6.66 sa=5.11 sb=5.11 sd=0.33
+* ib1 is also the cascode gate, about 0.23 V above the replica's gate by the
+* drop on Rsc. The MIMs on ib1 shunt the mirror's noise current away from
+* rf_in, and Rsc keeps the replica a diode at RF, so that it cancels most of
+* its own noise.
+XRsc ib1 b1 vss sky130_fd_pr__res_high_po w=1.41 l=2.4
+XCib1a ib1 vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCib1b ib1 vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XRg1 b1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 * gate decoupling, 4.4 pF
 XCg1a g1 vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCg1b g1 vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
@@ -45,13 +59,13 @@ XMcas_2 outn vcas d2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=
 XMcas_3 outn vcas d2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
 XMcas_4 outn vcas d2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
 XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* R2, 48 ohm
-XR2a outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
-XR2b outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
-XR2c outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
-XR2d outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
-XR2e outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
-XR2f outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.8
+* R2, 45.5 ohm
+XR2a outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR2b outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR2c outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR2d outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR2e outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.6
+XR2f outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.6
 
 * CS bias mirror
 * Copy M2 and its cascode at 1:50, so the diode drain sits at M2's drain voltage.
@@ -69,9 +83,11 @@ XMb2cdb db2 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.66 as=0.66 
 XRb2 ib2 vb2 vss sky130_fd_pr__res_high_po w=1.41 l=2
 
 * outn padding
-* Make R2*C2 equal R1*C1, so supply ripple reaches both outputs as common mode.
-XCpada outn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCpadb outn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* Make R2*C2 equal R1*C1, so supply ripple reaches both outputs as common mode
+* and the two outputs balance. The padding is an nfet in inversion, not a MIM:
+* the MIM's corner spread (11%) against the fixed mixer load would move the
+* balance by 5 degrees, the oxide's (3.5%) moves it by under 1.
+XMpad vss outn vss vss sky130_fd_pr__nfet_01v8 w=155 l=1 nf=31 ad=22.5 as=22.5 pd=165 ps=165
 
 * post-distortion device
 XCpd gpd outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
