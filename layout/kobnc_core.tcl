@@ -3,8 +3,12 @@
 # Device sizes as in spice/kobnc_core.spice and spice/kobnc_dac.spice. A MOS
 # width is the total over its fingers, as in the netlist.
 set size(M1)    {w 48 l 0.15 nf 16}
+set size(M1c)   {w 72 l 0.15 nf 16}
 set size(R1)    {w 5.73 l 5.42 count 2}
 set size(M1r)   {w 6 l 0.15 nf 2}
+set size(M1rc)  {w 9 l 0.15 nf 2}
+set size(Rsc)   {w 1.41 l 2.4}
+set size(Cib1)  {w 27 l 27 count 2}
 set size(Rg1)   {w 0.35 l 20}
 set size(Cg1)   {w 27 l 27 count 3}
 set size(Cc2)   {w 27 l 27 count 3}
@@ -12,11 +16,10 @@ set size(Rg2)   {w 0.35 l 60}
 set size(M2)    {w 100 l 0.15 nf 25 count 4}
 set size(Mcas)  {w 400 l 0.15 nf 100 units 4}
 set size(Ccas)  {w 20 l 20}
-set size(R2)    {w 5.73 l 3.8 count 6}
+set size(R2)    {w 5.73 l 3.6 count 6}
 set size(Mb2)   {w 4 l 0.15 nf 1 count 2}
 set size(Mb2c)  {w 4 l 0.15 nf 1 count 2}
 set size(Rb2)   {w 1.41 l 2}
-set size(Cpad)  {w 15 l 15 count 2}
 set size(Cpd)   {w 20 l 20}
 set size(Rpd)   {w 0.35 l 60}
 set size(Mpd)   {w 54 l 0.3 nf 18}
@@ -28,14 +31,26 @@ set size(Minv_p) {w 1 l 0.15 nf 1}
 set size(Minv_n) {w 0.5 l 0.15 nf 1}
 set size(Msw)   {w 1 l 0.15 nf 1}
 
+# The outn padding is re-tuned after extraction so that R1*C1 = R2*C2. Its
+# width must stay a whole number of 5 um fingers.
+set pad_width 155
+set pad_finger 5
+if {fmod($pad_width, $pad_finger) > 1e-6} {error "the outn padding, $pad_width um, is not a whole number of $pad_finger um fingers"}
+set size(Mpad)  [list w $pad_width l 1 nf [expr {$pad_width / $pad_finger}]]
+
 # The CS row dummies have no netlist entry: every terminal is on vss.
 set size(Mdummy) {w 8 l 0.15 nf 2}
 
 # Shared-diffusion runs, by the net of each strip and each gate, west to east.
 # M1's run: two dummies, eight M1 fingers, the replica pair on its own centre
 # strip, eight M1 fingers, two dummies.
-set m1_strips [concat {vss vss} [lrepeat 4 rf_in outp] {rf_in ib1} [lrepeat 4 rf_in outp] {rf_in vss vss}]
-set m1_gates [concat {vss vss} [lrepeat 8 g1] {ib1 ib1} [lrepeat 8 g1] {vss vss}]
+set m1_strips [concat {vss vss} [lrepeat 4 rf_in d1] {rf_in r1} [lrepeat 4 rf_in d1] {rf_in vss vss}]
+set m1_gates [concat {vss vss} [lrepeat 8 g1] {b1 b1} [lrepeat 8 g1] {vss vss}]
+# The cascode run above it, at the cascode's finger: two dummies, eight M1c
+# fingers, the replica cascode pair between two dummies, eight M1c fingers,
+# two dummies. The middle dummies part d1 from r1, with their gates on r1.
+set m1c_strips [concat {vss vss} [lrepeat 4 d1 outp] {d1 r1 b1 r1} [lrepeat 4 d1 outp] {d1 vss vss}]
+set m1c_gates [concat {vss vss} [lrepeat 8 ib1] {r1 ib1 ib1 r1} [lrepeat 8 ib1] {vss vss}]
 # The CS mirror and its cascode: the two fingers at the centre of ten, four
 # dummies a side, at M2's pitch.
 set mb_strips [concat [lrepeat 5 vss] db2 [lrepeat 5 vss]]
@@ -44,14 +59,22 @@ set mbc_strips [concat [lrepeat 4 vss] {db2 ib2 db2} [lrepeat 4 vss]]
 set mbc_gates [concat [lrepeat 4 vss] {vcas vcas} [lrepeat 4 vss]]
 
 # check each device's fingers in its run against its size
-foreach {name run_size gates net} [list M1 M1 $m1_gates g1 M1r M1 $m1_gates ib1 \
+proc finger {entry} {
+    return [expr {[dict get $entry w] / double([dict get $entry nf])}]
+}
+foreach {names run_size gates net} [list M1 M1 $m1_gates g1 M1r M1 $m1_gates b1 {M1c M1rc} M1c $m1c_gates ib1 \
         Mb2 Mb2 $mb_gates vb2 Mb2c Mb2c $mbc_gates vcas] {
-    set entry $size($name)
-    set count [expr {[dict exists $entry count] ? [dict get $entry count] : 1}]
-    set finger [expr {[dict get $size($run_size) w] / double([dict get $size($run_size) nf])}]
-    set drawn [expr {[llength [lsearch -all $gates $net]] * $finger}]
-    if {abs($drawn - [dict get $entry w] * $count) > 1e-6} {
-        error "$name: $drawn um drawn in its run, [expr {[dict get $entry w] * $count}] um in the netlist"
+    set unit [finger $size($run_size)]
+    set netlist 0.0
+    foreach name $names {
+        set entry $size($name)
+        if {abs([finger $entry] - $unit) > 1e-6} {error "$name: fingers of [finger $entry] um in a run of $unit um"}
+        set count [expr {[dict exists $entry count] ? [dict get $entry count] : 1}]
+        set netlist [expr {$netlist + [dict get $entry w] * $count}]
+    }
+    set drawn [expr {[llength [lsearch -all $gates $net]] * $unit}]
+    if {abs($drawn - $netlist) > 1e-6} {
+        error "$names: $drawn um drawn in the run, $netlist um in the netlist"
     }
 }
 
@@ -127,6 +150,12 @@ proc pin {name layer x y {half_x 0.1} {half_y 0.1}} {
     box values [um [expr {$x - $half_x}]] [um [expr {$y - $half_y}]] [um [expr {$x + $half_x}]] [um [expr {$y + $half_y}]]
     label $name c $layer
     port make
+}
+
+# A label on a net inside the core, so that the extracted netlist keeps its name.
+proc tag {name layer x y} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
 }
 
 # device cells
@@ -392,8 +421,11 @@ proc straps_over {bar half left right y count width} {
 # its net changes. A gate on the net of a strip beside it is tied to that
 # strip on metal1. The other gates go to metal2 rows above and below the run,
 # one net to a row, each ending in a via2 pad at the west or the east strap
-# as ends gives; rows that end at the same strap are joined on metal3.
-proc wire_run {instance strip_nets gate_nets upper ends} {
+# as ends gives; rows that end at the same strap are joined on metal3. A gate
+# on a net in taps gets its own metal2 pad and breaks its row, whose part
+# east of the tap then ends at the east strap; the taps are returned for the
+# caller to wire.
+proc wire_run {instance strip_nets gate_nets upper ends {taps {}}} {
     set list [strips $instance]
     if {[llength $list] != [llength $strip_nets] || [llength $list] != [llength $gate_nets] + 1} {
         error "[lindex $instance 0] has [llength $list] strips, not [llength $strip_nets] strip and [llength $gate_nets] gate nets"
@@ -439,24 +471,38 @@ proc wire_run {instance strip_nets gate_nets upper ends} {
     }
 
     # gate rows: metal1 over each group of routed contacts, metal2 to the strap
+    set reached {}
+    set tapped {}
     foreach side {top bottom} {
         set routed {}
         set groups {}
         set group {}
+        set parts {{}}
+        set row_taps {}
         foreach item [dict get $rows $side] {
-            if {[lindex $item 3] eq ""} {
+            set tap [expr {[lindex $item 1] in $taps}]
+            if {[lindex $item 3] eq "" && !$tap} {
                 lappend routed $item
                 lappend group $item
-            } elseif {[llength $group]} {
+                lset parts end [concat [lindex $parts end] [list $item]]
+                continue
+            }
+            if {[llength $group]} {
                 lappend groups $group
                 set group {}
             }
+            if {$tap} {
+                lappend row_taps $item
+                if {[llength [lindex $parts end]]} {lappend parts {}}
+            }
         }
         if {[llength $group]} {lappend groups $group}
-        if {![llength $routed]} continue
+        set parts [lsearch -all -inline -not $parts {}]
+        if {[llength $parts] > 2} {error "[lindex $instance 0]: the $side row breaks into [llength $parts] parts"}
+        if {![llength $routed] && ![llength $row_taps]} continue
         set nets [lsort -unique [lmap item $routed {lindex $item 1}]]
         if {[llength $nets] > 1} {error "[lindex $instance 0]: the $side row carries $nets"}
-        lassign [lindex $routed 0 2] x1 y1 x2 y2
+        lassign [lindex [concat $routed $row_taps] 0 2] x1 y1 x2 y2
         if {$side eq "top"} {
             set y1 [expr {$y1 - 0.03}]
             set y2 [expr {$y1 + 0.26}]
@@ -464,6 +510,7 @@ proc wire_run {instance strip_nets gate_nets upper ends} {
             set y2 [expr {$y2 + 0.03}]
             set y1 [expr {$y2 - 0.26}]
         }
+        set yc [expr {($y1 + $y2) / 2.0}]
         foreach group $groups {
             rect m1 [expr {[lindex $group 0 0] - 0.25}] $y1 [expr {[lindex $group end 0] + 0.25}] $y2
         }
@@ -471,22 +518,38 @@ proc wire_run {instance strip_nets gate_nets upper ends} {
             set x [lindex $item 0]
             rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
         }
-        set strap [dict get $result [dict get $ends $side]]
-        if {[dict get $ends $side] eq "w"} {
-            rect m2 [expr {$strap - 0.21}] $y1 [expr {[lindex $routed end 0] + 0.25}] $y2
-        } else {
-            rect m2 [expr {[lindex $routed 0 0] - 0.25}] $y1 [expr {$strap + 0.21}] $y2
+        foreach item $row_taps {
+            set x [lindex $item 0]
+            rect m1 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+            rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+            rect m2 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+            lappend tapped [list [lindex $item 1] $side $x $yc $y1 $y2]
         }
-        set yc [expr {($y1 + $y2) / 2.0}]
-        rect m2 [expr {$strap - 0.21}] [expr {$yc - 0.21}] [expr {$strap + 0.21}] [expr {$yc + 0.21}]
-        rect m3 [expr {$strap - 0.2}] [expr {$yc - 0.2}] [expr {$strap + 0.2}] [expr {$yc + 0.2}]
-        rect via2 [expr {$strap - 0.14}] [expr {$yc - 0.14}] [expr {$strap + 0.14}] [expr {$yc + 0.14}]
+        set index 0
+        foreach part $parts {
+            set end [dict get $ends $side]
+            if {[llength $parts] == 2} {set end [lindex {w e} $index]}
+            set strap [dict get $result $end]
+            if {$end eq "w"} {
+                rect m2 [expr {$strap - 0.21}] $y1 [expr {[lindex $part end 0] + 0.25}] $y2
+            } else {
+                rect m2 [expr {[lindex $part 0 0] - 0.25}] $y1 [expr {$strap + 0.21}] $y2
+            }
+            rect m2 [expr {$strap - 0.21}] [expr {$yc - 0.21}] [expr {$strap + 0.21}] [expr {$yc + 0.21}]
+            rect m3 [expr {$strap - 0.2}] [expr {$yc - 0.2}] [expr {$strap + 0.2}] [expr {$yc + 0.2}]
+            rect via2 [expr {$strap - 0.14}] [expr {$yc - 0.14}] [expr {$strap + 0.14}] [expr {$yc + 0.14}]
+            dict lappend reached $end $side
+            incr index
+        }
         dict set result $side $yc
     }
-    if {[dict exists $result top] && [dict exists $result bottom] && [dict get $ends top] eq [dict get $ends bottom]} {
-        set strap [dict get $result [dict get $ends top]]
-        rect m3 [expr {$strap - 0.2}] [dict get $result bottom] [expr {$strap + 0.2}] [dict get $result top]
+    foreach end {w e} {
+        if {[dict exists $reached $end] && [llength [dict get $reached $end]] == 2} {
+            set strap [dict get $result $end]
+            rect m3 [expr {$strap - 0.2}] [dict get $result bottom] [expr {$strap + 0.2}] [dict get $result top]
+        }
     }
+    dict set result taps $tapped
 
     # diffusion bars, each strip's via1 in its own half as in wire_unit
     set bars {}
@@ -605,23 +668,25 @@ load $top
 # XMtrack's units are M2's own cell.
 if {[mos_parameters $size(Mtrack)] ne [mos_parameters $size(M2)]} {error "XMtrack's unit differs from M2's"}
 device kobnc_m1 sky130_fd_pr__nfet_01v8 [run_parameters $size(M1) $m1_gates]
+device kobnc_m1c sky130_fd_pr__nfet_01v8 [run_parameters $size(M1c) $m1c_gates]
 device kobnc_m2 sky130_fd_pr__nfet_01v8 [mos_parameters $size(M2)]
 device kobnc_mcas sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mcas) [dict get $size(Mcas) units]]
 device kobnc_mb sky130_fd_pr__nfet_01v8 [run_parameters $size(Mb2) $mb_gates]
 device kobnc_mbc sky130_fd_pr__nfet_01v8 [run_parameters $size(Mb2c) $mbc_gates]
 device kobnc_dummy sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mdummy)]
 device kobnc_mpd sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mpd)]
+device kobnc_mpad sky130_fd_pr__nfet_01v8 [mos_parameters $size(Mpad)]
 foreach name {R1 R2} {
     set entry $size($name)
     device kobnc_[string tolower $name] [resistor_generator [dict get $entry w]] \
         [list w [dict get $entry w] l [dict get $entry l] nx [dict get $entry count]]
 }
-foreach name {Rg1 Rg2 Rb2 Rpd} {
+foreach name {Rg1 Rsc Rg2 Rb2 Rpd} {
     set entry $size($name)
     device kobnc_[string tolower $name] [resistor_generator [dict get $entry w]] \
         [list w [dict get $entry w] l [dict get $entry l]]
 }
-foreach name {Cg1 Cc2 Cpad Ccas Cpd} {
+foreach name {Cg1 Cib1 Cc2 Ccas Cpd} {
     set entry $size($name)
     set count [expr {[dict exists $entry count] ? [dict get $entry count] : 1}]
     device kobnc_[string tolower $name] sky130_fd_pr__cap_mim_m3_1 \
@@ -630,10 +695,12 @@ foreach name {Cg1 Cc2 Cpad Ccas Cpd} {
 
 # floorplan
 # The core is mirrored about x = 0 where rf_in runs on metal5: the CG side
-# (M1, R1, pk1) lies west and the CS side (M2, cascode, R2, pk2) east, with
-# the MIM columns Cg1 and Cc2 either side of the axis. M1 and its replica
-# share one run. The CS mirror is the centre of M2's row and its cascode the
-# centre of the cascode row. XMtrack's two M2 units sit under the CS row,
+# (M1, its cascode, R1, pk1) lies west and the CS side (M2, cascode, R2, pk2)
+# east, with the MIM columns Cg1 and Cc2 either side of the axis. M1 and its
+# replica share one run, and the CG cascode and the replica's cascode share
+# the run above it, with the ib1 bias (Rsc, Rg1 and the Cib1 column) west of
+# both. The CS mirror is the centre of M2's row and its cascode the centre of
+# the cascode row. The outn padding nfet lies east of R2. XMtrack's two M2 units sit under the CS row,
 # just below the g2 and vb2 lines, with Rg2 under them, and a metal5 sheet
 # joins the row's source plate to the vss bus over all of them. The DAC,
 # Mpd, Cpd and Rpd lie south of the vss bus.
@@ -906,42 +973,85 @@ lassign [bbox $tops] pk2_x1 pk2_y1 pk2_x2 pk2_y2
 # Both leads come to about 0.075 ohm, 0.16% of R2.
 rect m4 $pk2_x1 $pk2_y1 $pk2_x2 [expr {$pk2_y2 + 6.0}]
 
-# place the outn padding east of R2, growing upwards from above Ccas
-# Line the padding's bottom-plate strip up with Ccas's: the strip moves with
-# the MIM's size, and the vss drop below would otherwise land on the Ccas top
-# plate, which is vcas.
-set probe [list kobnc_cpad 0 0 0]
-set cpad_y [grid [expr {6.0 - [lindex [bbox [shapes_of $probe metal3]] 1]}]]
-set cpad_x [grid [expr {[lindex [bbox [plate_strips $ccas]] 0] - [lindex [bbox [plate_strips $probe]] 0]}]]
-set cpad [place kobnc_cpad $cpad_x $cpad_y]
-lassign [bbox [shapes_of $cpad mimcapcontact]] ox1 oy1 ox2 oy2
-rect m4 34.5 $out_bottom [expr {$ox1 + 1.0}] $outn_top
+# place the outn padding east of R2, above the outn sheet
+set probe [list kobnc_mpad 0 0 0]
+lassign [ring $probe] -> ring_bottom
+set mpad [place kobnc_mpad [grid [expr {$row_end + 8.0}]] [grid [expr {$outn_top + 1.0 - $ring_bottom}]]]
+set unit [wire_unit $mpad 0]
+set strap [dict get $unit strap]
 
-# take the Cpad and Ccas bottom plates down to the vss bus
-lassign [bbox [concat [plate_strips $cpad] [plate_strips $ccas]]] ex1 ey1 ex2 ey2
-rect m4 [expr {$ex1 - 0.08}] [lindex $vss_bus 0] [expr {$ex2 + 0.08}] [expr {$ey2 + 0.08}]
+# take the padding gates down to the outn sheet, which runs on under them
+path m3 0.4 [list $strap [dict get $unit bottom] $strap [expr {$out_bottom + 0.2}]]
+via3_at $strap [expr {$out_bottom + 0.4}]
+rect m4 34.5 $out_bottom [expr {max($strap + 0.3, $row_end)}] $outn_top
+
+# take the padding strips and the Ccas bottom plate down to the vss bus
+lassign [bbox [plate_strips $ccas]] ex1 ey1 ex2 ey2
+set pad_top 0.0
+foreach half {upper lower} {
+    lassign [island $unit $half 1] x1 y1 x2 y2
+    rect m4 $x2 $y1 $ex1 $y2
+    set pad_top [expr {max($pad_top, $y2)}]
+}
+rect m4 [expr {$ex1 - 0.08}] [lindex $vss_bus 0] [expr {$ex2 + 0.08}] $pad_top
 stack 4 5 [expr {$ex1 - 0.08}] [expr {[lindex $vss_bus 0] + 0.2}] [expr {$ex1 - 0.08 + 1.6}] [expr {[lindex $vss_bus 1] - 0.2}]
 
 # join the plate to the vss bus by a metal5 sheet the width of the row
 rect m5 [lindex $plate 0] [lindex $vss_bus 0] [lindex $plate 2] [lindex $plate 3]
 
-# place the CG side: M1 and its replica in one run
+# place the CG side: M1 and its replica in one run, the cascodes in the run above
+# The replica's gates break M1's gate rows, so M1's gates leave by both straps.
 set xm1 -48.0
+set ycg 8.25
 set m1 [place kobnc_m1 $xm1 $ycs]
-set run [wire_run $m1 $m1_strips $m1_gates {outp ib1} {bottom w top w}]
-set strap [dict get $run w]
+set run [wire_run $m1 $m1_strips $m1_gates {d1 r1} {bottom w top w} {b1}]
+set m1c [place kobnc_m1c $xm1 $ycg]
+set crun [wire_run $m1c $m1c_strips $m1c_gates {outp b1} {bottom w top w}]
 
 # join the M1 and replica sources to rf_in on metal5
 lassign [run_island [lindex [bars_of $run rf_in] 0] 1] x1 y1 x2 y2
 rect via4 [expr {$x1 + 0.15}] $y1 [expr {$x2 - 0.15}] $y2
 rect m5 $x1 [expr {$y1 - 0.2}] 1.5 [expr {$y1 - 0.2 + 1.6}]
 
-# join the M1 gate to the g1 line and the Cg1 top plates
-path m3 0.4 [list $strap [dict get $run bottom] $strap [expr {[lindex $g_line 0] + 0.1}]]
-via3_at $strap [expr {[lindex $g_line 0] + 0.5}]
-lassign [bbox [shapes_of $cg1 mimcapcontact]] px1 py1 px2 py2
-set g1_start [expr {$strap - 0.3}]
-rect m4 $g1_start [lindex $g_line 0] [expr {$px1 + 1.0}] [lindex $g_line 1]
+# join the M1 drains to the cascode sources, four metal3 straps a side, and
+# the two sides by a metal2 bar between the runs, under the replica's links
+# The 2.2 mA of M1 and its cascode passes these links, whose resistance the
+# extraction leaves out. By hand, with via1 at 4.5 ohm, via2 and via3 at 3.41
+# ohm and metal3 at 0.047 ohm/sq: d1 takes 24 via1 and 24 via2 at M1, eight
+# straps of 16 squares and 40 via2 and 60 via1 at the cascode, 0.58 ohm in
+# all, about 1% of the cascode's 1/gm. The drains reach the outp sheet through
+# 48 via1, 40 via2, eight straps of 11 squares and one via3 a strap, 0.67
+# ohm, 0.35% of R1.
+set d1_y 3.35
+set offsets {1.25 2.05 2.85 3.65}
+foreach lower [bars_of $run d1] upper [bars_of $crun d1] side {-1 1} {
+    lassign [lindex $upper 2] -> uy1 -> uy2
+    foreach offset $offsets {
+        set x [expr {$xm1 + $side * $offset}]
+        straps_over [lindex $lower 2] upper $x $x $uy2 1 0.5
+        rect via2 [expr {$x - 0.19}] [expr {$uy1 + 0.05}] [expr {$x + 0.19}] [expr {$uy2 - 0.05}]
+        rect via2 [expr {$x - 0.19}] [expr {$d1_y - 0.19}] [expr {$x + 0.19}] [expr {$d1_y + 0.19}]
+    }
+}
+set reach_d1 [expr {[lindex $offsets end] + 0.25}]
+rect m2 [expr {$xm1 - $reach_d1}] [expr {$d1_y - 0.25}] [expr {$xm1 + $reach_d1}] [expr {$d1_y + 0.25}]
+tag d1 m3 [expr {$xm1 + 1.25}] [expr {($ycs + $ycg) / 2.0}]
+
+# join the replica's drain to its cascode's sources, the M1 bar widened west
+lassign [lindex [bars_of $run r1] 0 2] x1 y1 x2 y2
+rect m2 [expr {$xm1 - 0.61}] $y1 $x2 $y2
+lassign [lindex [bars_of $crun r1] 0 2] -> uy1 -> uy2
+set x [expr {$xm1 - 0.35}]
+straps_over [list [expr {$xm1 - 0.61}] $y1 $x2 $y2] upper $x $x $uy2 1 0.4
+rect via2 [expr {$x - 0.14}] [expr {$uy1 + 0.05}] [expr {$x + 0.14}] [expr {$uy2 - 0.05}]
+tag r1 m3 $x [expr {($ycs + $ycg) / 2.0}]
+
+# join the M1 gates to the g1 line at both straps
+foreach end {w e} {
+    set x [dict get $run $end]
+    path m3 0.4 [list $x [dict get $run bottom] $x [expr {[lindex $g_line 0] + 0.1}]]
+    via3_at $x [expr {[lindex $g_line 0] + 0.5}]
+}
 
 # place R1 on the outp sheet, with the pk1 sheet on its far ends
 set probe [list kobnc_r1 0 0 0]
@@ -959,45 +1069,113 @@ lassign [bbox $bottoms] -> -> -> outp_top
 lassign [bbox $tops] pk1_x1 pk1_y1 pk1_x2 pk1_y2
 rect m4 $pk1_x1 $pk1_y1 $pk1_x2 [expr {$pk1_y2 + 6.0}]
 set outp_x -35.0
-rect m4 [expr {min($pk1_x1, [dict get $run first])}] $out_bottom [expr {$outp_x + 0.3}] $outp_top
+rect m4 [expr {min($pk1_x1, [dict get $crun first])}] $out_bottom [expr {$outp_x + 0.3}] $outp_top
 
-# take the M1 drains up to the outp sheet
-foreach bar [bars_of $run outp] {
-    foreach x [run_straps $bar [expr {$out_bottom + 0.8}] 2] {
+# take the cascode drains up to the outp sheet
+foreach bar [bars_of $crun outp] {
+    foreach x [run_straps $bar [expr {$out_bottom + 0.8}] 4] {
         via3_at $x [expr {$out_bottom + 0.4}]
     }
 }
 
 # take the dummies' vss strips down to a metal4 line, and that to the vss bus
+# The cascode run's dummies come down on metal3 outside M1's straps.
 set dummy_y -7.0
-set places {}
+set reach 7.4
 foreach bar [bars_of $run vss] {
-    foreach x [run_straps $bar [expr {$dummy_y - 0.2}] 1 0.4] {
-        via3_at $x $dummy_y
-        lappend places $x
-    }
+    foreach x [run_straps $bar [expr {$dummy_y - 0.2}] 1 0.4] {via3_at $x $dummy_y}
 }
-set x [lindex $places end]
-path m4 0.8 [list [lindex $places 0] $dummy_y $x $dummy_y $x [lindex $vss_bus 0]]
+set y 3.7
+foreach bar [bars_of $crun vss] side {-1 1} {
+    set x [lindex [run_straps $bar [expr {$y - 0.2}] 1 0.4] 0]
+    set xo [expr {$xm1 + $side * $reach}]
+    path m3 0.4 [list $x $y $xo $y $xo [expr {$dummy_y - 0.2}]]
+    via3_at $xo $dummy_y
+}
+set x [expr {$xm1 + $reach}]
+path m4 0.8 [list [expr {$xm1 - $reach}] $dummy_y $x $dummy_y $x [lindex $vss_bus 0]]
 stack 4 5 [expr {$x - 0.8}] [expr {[lindex $vss_bus 0] + 0.1}] [expr {$x + 0.8}] [expr {[lindex $vss_bus 1] - 0.1}]
 
-# bias the M1 gate: ib1 from the replica's centre strip west on metal4, Rg1 to g1
-set ib1_y 6.0
-set x [lindex [run_straps [lindex [bars_of $run ib1] 0] [expr {$ib1_y + 0.2}] 1] 0]
-via3_at $x $ib1_y
-set rg1 [place kobnc_rg1 -67.0 -7.5 90]
+# place Rg1 on the g1 line west of M1, with the g1 line run on to its east end
+set probe [list kobnc_rg1 0 0 90]
+set east [lindex [centre [lindex [lsort -command by_x [shapes_of $probe viali]] end]] 0]
+set rg1 [place kobnc_rg1 [grid [expr {$xm1 - 8.6 - $east}]] [expr {([lindex $g_line 0] + [lindex $g_line 1]) / 2.0}] 90]
 set pads [lsort -command by_x [shapes_of $rg1 viali]]
 lassign [centre [lindex $pads 0]] xa ya
 lassign [centre [lindex $pads end]] xb yb
-via 1 3 $xa $ya
-via 1 3 $xb $yb
-path m4 0.4 [list $x $ib1_y $xa $ib1_y]
-via3_at $xa $ib1_y
-path m3 0.4 [list $xa $ib1_y $xa $ya]
-path m3 0.4 [list $xb $yb $xb [expr {[lindex $g_line 0] + 0.7}]]
-via3_at $xb [expr {[lindex $g_line 0] + 0.5}]
-rect m4 [expr {min($xb - 0.3, $g1_start)}] [lindex $g_line 0] $g1_start [lindex $g_line 1]
-set ib1_pin [list $xa 0.0]
+via 1 4 $xa $ya
+via 1 4 $xb $yb
+lassign [bbox [shapes_of $cg1 mimcapcontact]] px1 py1 px2 py2
+rect m4 [expr {$xb - 0.3}] [lindex $g_line 0] [expr {$px1 + 1.0}] [lindex $g_line 1]
+tag g1 m4 [expr {$xm1 - 7.0}] [expr {([lindex $g_line 0] + [lindex $g_line 1]) / 2.0}]
+
+# draw b1: the replica's upper gate to its cascode's drain on metal4, on
+# west across the gap between the runs, and down to the line that joins the
+# replica's lower gate, Rsc and Rg1
+foreach tap [dict get $run taps] {
+    lassign $tap net side x yc y1 y2
+    if {$side eq "top"} {
+        set xv [expr {$xm1 + 0.4}]
+        set yv $yc
+        rect m2 [expr {$x - 0.25}] $y1 [expr {$xv + 0.21}] $y2
+    } else {
+        set xv $x
+        set yv [expr {$yc - 0.55}]
+        rect m2 [expr {$x - 0.25}] [expr {$yv - 0.21}] [expr {$x + 0.25}] $y2
+        set b1_y $yv
+    }
+    rect m2 [expr {$xv - 0.21}] [expr {$yv - 0.21}] [expr {$xv + 0.21}] [expr {$yv + 0.21}]
+    rect via2 [expr {$xv - 0.14}] [expr {$yv - 0.14}] [expr {$xv + 0.14}] [expr {$yv + 0.14}]
+    rect m3 [expr {$xv - 0.25}] [expr {$yv - 0.25}] [expr {$xv + 0.25}] [expr {$yv + 0.25}]
+    via3_at $xv $yv
+    dict set b1_taps $side [list $xv $yv]
+}
+lassign [dict get $b1_taps top] xt yt
+lassign [dict get $b1_taps bottom] xd
+lassign [lindex [bars_of $crun b1] 0 2] x1 y1 x2 y2
+rect m2 $x1 $y1 [expr {$xm1 + 0.61}] $y2
+set yb1 [expr {($y1 + $y2) / 2.0}]
+rect via2 [expr {$xt - 0.14}] [expr {$y1 + 0.05}] [expr {$xt + 0.14}] [expr {$y2 - 0.05}]
+rect m3 [expr {$xt - 0.2}] $y1 [expr {$xt + 0.2}] $y2
+via3_at $xt $yb1
+set xw [expr {$xm1 - 8.2}]
+set b1_across 3.2
+path m4 0.4 [list $xt $yt $xt $yb1]
+path m4 0.4 [list $xt $b1_across $xw $b1_across $xw $b1_y]
+path m4 0.4 [list $xd $b1_y $xa $b1_y $xa $ya]
+tag b1 m4 $xw 0.0
+
+# place Rsc between the b1 line and the ib1 line
+set ib1_y $ycg
+set probe [list kobnc_rsc 0 0 0]
+lassign [bbox [shapes_of $probe viali]] -> low -> high
+set rsc [place kobnc_rsc [expr {$xm1 - 12.0}] [grid [expr {($b1_y + $ib1_y - $low - $high) / 2.0}]]]
+set pads [lsort -command by_y [shapes_of $rsc viali]]
+lassign [centre [bbox [lrange $pads 0 [expr {[llength $pads] / 2 - 1}]]]] x y
+via 1 3 $x $y
+path m3 0.4 [list $x $y $x $b1_y]
+via3_at $x $b1_y
+lassign [centre [bbox [lrange $pads [expr {[llength $pads] / 2}] end]]] x y
+via 1 3 $x $y
+path m3 0.4 [list $x $y $x $ib1_y]
+via3_at $x $ib1_y
+set ib1_pin [list [expr {$x - 2.0}] $ib1_y]
+
+# place the Cib1 column at the west edge, its bottom plates on the west side
+set probe [list kobnc_cib1 0 0 h]
+lassign [bbox [shapes_of $probe metal3]] qx1 qy1 qx2 qy2
+set cib1 [place kobnc_cib1 [grid [expr {-99.5 - $qx1}]] [grid [expr {$ib1_y - 8.0 - $qy1}]] h]
+
+# draw the ib1 line from the cascode gates west past Rsc to the Cib1 top plates
+set x [dict get $crun w]
+via3_at $x $ib1_y
+lassign [bbox [shapes_of $cib1 mimcapcontact]] qx1 qy1 qx2 qy2
+path m4 0.4 [list $x $ib1_y [expr {$qx2 - 1.0}] $ib1_y]
+
+# take the Cib1 bottom plates down to the vss bus
+lassign [bbox [plate_strips $cib1]] gx1 gy1 gx2 gy2
+rect m4 [expr {$gx1 - 0.08}] [lindex $vss_bus 0] [expr {$gx2 + 0.08}] $gy1
+stack 4 5 [expr {$gx1 - 0.08}] [expr {[lindex $vss_bus 0] + 0.2}] [expr {$gx1 - 0.08 + 1.6}] [expr {[lindex $vss_bus 1] - 0.2}]
 
 # DAC
 # The DAC is drawn in its own region south-west of the vss bus: Ra across
@@ -1299,7 +1477,7 @@ pin pk1 m4 $xm1 [expr {$pk1_y2 + 3.0}]
 pin pk2 m4 $r2_x [expr {$pk2_y2 + 3.0}]
 pin vss m5 [expr {([lindex $plate 0] + [lindex $plate 2]) / 2.0}] [expr {([lindex $vss_bus 0] + [lindex $vss_bus 1]) / 2.0}] \
     [expr {([lindex $plate 2] - [lindex $plate 0]) / 2.0}] [expr {([lindex $vss_bus 1] - [lindex $vss_bus 0]) / 2.0}]
-pin ib1 m3 {*}$ib1_pin
+pin ib1 m4 {*}$ib1_pin
 pin ib2 m3 $ib2_x 0
 pin ibt m4 [expr {$ibt_x + 2.0}] $ibt_top
 pin vcas m3 $vcas_x 0

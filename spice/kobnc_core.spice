@@ -16,8 +16,17 @@ XM1db rf_in vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.495 as=0.49
 * Its source pole at d1 gives outp the lag that M2's cascode gives outn. Fingers
 * of 4.5 um put the pole where the balance holds at every corner, and lower its
 * Vgs so that M1 keeps 100 mV over Vdsat.
-XM1ca outp ib1 d1 vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8 ad=5.94 as=5.94 pd=39.96 ps=39.96 sa=1.27 sb=6.07 sd=0.33
-XM1cb outp ib1 d1 vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8 ad=5.94 as=5.94 pd=39.96 ps=39.96 sa=6.07 sb=1.27 sd=0.33
+* The cascode and the replica's cascode share the run above M1's in the same
+* order, with a dummy either side of the replica pair.
+XM1ca outp ib1 d1 vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8 ad=5.94 as=5.94 pd=38.64 ps=38.64 sa=1.27 sb=7.03 sd=0.33
+XM1cb outp ib1 d1 vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8 ad=5.94 as=5.94 pd=38.64 ps=38.64 sa=7.03 sb=1.27 sd=0.33
+* The inner end dummies sit between d1 and vss strips, off. The dummies that
+* part d1 from the replica's r1 have their gates on r1, which sits 25 to 35 mV
+* below d1 by the cascodes' DIBL, so they are off too.
+XM1cda d1 vss vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=0.7425 as=0.7425 pd=4.83 ps=4.83 sa=0.79 sb=10.87
+XM1cdb d1 vss vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=0.7425 as=0.7425 pd=4.83 ps=4.83 sa=10.87 sb=0.79
+XM1cdc d1 r1 r1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=0.7425 as=0.7425 pd=4.83 ps=4.83 sa=5.11 sb=6.55
+XM1cdd r1 r1 d1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=0.7425 as=0.7425 pd=4.83 ps=4.83 sa=6.55 sb=5.11
 * R1, 190 ohm
 XR1a outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
 XR1b outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
@@ -26,7 +35,7 @@ XR1b outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
 * The replica is a cascoded copy of M1 and its cascode at M1's density, so the
 * two drains sit alike and I1/ib1 is the width ratio, 8. Its source is rf_in
 * itself, so no DC path that the board gives rf_in moves M1 against it.
-XM1rc b1 ib1 r1 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.485 as=1.485 pd=9.99 ps=9.99 sa=5.11 sb=5.11 sd=0.33
+XM1rc b1 ib1 r1 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.485 as=1.485 pd=9.66 ps=9.66 sa=5.59 sb=5.59 sd=0.33
 XM1r r1 b1 rf_in vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=0.99 pd=6.66 ps=6.66 sa=5.11 sb=5.11 sd=0.33
 * ib1 is also the cascode gate, about 0.23 V above the replica's gate by the
 * drop on Rsc. The MIMs on ib1 shunt the mirror's noise current away from
@@ -87,7 +96,7 @@ XRb2 ib2 vb2 vss sky130_fd_pr__res_high_po w=1.41 l=2
 * and the two outputs balance. The padding is an nfet in inversion, not a MIM:
 * the MIM's corner spread (11%) against the fixed mixer load would move the
 * balance by 5 degrees, the oxide's (3.5%) moves it by under 1.
-XMpad vss outn vss vss sky130_fd_pr__nfet_01v8 w=155 l=1 nf=31 ad=22.5 as=22.5 pd=165 ps=165
+XMpad vss outn vss vss sky130_fd_pr__nfet_01v8 w=155 l=1 nf=31 ad=23.2 as=23.2 pd=169.28 ps=169.28 sa=0.29 sb=0.29 sd=0.29
 
 * post-distortion device
 XCpd gpd outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
