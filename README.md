@@ -39,7 +39,7 @@ corner. doc/datasheet.rst is the datasheet.
 
 | Cell | File | Contents |
 |---|---|---|
-| kobnc_core | spice/kobnc_core.spice, spice/kobnc_dac.spice, layout/kobnc_core.tcl | M1, R1 and the M1 gate replica; M2 with cascode, Cc2 and the 1:50 CS bias mirror in common centroid; Mpd with Cpd and Rpd; outn padding; the V_pd DAC (M2-type tracking diode, divider, 16-unit string, switch tree) |
+| kobnc_core | spice/kobnc_core.spice, spice/kobnc_dac.spice, layout/kobnc_core.tcl | M1 with its cascode, R1, and the cascoded M1 replica with Rsc, Rg1 and the ib1 MIMs; M2 with cascode, Cc2 and the 1:50 CS bias mirror in common centroid; Mpd with Cpd and Rpd; the outn padding nfet; the V_pd DAC (M2-type tracking diode, divider, 16-unit string, switch tree) |
 | kobnc_bias | spice/kobnc_bias.spice | beta-multiplier reference with res_high_po Rb, start-up, vcas, cascoded pfet mirror outputs |
 | kobnc_buffer | spice/kobnc_buffer.spice | nfet followers with 1:50 sinks, pfet drain header |
 | kobnc_bus | spice/kobnc_bus.spice | transmission-gate tree, 100 kohm sense resistor, cascoded CS current copy |
@@ -94,10 +94,13 @@ and a two-tone PD gain of 7.10 dB at tt and at least 4.25 dB (ss_hot) at every c
 `signoff run signoff/kobnc_core.toml` passes DRC (Magic and KLayout), LVS (netgen) and extraction
 of the drawn core, which measures 250 by 167 um. The floorplan is symmetric about rf_in, with the
 CS mirror in common centroid inside M2's row and the DAC's tracking device under that row, by M2,
-whose threshold it follows. M2's sources reach the vss pin through a metal4 and metal5 plate and a metal5 sheet as wide as the
+whose threshold it follows. On the CG side M1's replica sits at the centre of M1's run, and the
+replica's cascode at the centre of the CG cascode's run above it, at the cascode's finger width.
+The outn padding nfet lies east of R2, and its width is set once, at the top of
+layout/kobnc_core.tcl, for its re-tuning after extraction. M2's sources reach the vss pin through a metal4 and metal5 plate and a metal5 sheet as wide as the
 row, 0.023 ohm from the sources to the pin by the hand figure in layout/kobnc_core.tcl, since the
 extraction sees capacitance only. Its own row, the core alone on ideal bias, gives
-at least 15.86 dB at 1 GHz (ff_hot). The planted layout fault (a mirror finger's gate on g2) is
+at least 13.75 dB at 1 GHz (ff_hot). The planted layout fault (a mirror finger's gate on g2) is
 caught by LVS. In signoff/kobnc.toml two planted circuit faults are caught: an unconnected
 start-up device fails function_tt, and Cpd wired to outn instead of outp (in the schematic and the
 layout alike) fails iip3_pd_gain, since the model's PD gain at tt falls to -1.83 dB (signoff run).
