@@ -353,7 +353,7 @@ review; none is built yet, and none has a row here.
 
 Two faults came up while mending these, each with its note in doc/failures.rst. With the replica's
 source on rf_in, the noise of the pfet mirror that feeds ib1 reached the input uncancelled (NF at
-tt 3.49 to 3.82 dB); a 1.3 kohm and 4.4 pF filter on ib1 and 13 pF of MIM on vcas bring it to
+tt 3.49 to 3.82 dB); a 1.3 kohm and 4.4 pF filter on ib1 and about 4.4 pF of MIM on vcas bring it to
 3.65 dB. The vcas MIMs in turn moved the two-tone optimum: at the old code 8 the PD gain fell to
 2.15 dB at tt and 1.00 dB at ff_hot, and a 250 ns run of the same deck showed it steady state, not
 the window. The code was trimmed again to 6, and the DAC's shaping kept: the best code is 5 to 7

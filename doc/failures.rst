@@ -195,7 +195,7 @@ With the replica's source on rf_in, the noise current of the pfet mirror that fe
 through the replica into the input, where nothing cancels it. The NF at tt rose from 3.49 to
 3.82 dB and at ff_hot from 4.09 to 4.44 dB on the extracted core. A 1.3 kohm resistor and 4.4 pF
 of MIM now filter ib1 in the bias block, which brings the NF at tt to 3.71 dB; a larger resistor
-takes the mirror's cascode out of saturation at ff_hot. A further 13 pF of MIM on vcas keeps the
+takes the mirror's cascode out of saturation at ff_hot. A further 4.4 pF of MIM on vcas (three 27 um MIMs, 5.2 pF with the core's own) keeps the
 output mirror's noise current in the cascode bias resistor off the cascode gates, which brings the
 NF at tt to 3.65 dB (``signoff run signoff/kobnc.toml``, extracted core).
 
@@ -217,7 +217,7 @@ now depends on the GDS, which ``make layout`` draws.
 Decoupling vcas moved the best code
 -----------------------------------
 
-The 13 pF of MIM that now hold vcas in the bias block took the two-tone PD gain at tt from 5.51 to
+The three 27 um MIMs (about 4.4 pF) that now hold vcas in the bias block took the two-tone PD gain at tt from 5.51 to
 2.15 dB at the held code 8 (``signoff sim signoff/kobnc.toml twotone --corner tt``, with and without
 the three MIMs), and to 1.00 dB at ff_hot. It is not the bench's short window: the same deck run to
 250 ns, read in 20 ns windows from 30 to 250 ns, gives IIP3 within 0.15 dB of the 30 to 50 ns

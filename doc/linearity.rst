@@ -177,7 +177,7 @@ gain of the held code runs from 3.79 to 5.83 dB (sigma 0.59 dB), and the IIP3 at
 9.49 to 13.04 dBm. The crossings (doc/crossings.rst) give 3.40 to 6.88 dB.
 
 Note that the optimum moves with what surrounds M2, not only with the DAC. Decoupling the
-cascode's gate bias vcas with 13 pF moved the best code at tt from 8 to 6 and took the PD gain of
+cascode's gate bias vcas with about 4.4 pF moved the best code at tt from 8 to 6 and took the PD gain of
 code 8 down to 2.15 dB (doc/failures.rst). Run ``make trim`` again after every change to the core,
 its layout or the bias block.
 

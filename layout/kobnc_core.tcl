@@ -16,7 +16,7 @@ set size(Rg2)   {w 0.35 l 60}
 set size(M2)    {w 100 l 0.15 nf 25 count 4}
 set size(Mcas)  {w 400 l 0.15 nf 100 units 4}
 set size(Ccas)  {w 20 l 20}
-set size(R2)    {w 5.73 l 3.6 count 6}
+set size(R2)    {w 5.73 l 3.7 count 6}
 set size(Mb2)   {w 4 l 0.15 nf 1 count 2}
 set size(Mb2c)  {w 4 l 0.15 nf 1 count 2}
 set size(Rb2)   {w 1.41 l 2}
@@ -33,7 +33,7 @@ set size(Msw)   {w 1 l 0.15 nf 1}
 
 # The outn padding is re-tuned after extraction so that R1*C1 = R2*C2. Its
 # width must stay a whole number of 5 um fingers.
-set pad_width 155
+set pad_width 165
 set pad_finger 5
 if {fmod($pad_width, $pad_finger) > 1e-6} {error "the outn padding, $pad_width um, is not a whole number of $pad_finger um fingers"}
 set size(Mpad)  [list w $pad_width l 1 nf [expr {$pad_width / $pad_finger}]]

@@ -14,7 +14,7 @@ xbus abus bus_sel0 bus_sel1 vpd outp vb2 vcas vdd vss kobnc_bus
 * input and shunt-peaking coils
 xlin rf_in vss coil l=100n rdc={lin_rdc}
 xlp1 pk1 vdd coil l=12n
-xlp2 pk2 vdd coil l=2.87n
+xlp2 pk2 vdd coil l=2.95n
 
 * estimated wire loads between the blocks
 Cwoutp outp vss 10f

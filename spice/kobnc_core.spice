@@ -68,13 +68,13 @@ XMcas_2 outn vcas d2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=
 XMcas_3 outn vcas d2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
 XMcas_4 outn vcas d2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
 XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* R2, 45.5 ohm
-XR2a outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.6
-XR2b outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.6
-XR2c outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.6
-XR2d outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.6
-XR2e outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.6
-XR2f outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.6
+* R2, 46.8 ohm
+XR2a outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.7
+XR2b outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.7
+XR2c outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.7
+XR2d outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.7
+XR2e outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.7
+XR2f outn pk2 vss sky130_fd_pr__res_high_po w=5.73 l=3.7
 
 * CS bias mirror
 * Copy M2 and its cascode at 1:50, so the diode drain sits at M2's drain voltage.
@@ -96,7 +96,7 @@ XRb2 ib2 vb2 vss sky130_fd_pr__res_high_po w=1.41 l=2
 * and the two outputs balance. The padding is an nfet in inversion, not a MIM:
 * the MIM's corner spread (11%) against the fixed mixer load would move the
 * balance by 5 degrees, the oxide's (3.5%) moves it by under 1.
-XMpad vss outn vss vss sky130_fd_pr__nfet_01v8 w=155 l=1 nf=31 ad=23.2 as=23.2 pd=169.28 ps=169.28 sa=0.29 sb=0.29 sd=0.29
+XMpad vss outn vss vss sky130_fd_pr__nfet_01v8 w=165 l=1 nf=33 ad=24.65 as=24.65 pd=179.86 ps=179.86 sa=0.29 sb=0.29 sd=0.29
 
 * post-distortion device
 XCpd gpd outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
