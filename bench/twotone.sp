@@ -7,8 +7,6 @@ kobnc two-tone intermodulation
 
 .include operating_point.ctl
 .control
-* Hold a 2 ps step with tight tolerances, because the products lie 70 to 110 dB below the tones.
-option reltol=1e-5 abstol=1e-13 vntol=1e-8
 if $?meas_error
   echo "no figure: twotone: no run, see the errors above"
   quit
@@ -18,6 +16,9 @@ save v(outp) v(outn)
 * post-distortion off
 alterparam pd_off_level = 1
 reset
+* Set the tolerances after every reset, which drops them. Hold a 2 ps step with tight
+* tolerances, because the products lie 70 to 110 dB below the tones.
+option reltol=1e-5 abstol=1e-13 vntol=1e-8
 tran 2p 50n 0 2p
 .endc
 .include twotone_window.ctl
@@ -30,6 +31,7 @@ set im3_off = "$&twotone_im3_dbc"
 * post-distortion on at the held code
 alterparam pd_off_level = 0
 reset
+option reltol=1e-5 abstol=1e-13 vntol=1e-8
 tran 2p 50n 0 2p
 .endc
 .include twotone_window.ctl
