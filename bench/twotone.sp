@@ -37,6 +37,11 @@ tran 2p 50n 0 2p
 .include twotone_window.ctl
 .include measure/twotone.ctl
 .control
+* second-order products in both modes, from the same run
+let twotone_common = (v(outp) + v(outn))/2
+.endc
+.include measure/twotone2.ctl
+.control
 let iip3_off_dbm = $iip3_off
 let im3_off_dbc = $im3_off
 let iip3_dbm = twotone_iip3_dbm
@@ -52,6 +57,13 @@ else
   echo "iip3_off_dbm = $&iip3_off_dbm"
   echo "iip3_dbm = $&iip3_dbm"
   echo "pd_gain_db = $&pd_gain_db"
+  echo "iip2_sum_dbm = $&twotone2_iip2_sum_dbm"
+  echo "iip2_diff_dbm = $&twotone2_iip2_diff_dbm"
+  echo "iip2_dbm = $&twotone2_iip2_dbm"
+  echo "im2_sum_dm_dbc = $&twotone2_sum_dbc"
+  echo "im2_diff_dm_dbc = $&twotone2_diff_dbc"
+  echo "im2_sum_cm_dbc = $&twotone2_sum_common_dbc"
+  echo "im2_diff_cm_dbc = $&twotone2_diff_common_dbc"
 end
 .endc
 .end
