@@ -1,0 +1,50 @@
+Stability of an amplifier with feedback
+* 0.1 S from a to p, 500 ohm and 100 fF from p back to a, 200 ohm from p and 10 ohm from n to ground;
+* K falls from 1.61 to its least at 15.9 GHz, mu to its least at 12.6 GHz
+* expect k_min 0.58811 0.002
+* expect mu_min 0.74277 0.002
+gamp p 0 a 0 0.1
+rfeedback p a 500
+cfeedback p a 100f
+rp p 0 200
+rn n 0 10
+
+* port 1, 50 ohm
+vport1 port1 0 dc 0 ac 1
+rport1 port1 a 50
+
+* port 2, 100 ohm differential from equal and opposite halves
+vport2 drive 0 dc 0 ac 0
+edrivep drivep 0 drive 0 0.5
+edriven driven 0 drive 0 -0.5
+rtermp drivep p 50
+rtermn driven n 50
+.control
+set num_threads=1
+ac dec 10 1e7 2e10
+set drive1 = $curplot
+let stability_port1_drive1 = v(a)
+let stability_port2_drive1 = v(p) - v(n)
+let stability_source1 = v(port1)
+alter @vport1[acmag] = 0
+alter @vport2[acmag] = 1
+ac dec 10 1e7 2e10
+let stability_port1_drive1 = {$drive1}.stability_port1_drive1
+let stability_port2_drive1 = {$drive1}.stability_port2_drive1
+let stability_source1 = {$drive1}.stability_source1
+let stability_port1_drive2 = v(a)
+let stability_port2_drive2 = v(p) - v(n)
+let stability_source2 = v(drivep) - v(driven)
+let stability_ohm1 = 50
+let stability_ohm2 = 100
+.endc
+.include ../../bench/measure/stability.ctl
+.control
+if $?meas_error
+  echo "no figure: no figures"
+else
+  echo "k_min = $&stability_k_min"
+  echo "mu_min = $&stability_mu_min"
+end
+.endc
+.end
