@@ -213,7 +213,8 @@ def load_psr(sources, corners, samples):
         curves[corner] = []
         for entry in found[corner]:
             path = entry / "psr_curve.txt"
-            frequency, gain = read_curve(path, ["frequency", "supply_gain_db"])
+            frequency, gain, *_ = read_curve(path, ["frequency", "supply_gain_db", "outp_gain_db", "outp_phase_deg",
+                                                    "outn_gain_db", "outn_phase_deg"])
             agree(max(band(frequency, gain, PSR_LOW, PSR_HIGH, path)),
                   figure(read_figures(entry / "run.log"), "gain_max_db", entry / "run.log"),
                   "the greatest supply gain", path)
