@@ -146,8 +146,11 @@ clock and no synthesised logic, and there is no logic view or digital flow.
 | `make datasheet` | writes the datasheet's plots and tables in doc/ from the last `signoff run` (sets up build/venv with matplotlib from PyPI) |
 | `make a3` | single-tone sweep of pd_off and every code at tt, with the compression fit and the third-harmonic IIP3 (about 40 minutes on the extracted core) |
 
-The testbenches are in bench/: ac.sp (gain, S11), noise.sp (NF), psr.sp (supply rejection),
-top.sp (whole circuit), buffer_off.sp (buffer off into grounded loads), twotone.sp (two-tone IIP3),
+The testbenches are in bench/: ac.sp (gain, S11), noise.sp (NF), psr.sp (supply rejection, and
+each output's own supply transfer), balance.sp (amplitude and phase balance of outp against the
+inverted outn), stability.sp (Rollett K and mu from the pad to the differential output),
+top.sp (whole circuit), buffer_off.sp (buffer off into grounded loads), twotone.sp (two-tone IIP3,
+and IIP2 from the same run), edges.sp (two-tone IIP3 at 0.4 and 0.5 GHz and at 2.3 and 2.4 GHz),
 source.sp (gain, S11, NF and M1's current over four DC conditions of the antenna side), bias.sp
 (the operating point's ratios and margins), bias_loop.sp (the reference's operating points),
 trim.tcl (the trim), model.tcl (the model fit and its two-tone run, with model_fit.tcl,
