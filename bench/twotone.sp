@@ -7,8 +7,6 @@ kobnc two-tone intermodulation
 
 .include operating_point.ctl
 .control
-* Hold a 2 ps step with tight tolerances, because the products lie 70 to 110 dB below the tones.
-option reltol=1e-5 abstol=1e-13 vntol=1e-8
 if $?meas_error
   echo "no figure: twotone: no run, see the errors above"
   quit
@@ -18,6 +16,9 @@ save v(outp) v(outn)
 * post-distortion off
 alterparam pd_off_level = 1
 reset
+* Set the tolerances after every reset, which drops them. Hold a 2 ps step with tight
+* tolerances, because the products lie 70 to 110 dB below the tones.
+option reltol=1e-5 abstol=1e-13 vntol=1e-8
 tran 2p 50n 0 2p
 .endc
 .include twotone_window.ctl
@@ -30,10 +31,16 @@ set im3_off = "$&twotone_im3_dbc"
 * post-distortion on at the held code
 alterparam pd_off_level = 0
 reset
+option reltol=1e-5 abstol=1e-13 vntol=1e-8
 tran 2p 50n 0 2p
 .endc
 .include twotone_window.ctl
 .include measure/twotone.ctl
+.control
+* second-order products in both modes, from the same run
+let twotone_common = (v(outp) + v(outn))/2
+.endc
+.include measure/twotone2.ctl
 .control
 let iip3_off_dbm = $iip3_off
 let im3_off_dbc = $im3_off
@@ -50,6 +57,13 @@ else
   echo "iip3_off_dbm = $&iip3_off_dbm"
   echo "iip3_dbm = $&iip3_dbm"
   echo "pd_gain_db = $&pd_gain_db"
+  echo "iip2_sum_dbm = $&twotone2_iip2_sum_dbm"
+  echo "iip2_diff_dbm = $&twotone2_iip2_diff_dbm"
+  echo "iip2_dbm = $&twotone2_iip2_dbm"
+  echo "im2_sum_dm_dbc = $&twotone2_sum_dbc"
+  echo "im2_diff_dm_dbc = $&twotone2_diff_dbc"
+  echo "im2_sum_cm_dbc = $&twotone2_sum_common_dbc"
+  echo "im2_diff_cm_dbc = $&twotone2_diff_common_dbc"
 end
 .endc
 .end
