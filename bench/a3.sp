@@ -24,7 +24,7 @@ echo "response $&response_tone $&response_third"
 destroy all
 
 * Hold a fixed 2 ps step with tight tolerances, because a3 shows as a change of under 1% in the gain.
-option reltol=1e-5 abstol=1e-13 vntol=1e-8
+* Each reset drops the tolerances, so they are set again after it.
 
 * sweep pd_off (state -1), then every code, each over five tone levels
 if $?meas_error
@@ -44,6 +44,7 @@ foreach state -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let emf = 2*sqrt(50*2*1e-3*10^($level/10))
     alterparam tone_emf = $&emf
     reset
+    option reltol=1e-5 abstol=1e-13 vntol=1e-8
     tran 2p 15n 0 2p
 
     * correlate the pad and the differential output from 10 to 15 ns

@@ -95,13 +95,13 @@ end
 echo "nf_db = $&nf_db"
 destroy all
 
-* Hold a fixed 2 ps step with tight tolerances, as the a3 sweep does.
-option reltol=1e-5 abstol=1e-13 vntol=1e-8
+* Hold a fixed 2 ps step with tight tolerances, as the a3 sweep does. Each reset drops the
+* tolerances, so they are set again after it.
 save v(rf_in) v(outp) v(outn)
 }
     foreach level $levels {
         set emf [source_emf $level]
-        append text "alterparam tone_emf = $emf\nreset\ntran 2p 15n 0 2p\n"
+        append text "alterparam tone_emf = $emf\nreset\noption reltol=1e-5 abstol=1e-13 vntol=1e-8\ntran 2p 15n 0 2p\n"
         append text {
 * correlate the pad and the output from 10 to 15 ns, five whole periods
 let omega = 2*pi*1e9

@@ -30,7 +30,6 @@ proc deck {states} {
     }
     append text ".include $root/bench/operating_point.ctl\n"
     append text {.control
-option reltol=1e-5 abstol=1e-13 vntol=1e-8
 if $?meas_error
   echo "no figure: trim: no run, see the errors above"
   quit
@@ -44,7 +43,8 @@ save v(outp) v(outn)
         } else {
             set pins "alterparam pd_off_level = 0\nalterparam pd_code = $state"
         }
-        append text ".control\n$pins\nreset\ntran 2p 50n 0 2p\n.endc\n"
+        # set the tolerances after the reset, which drops them
+        append text ".control\n$pins\nreset\noption reltol=1e-5 abstol=1e-13 vntol=1e-8\ntran 2p 50n 0 2p\n.endc\n"
         append text ".include $root/bench/twotone_window.ctl\n"
         append text ".include $root/bench/measure/twotone.ctl\n"
         append text ".control\nif \$?meas_error\n  echo \"no figure: trim: state $state\"\n  unset meas_error\n"
