@@ -227,3 +227,61 @@ that term had taken part in the cancellation that the code was trimmed to. With 
 improves (6.87 against 5.45 dBm at tt) and the best code moves to 6. The MIMs stay, since a bias
 node that a capacitor defines is the one that silicon reproduces, and the code was trimmed again:
 code 6 is held, and it is within one code of the best at every corner.
+
+Lp2 was sized for the old R2
+----------------------------
+
+With the outn padding sized so that both outputs followed vdd alike (supply gain -30 dB at tt,
+schematic), the signal still drooped 1.5 dB more at outp than at outn at 2.5 GHz. The supply
+transfer of a node depends only on its own load and capacitance, but the signal is the node
+impedance times the branch current, and with Lp2 at 3.3 nH against Lp1*R2/R1 = 2.87 nH the two
+loads no longer scaled. Lp2 now keeps Lp2/R2 = Lp1/R1 (2.95 nH for R2 = 46.8 ohm), and one padding
+balances the signal and the supply together.
+
+MIM padding moved the balance over the corners
+-----------------------------------------------
+
+The first balanced circuit padded outn with MIMs, as before. On the schematic it held 0.5 dB and
+1.7 degrees at tt, but the phase error went to +4.8 degrees at ss_hot and -6.8 degrees at ff_cold,
+and the supply gain to -17 dB at the fast corners. The MIM's capacitance moves by 11% with the cap
+corner while the 300 fF mixer load at both outputs does not, so the two output time constants
+part. With an ideal capacitor in its place the phase error stayed within 2.4 degrees at every
+corner. The padding is now an nfet in inversion (gate on outn, 165 x 1 um), whose oxide moves by
+3.5%: on the extracted core the phase error is at most 3.97 degrees and the supply gain at most
+-21.71 dB over ten mismatch samples at every corner.
+
+Balancing the outputs cost gain at the top of the band
+------------------------------------------------------
+
+The least gain over the band at ss_hot fell from 13.47 to 12.31 dB (extracted core, ``signoff sim
+signoff/kobnc.toml ac --corner ss_hot``), 34% of that row's margin. Before, outn ran up to 1.8 dB
+above outp at 2.5 GHz and carried the differential gain there. Once balanced, the top of the band
+is set by outp alone, twice gm1/(w*C1), and C1 is mostly the 300 fF mixer load. More shunt peaking
+moves the peak, not the 2.5 GHz gain, and larger loads raise the low band only. The test buffer's
+follower gates are about 0.5 dB of it (a run with them removed gave 12.77 dB at ss_hot); smaller
+followers would cost the buffer's own gain row, so they are left for the drawn buffer. The row
+keeps 2.31 dB of margin.
+
+The CG cascode took post-distortion gain at 1 GHz
+-------------------------------------------------
+
+The two-tone PD gain of the held code at tt fell from 5.62 to 3.74 dB (extracted core, ``signoff sim
+signoff/kobnc.toml twotone --corner tt``), 72% of the pd_gain_tt row's margin, and the model's PD
+gain at tt to 2.92 dB, under the specification's 3 dB. On the schematic the same circuit gives
+5.04 dB, so about 1.3 dB of it comes with the drawn core's wiring, and the rest with the lag that
+the CG cascode adds at outp, which turns Mpd's drive against M2's third-order current. An ideal
+capacitor in place of the nfet padding gives 4.47 dB on the schematic, so the padding does not take
+it. Re-trimming moved the best code from 6 to 5 at tt (11.33 against 11.25 dBm) and did not bring
+the model's figure back (2.976 dB at code 6, 2.924 dB at code 5). The model's post-distortion part
+still turns through an angle fitted to an earlier circuit, and it reads 0.8 dB under the
+transistors here; its row stays listed in signoff/pending until the model is fitted again from this
+circuit.
+
+ngspice's reset dropped the two-tone tolerances
+-----------------------------------------------
+
+The two-tone bench, the trim, the model fit and the a3 sweep set reltol, abstol and vntol and then
+called ``reset`` before each transient, which restores the defaults, so every one of those runs had
+used reltol 1e-3. At 1 GHz it moved IIP3 by about 0.1 dB, but at 0.4/0.5 GHz it moved IM3 by
+1.5 dB. Each deck now sets the tolerances after every reset. Halving the step then moves IM3 by at
+most 0.10 dB at 0.4/0.5 GHz (10 ps step) and 0.02 dB at 2.3/2.4 GHz (4 ps step).
