@@ -19,9 +19,9 @@ Block diagram
 
     rf_in --+-- Lin 100 nH -- vss
             |
-            +--> M1 (CG) ---------------------------> outp -- R1 190 -- Lp1 12 nH -- vdd
+            +--> M1 (CG) --> cascode ---------------> outp -- R1 190 -- Lp1 12 nH -- vdd
             |                                          |
-            +-- Cc2 --> M2 (CS) --> cascode --------> outn -- R2 48 --- Lp2 3.3 nH - vdd
+            +-- Cc2 --> M2 (CS) --> cascode --------> outn -- R2 46.8 - Lp2 2.95 nH - vdd
                                                        ^
            outp -- Cpd --+-- Mpd (weak inversion) -----+
                          |

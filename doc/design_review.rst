@@ -302,8 +302,8 @@ names ``signoff run signoff/kobnc_stress.toml`` (the stress-aware schematic).
        vdd and finds one non-zero operating point at each corner, at 50.60 uA (tt), 47.84 uA
        (ss_hot), 38.95 uA (ss_cold), 53.31 uA (ff_cold) and 67.20 uA (ff_hot).
 
-The review's other findings are open and left for later work. Each keeps its failing case from the
-review; none is built yet, and none has a row here.
+The review's other findings are open and left for later work, except 24, 25 and 29, which the
+next section closes. Each keeps its failing case from the review; none is built yet.
 
 .. list-table::
    :header-rows: 1
@@ -329,22 +329,10 @@ review; none is built yet, and none has a row here.
      - The model's range and error are not stated.
      - minor
      - The model's header and the datasheet give its range and signed error at each corner.
-   * - 24
-     - Phase error of outp against -outn reaches 14.5 to 18.2 degrees at 2.5 GHz.
-     - serious
-     - Admittance-scaled paths, with amplitude and phase rows over the band.
-   * - 25
-     - The post-distortion adds about 1 dB of IIP3 at 2.3/2.4 GHz.
-     - serious
-     - Two-tone rows at 0.4/0.5 and 2.3/2.4 GHz: never below 0 dB, full gain in the lower band.
    * - 27
      - The model's gain check compares a netlist with itself.
      - minor
      - It stays, as the specification's row; finding 21's row is the check with teeth.
-   * - 29
-     - With balance, the angle between Mpd's and M2's third-order currents is outp's load phase.
-     - serious
-     - The band-edge rows of finding 25 ask that the post-distortion never hurt there.
    * - 32
      - The planned power-down leaves the outputs at vdd, so with en low the buffer's header, its
        keeper and the bus could still draw up to 18 uA from the pins.
@@ -358,6 +346,88 @@ tt 3.49 to 3.82 dB); a 1.3 kohm and 4.4 pF filter on ib1 and about 4.4 pF of MIM
 2.15 dB at tt and 1.00 dB at ff_hot, and a 250 ns run of the same deck showed it steady state, not
 the window. The code was trimmed again to 6, and the DAC's shaping kept: the best code is 5 to 7
 over the corners (doc/linearity.rst).
+
+Review of the silicon repairs
+-----------------------------
+
+The macro after the silicon repairs was run outside the project's benches: the supply transfer of
+each output, the balance over the band, the post-distortion at both band edges and every bias
+device's saturation. This table keeps the faults that the balanced core mends. Figures are from
+``signoff sim signoff/kobnc.toml BENCH --corner C`` on the extracted core, one bench at one corner,
+with the held code 5, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The supply gain reached -11.95 dB (ff_cold, 1.98 GHz) after the noise repairs, against
+       -21.2 dB before, with a mismatch spread of only 0.6 dB.
+     - serious
+     - The bias nodes that act on the input stay quiet against vss. The balance is made at the
+       loads: the outn padding sized with the decouplings in place, Lp2/R2 = Lp1/R1, and the
+       padding an nfet in inversion rather than a MIM (doc/failures.rst).
+     - Row psr with ten mismatch samples: -27.95 dB (tt), -29.87 (ss_hot), -30.87 (ss_cold),
+       -22.97 (ff_cold), -21.71 dB (ff_hot). The psr bench prints each output's own supply gain and
+       phase at 1 MHz, 100 MHz, 1 GHz and 2.5 GHz.
+   * - 24, 35
+     - Amplitude error of outp against -outn at 2.5 GHz up to 2.60 dB, phase error up to
+       13.5 degrees.
+     - serious
+     - A cascode on M1 (16 fingers of 4.5 um, gate on ib1) gives outp the lag that M2's cascode
+       gives outn, and R1*C1 = R2*C2 with the nfet padding sized on the extracted core.
+     - Rows balance_amp and balance_phase: at most 0.81 dB (ss_hot) and 3.97 degrees (ss_hot).
+       The stretch rows (0.3 dB, 2 degrees) are missed at ss_hot, ss_cold and ff_cold.
+   * - 28
+     - A CG cascode on vcas or with an uncascoded replica leaves M1 near triode and I1 30 to 35%
+       low.
+     - serious
+     - The replica is a cascoded copy of M1 and its cascode at M1's density, and the cascode gate
+       is ib1 itself, 0.23 V above the replica's gate by the drop on Rsc, which also keeps the
+       replica a diode at RF. I1/ib1 is the width ratio, 8.
+     - Row cg_ratio: 8.01 to 8.18 over the corners. Row m1_margin: at least 102 mV (ss_hot).
+   * - 25, 29
+     - The held code added only 0.6 to 0.7 dB of IIP3 at 2.3/2.4 GHz.
+     - serious
+     - The band-edge rows ask that the post-distortion never hurt. Balance holds outp's load phase
+       as the angle between the two third-order currents, so the top stays near 1 dB.
+     - Rows pd_gain_low, pd_gain_low_tt and pd_gain_high (edges bench).
+   * - 36
+     - The best code had moved to 5 to 7 over the corners.
+     - minor
+     - The code was trimmed again at tt (code 5) on the balanced core. The DAC's shaping is kept.
+     - ``make trim`` and ``make trim-corners`` (doc/linearity.rst).
+   * - 37
+     - The bias loop bench carried its own copies of the core's devices.
+     - minor
+     - The loop bench instantiates the real blocks.
+     - ``make bias-loop``.
+   * - 38, 39
+     - Decoupling M1's gate, the ib1 filter or vcas to vdd puts vdd into the input or onto outn
+       alone.
+     - serious
+     - Every bias decoupling stays on vss. Only the loads are balanced.
+     - Row psr from 1 MHz; each output's printed supply transfer.
+   * - 43
+     - The failure notes gave the vcas decoupling as 13 pF.
+     - minor
+     - Corrected to about 4.4 pF (three 27 um MIMs).
+     - doc/failures.rst.
+
+Two rows lost more than a third of their margin to the balance, and doc/failures.rst keeps both:
+the least gain over the band at ss_hot (13.47 to 12.31 dB) and the two-tone PD gain at tt (5.62 to
+3.74 dB), with the model's PD gain at tt now 2.92 dB, which is listed in signoff/pending. A stability
+bench gives Rollett K and mu from 10 MHz to 20 GHz, with rows K > 1 and mu > 1, and the two-tone
+bench prints IIP2 from both second-order products (stretch row +20 dBm).
+
+Findings 40 to 42 concern the model and are open: the model's third-order term against the code
+(g3 against the inversion coefficient), its error with post-distortion off, and a row that holds its
+PD gain to the two-tone run within 0.5 dB.
 
 The next two sections were written for the circuit before this review, with the held code 8; their
 figures are of that circuit.

@@ -24,9 +24,9 @@ corner. doc/datasheet.rst is the datasheet.
 ```
  rf_in --+-- Lin 100 nH -- vss
          |
-         +--> M1 (CG, gate from replica) -------------> outp -- R1 190 -- Lp1 12 nH -- vdd
+         +--> M1 (CG) --> cascode (ib1) ---------------> outp -- R1 190 -- Lp1 12 nH -- vdd
          |                                               |
-         +-- Cc2 --> M2 (CS) --> cascode (vcas) -------> outn -- R2 48 --- Lp2 3.3 nH - vdd
+         +-- Cc2 --> M2 (CS) --> cascode (vcas) -------> outn -- R2 46.8 - Lp2 2.95 nH - vdd
                                                          ^
         outp -- Cpd --+-- Mpd (weak inversion) ----------+
                       |
@@ -121,7 +121,7 @@ doc/failures.rst the design failures met on the way.
 | outp, outn | out | differential output to the mixer (outp is the CG drain, in phase with rf_in), 300 fF load each |
 | bufp, bufn | out | test buffer output into the tester's 100 ohm differential |
 | abus | inout | analog test bus, high impedance when bus_sel = 00 |
-| code[3:0] | in | V_pd DAC code, 1.8 V logic (code 6 is the held trim, from bench/trim_code.spice) |
+| code[3:0] | in | V_pd DAC code, 1.8 V logic (code 5 is the held trim, from bench/trim_code.spice) |
 | bus_sel[1:0] | in | 00 off, 01 V_pd, 10 CG drain bias, 11 CS bias current (1/50 of the CS branch, with abus held near 0.9 V) |
 | buf_en | in | test buffer on when high; off draws no buffer current into any load |
 | pd_off | in | post-distortion off when high (Mpd gate pulled to 0 V) |
