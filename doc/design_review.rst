@@ -402,11 +402,6 @@ with the held code 5, unless the row says otherwise.
      - minor
      - The code was trimmed again at tt (code 5) on the balanced core. The DAC's shaping is kept.
      - ``make trim`` and ``make trim-corners`` (doc/linearity.rst).
-   * - 37
-     - The bias loop bench carried its own copies of the core's devices.
-     - minor
-     - The loop bench instantiates the real blocks.
-     - ``make bias-loop``.
    * - 38, 39
      - Decoupling M1's gate, the ib1 filter or vcas to vdd puts vdd into the input or onto outn
        alone.
@@ -424,6 +419,13 @@ the least gain over the band at ss_hot (13.47 to 12.31 dB) and the two-tone PD g
 3.74 dB), with the model's PD gain at tt now 2.92 dB, which is listed in signoff/pending. A stability
 bench gives Rollett K and mu from 10 MHz to 20 GHz, with rows K > 1 and mu > 1, and the two-tone
 bench prints IIP2 from both second-order products (stretch row +20 dBm).
+
+Findings 34 and 37 are open. ib1 now sits at the CG cascode gate, 1.20 to 1.29 V over the corners,
+and its output cascode XMcasc1 keeps only 16 mV of Vds above Vdsat at ff_hot and 47 mV at ss_hot
+(schematic of the bias block, extracted core), still saturated but under the 100 mV that every
+current-carrying bias device should keep; widening it alone moves the drop onto it and takes it
+out of saturation at ff_hot and ss_hot, so it needs a cascode gate of its own. The bias loop bench
+still loads the bias outputs with its own copies of the core's devices.
 
 Findings 40 to 42 concern the model and are open: the model's third-order term against the code
 (g3 against the inversion coefficient), its error with post-distortion off, and a row that holds its
