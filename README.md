@@ -103,7 +103,9 @@ extraction sees capacitance only. Its own row, the core alone on ideal bias, giv
 at least 13.75 dB at 1 GHz (ff_hot). The planted layout fault (a mirror finger's gate on g2) is
 caught by LVS. In signoff/kobnc.toml two planted circuit faults are caught: an unconnected
 start-up device fails function_tt, and Cpd wired to outn instead of outp (in the schematic and the
-layout alike) fails iip3_pd_gain, since the model's PD gain at tt falls to -1.83 dB (signoff run).
+layout alike) fails pd_gain_tt, the two-tone PD gain at tt. It also takes the model's PD gain at tt
+to -1.83 dB (signoff run on the circuit before the CG cascode), but that row is listed as unmet
+now, so the fault is held to the two-tone row.
 
 Note that S11 has the least margin: the drawn core adds about 160 fF of wiring at rf_in and at M2's
 gate, which cost about 1.2 dB of S11 at 2.5 GHz and ss_hot against the schematic.
