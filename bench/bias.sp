@@ -29,6 +29,7 @@ else
   end
   let m1_margin_mv = 1e3*(op_m1_vds - op_m1_vdsat)
   let m2_margin_mv = 1e3*(op_m2_vds - op_m2_vdsat)
+  let bias_margin_mv = 1e3*op_bias_margin
   echo "reference_ua = $&reference_ua"
   echo "cg_ratio = $&cg_ratio"
   echo "cs_ratio = $&cs_ratio"
@@ -37,6 +38,7 @@ else
   echo "pair_margin_mv = $&pair_margin_mv"
   echo "m1_margin_mv = $&m1_margin_mv"
   echo "m2_margin_mv = $&m2_margin_mv"
+  echo "bias_margin_mv = $&bias_margin_mv"
 end
 .endc
 .end

@@ -82,3 +82,36 @@ let op_high = 2
 set op_name = m2_margin
 .endc
 .include measure/opcheck.ctl
+.control
+* bias outputs saturated
+* The output mirrors and cascodes that feed the core, in the order the benches read
+* them. Magnitudes, since the pfets may read negative.
+set op_feed_names = ( mir1 casc1 mir2 casc2 mirdac cascdac mirtrack casctrack mircas casccas )
+let op_bias_margin = -1
+let op_feed_margin = abs(op_feed_vds) - abs(op_feed_vdsat)
+let op_bias_margin = vecmin(op_feed_margin)
+let op_value = -1
+let op_value = op_bias_margin
+
+* name the device that sets it
+unset feed_least
+let feed_index = 0
+foreach feed_name $op_feed_names
+  if feed_index lt length(op_feed_margin)
+    if op_feed_margin[feed_index] eq op_bias_margin
+      if $?feed_least
+      else
+        set feed_least = $feed_name
+      end
+    end
+  end
+  let feed_index = feed_index + 1
+end
+if $?feed_least
+  echo "op: least bias output margin on $feed_least"
+end
+let op_low = 50m
+let op_high = 2
+set op_name = bias_margin
+.endc
+.include measure/opcheck.ctl

@@ -60,6 +60,16 @@ save @m.xdut.xbias.xmdiode.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmdiode.m
 save @m.xdut.xbias.xmdegen.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmdegen.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xtwin_m1.msky130_fd_pr__nfet_01v8[vds] @m.xtwin_m1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xtwin_m2.msky130_fd_pr__nfet_01v8[vds] @m.xtwin_m2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbias.xmmir1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmmir1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xmcasc1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmcasc1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xmmir2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmmir2.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xmcasc2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmcasc2.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xmmirdac.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmmirdac.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xmcascdac.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmcascdac.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xmmirtrack.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmmirtrack.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xmcasctrack.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmcasctrack.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xmmircas.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmmircas.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xmcasccas.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmcasccas.msky130_fd_pr__pfet_01v8[vdsat]
 * Tighten the step control, since the default tolerances read the tone gain 0.7 dB high.
 option trtol=1 reltol=1e-4 chgtol=1e-16
 tran 0.1n $&t_end 0 50n
@@ -102,6 +112,70 @@ meas tran op_m1_vds find @m.xtwin_m1.msky130_fd_pr__nfet_01v8[vds] at=$&t_settle
 meas tran op_m1_vdsat find @m.xtwin_m1.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_settled
 meas tran op_m2_vds find @m.xtwin_m2.msky130_fd_pr__nfet_01v8[vds] at=$&t_settled
 meas tran op_m2_vdsat find @m.xtwin_m2.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_settled
+
+* bias outputs headroom, in the order kobnc_op.ctl names them
+let op_feed_vds = vector(10)*0
+let op_feed_vdsat = vector(10)*0 + 1
+let feed_vds = 0
+let feed_vdsat = 1
+meas tran feed_vds find @m.xdut.xbias.xmmir1.msky130_fd_pr__pfet_01v8[vds] at=$&t_settled
+meas tran feed_vdsat find @m.xdut.xbias.xmmir1.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_settled
+let op_feed_vds[0] = feed_vds
+let op_feed_vdsat[0] = feed_vdsat
+let feed_vds = 0
+let feed_vdsat = 1
+meas tran feed_vds find @m.xdut.xbias.xmcasc1.msky130_fd_pr__pfet_01v8[vds] at=$&t_settled
+meas tran feed_vdsat find @m.xdut.xbias.xmcasc1.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_settled
+let op_feed_vds[1] = feed_vds
+let op_feed_vdsat[1] = feed_vdsat
+let feed_vds = 0
+let feed_vdsat = 1
+meas tran feed_vds find @m.xdut.xbias.xmmir2.msky130_fd_pr__pfet_01v8[vds] at=$&t_settled
+meas tran feed_vdsat find @m.xdut.xbias.xmmir2.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_settled
+let op_feed_vds[2] = feed_vds
+let op_feed_vdsat[2] = feed_vdsat
+let feed_vds = 0
+let feed_vdsat = 1
+meas tran feed_vds find @m.xdut.xbias.xmcasc2.msky130_fd_pr__pfet_01v8[vds] at=$&t_settled
+meas tran feed_vdsat find @m.xdut.xbias.xmcasc2.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_settled
+let op_feed_vds[3] = feed_vds
+let op_feed_vdsat[3] = feed_vdsat
+let feed_vds = 0
+let feed_vdsat = 1
+meas tran feed_vds find @m.xdut.xbias.xmmirdac.msky130_fd_pr__pfet_01v8[vds] at=$&t_settled
+meas tran feed_vdsat find @m.xdut.xbias.xmmirdac.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_settled
+let op_feed_vds[4] = feed_vds
+let op_feed_vdsat[4] = feed_vdsat
+let feed_vds = 0
+let feed_vdsat = 1
+meas tran feed_vds find @m.xdut.xbias.xmcascdac.msky130_fd_pr__pfet_01v8[vds] at=$&t_settled
+meas tran feed_vdsat find @m.xdut.xbias.xmcascdac.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_settled
+let op_feed_vds[5] = feed_vds
+let op_feed_vdsat[5] = feed_vdsat
+let feed_vds = 0
+let feed_vdsat = 1
+meas tran feed_vds find @m.xdut.xbias.xmmirtrack.msky130_fd_pr__pfet_01v8[vds] at=$&t_settled
+meas tran feed_vdsat find @m.xdut.xbias.xmmirtrack.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_settled
+let op_feed_vds[6] = feed_vds
+let op_feed_vdsat[6] = feed_vdsat
+let feed_vds = 0
+let feed_vdsat = 1
+meas tran feed_vds find @m.xdut.xbias.xmcasctrack.msky130_fd_pr__pfet_01v8[vds] at=$&t_settled
+meas tran feed_vdsat find @m.xdut.xbias.xmcasctrack.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_settled
+let op_feed_vds[7] = feed_vds
+let op_feed_vdsat[7] = feed_vdsat
+let feed_vds = 0
+let feed_vdsat = 1
+meas tran feed_vds find @m.xdut.xbias.xmmircas.msky130_fd_pr__pfet_01v8[vds] at=$&t_settled
+meas tran feed_vdsat find @m.xdut.xbias.xmmircas.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_settled
+let op_feed_vds[8] = feed_vds
+let op_feed_vdsat[8] = feed_vdsat
+let feed_vds = 0
+let feed_vdsat = 1
+meas tran feed_vds find @m.xdut.xbias.xmcasccas.msky130_fd_pr__pfet_01v8[vds] at=$&t_settled
+meas tran feed_vdsat find @m.xdut.xbias.xmcasccas.msky130_fd_pr__pfet_01v8[vdsat] at=$&t_settled
+let op_feed_vds[9] = feed_vds
+let op_feed_vdsat[9] = feed_vdsat
 .endc
 .include kobnc_op.ctl
 .control

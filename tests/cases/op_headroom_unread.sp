@@ -3,6 +3,7 @@ Operating point from a bench that reads no headroom
 * expect-error op: pair_degen_margin is outside
 * expect-error op: m1_margin is outside
 * expect-error op: m2_margin is outside
+* expect-error op: bias_margin is outside
 * absent accepted
 vdd vdd 0 1.8
 rload vdd 0 1k

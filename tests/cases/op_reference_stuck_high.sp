@@ -20,6 +20,8 @@ let op_m1_vds = 1.364
 let op_m1_vdsat = 0.124
 let op_m2_vds = 0.315
 let op_m2_vdsat = 0.119
+compose op_feed_vds values 0.2187 0.2041 0.266 0.6364 0.2663 0.7676 0.2667 0.9436 0.2658 0.2611
+compose op_feed_vdsat values 0.1055 0.0862 0.1056 0.1356 0.1059 0.1356 0.1065 0.1359 0.106 0.1384
 .endc
 .include ../../bench/kobnc_op.ctl
 .control

@@ -1,6 +1,7 @@
 Operating point of a working macro at ss, -40 C, 1.71 V
 * expect accepted 1 0
 * absent-error op:
+* expect bias_margin_mv 111.7 0.05
 * extracted core at ss_cold, from the bias bench
 vdd vdd 0 1.8
 rload vdd 0 1k
@@ -21,6 +22,9 @@ let op_m1_vds = 1.2952
 let op_m1_vdsat = 0.1048
 let op_m2_vds = 0.2529
 let op_m2_vdsat = 0.0977
+* bias outputs from the schematic run at the same corner
+compose op_feed_vds values 0.193 0.306 0.1815 0.6546 0.1818 0.8307 0.1816 0.8888 0.1834 0.3868
+compose op_feed_vdsat values 0.069 0.056 0.069 0.0878 0.0692 0.0877 0.0699 0.0886 0.0693 0.089
 .endc
 .include ../../bench/kobnc_op.ctl
 .control
@@ -29,5 +33,7 @@ if $?meas_error
 else
   echo "accepted = 1"
 end
+let bias_margin_mv = 1e3*op_bias_margin
+echo "bias_margin_mv = $&bias_margin_mv"
 .endc
 .end

@@ -156,9 +156,11 @@ configuration). common.tcl holds what the command benches and the fits share: th
 side-by-side ngspice runs, their log checks and the number check. Each testbench prints its figures
 only when the operating point holds: the reference between
 25 and 90 uA, the start-up device under 1% of it, and the CG and CS branches on their mirror ratios
-(I1/ib1 within 6.8 to 12.6, I2/ib2 within 35.8 to 66.4), with each reference pair device, M1 and M2
-at least 50 mV of Vds above Vdsat (M1 and M2 are read from unloaded twins in bench/twins.spice,
-since the extracted core renumbers its devices). The measurements are ngspice control files
+(I1/ib1 within 6.8 to 12.6, I2/ib2 within 35.8 to 66.4), with each reference pair device, M1, M2
+and every output mirror and cascode of the bias block that feeds the core at least 50 mV of Vds
+above Vdsat (M1 and M2 are read from unloaded twins in bench/twins.spice, since the extracted core
+renumbers its devices). The bias bench prints the least of the bias outputs' margins, which its own
+row holds to 100 mV at every corner. The measurements are ngspice control files
 in bench/measure/, with known-answer tests in tests/cases/.
 
 ## Tools
