@@ -1,34 +1,25 @@
 kobnc bias reference with its loop broken at pgate
+.include ../spice/coil.spice
+.include ../spice/kobnc.spice
+.include fixture.spice
+.include pins_static.spice
 
-* feed the reference alone from the supply
-xbias vdd 0 ib1 ib2 ibd ibt ibuf vcas kobnc_bias
+* tester on the buffer, 100 ohm differential
+rtester bufp bufn 100
+
+* supply and 50 ohm source
 vdd vdd 0 {vdd}
-
-* load ib1 with M1's replica, its source on rf_in's DC
-xloadcg ib1 ib1 rf_dc 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-vrf rf_dc 0 0.05
-
-* load ib2 with the CS bias mirror under its cascode on vcas
-xloadcs cs_mid ib2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.32 as=1.32 pd=8.66 ps=8.66
-xloadcscasc ib2 vcas cs_mid 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.32 as=1.32 pd=8.66 ps=8.66
-
-* load ibd and ibt with the DAC string, the tracking diode and its divider
-rloadstring ibd dac_top 21.9k
-rloadhead ibt dac_top 5.2k
-rloadtail dac_top 0 15.1k
-xloadtrack ibt ibt 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=50 ad=30.16 as=30.16 pd=223.08 ps=223.08
-
-* load ibuf with the buffer sink diode
-xloadbuf ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+vsource src 0 dc 0
+rsource src rf_in 50
 
 * break the loop
 * vforce holds the pfet mirror gates. The reference's own devices still draw their current
 * from pgate, so vforce carries the difference between the current the loop returns
 * and the current it is forced to carry, and the loop holds wherever that is zero.
-vforce xbias.pgate 0 0
+vforce xdut.xbias.pgate 0 0
 
 * hold the start-up off for the first sweep
-skick xbias.kick 0 kick_hold 0 kick_switch
+skick xdut.xbias.kick 0 kick_hold 0 kick_switch
 vkick kick_hold 0 1
 .model kick_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
@@ -36,7 +27,7 @@ vkick kick_hold 0 1
 
 .control
 set num_threads=1
-save i(vforce) @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+save i(vforce) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
 let sweep_step = 2m
 let sweep_points = floor(vdd_sweep/sweep_step + 0.5) + 1
 let threshold = 0.01*50u
@@ -63,8 +54,8 @@ repeat 2
     set sweep_failed
   else
     let net = i(vforce)
-    let reference = @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
-    let startup = @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+    let reference = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+    let startup = @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
     let swept = length(net)
     if swept ne sweep_points
       echo "bias_loop: pass $&pass swept $&swept of $&sweep_points points"

@@ -139,7 +139,7 @@ clock and no synthesised logic, and there is no logic view or digital flow.
 | `make trim-corners` | the same sweep at the other four corners, without writing (about 5 minutes) |
 | `make twotone` | two-tone IIP3 with pd_off and the held code at every corner |
 | `make twotone-mismatch` | the same at tt over 10 mismatch samples (about 3 minutes) |
-| `make bias-loop` | forces the reference's pfet gate from 0 to vdd at every corner and counts its operating points, with the start-up held off and free |
+| `make bias-loop` | forces the reference's pfet gate from 0 to vdd in the whole macro at every corner and counts its operating points, with the start-up held off and free (about 3 minutes a corner) |
 | `make crossings` | every bench at the crossings of bench/crossings.toml (about 4 minutes) |
 | `make model` | fits the real-number model at tt, runs its two-tone in Icarus and copies the fit into model/kobnc_coefficients.svh (under a minute) |
 | `make model-correction` | fits the phase correction of the model's post-distortion part to `make a3` and `make trim` at tt, into bench/model_correction.txt |
@@ -149,7 +149,7 @@ clock and no synthesised logic, and there is no logic view or digital flow.
 The testbenches are in bench/: ac.sp (gain, S11), noise.sp (NF), psr.sp (supply rejection),
 top.sp (whole circuit), buffer_off.sp (buffer off into grounded loads), twotone.sp (two-tone IIP3),
 source.sp (gain, S11, NF and M1's current over four DC conditions of the antenna side), bias.sp
-(the operating point's ratios and margins), bias_loop.sp (the reference's operating points),
+(the operating point's ratios and margins), bias_loop.sp (the reference's operating points, with the real blocks on its outputs),
 trim.tcl (the trim), model.tcl (the model fit and its two-tone run, with model_fit.tcl,
 model_im3.tcl and model_tb.sv), a3.sp with a3_fit.tcl, and core.sp (the core alone, for its drawn
 configuration). common.tcl holds what the command benches and the fits share: the settings, the
