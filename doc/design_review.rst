@@ -402,6 +402,22 @@ with the held code 5, unless the row says otherwise.
      - minor
      - The code was trimmed again at tt (code 5) on the balanced core. The DAC's shaping is kept.
      - ``make trim`` and ``make trim-corners`` (doc/linearity.rst).
+   * - 34
+     - ib1's output cascode XMcasc1 had 47 mV of Vds above Vdsat at ff_hot; with ib1 at the CG
+       cascode gate (1.20 to 1.29 V) it fell to 16 mV.
+     - minor
+     - XMcasc1 takes its own gate from a Vgs multiplier off vdd (never from the loop), and the pfet
+       mirrors run at half their former density. The operating-point check reads the ten mirror
+       and cascode devices that feed the core and refuses one under 50 mV.
+     - Row bias_margin (bias bench): 107 mV at ff_hot, 122 to 170 mV elsewhere. Test cases
+       op_bias_casc1_linear, op_bias_first_linear and op_bias_last_linear.
+   * - 37
+     - The bias loop bench carried its own copies of the core's devices.
+     - minor
+     - The loop bench runs the whole macro through the fixture and still breaks the loop at pgate.
+     - ``make bias-loop``: one operating point with the start-up held and with it free at every
+       corner, at 50.24 (tt), 47.55 (ss_hot), 38.59 (ss_cold), 52.88 (ff_cold) and 66.79 uA
+       (ff_hot), on the schematic core.
    * - 38, 39
      - Decoupling M1's gate, the ib1 filter or vcas to vdd puts vdd into the input or onto outn
        alone.
@@ -419,13 +435,6 @@ the least gain over the band at ss_hot (13.47 to 12.31 dB) and the two-tone PD g
 3.74 dB), with the model's PD gain at tt now 2.92 dB, which is listed in signoff/pending. A stability
 bench gives Rollett K and mu from 10 MHz to 20 GHz, with rows K > 1 and mu > 1, and the two-tone
 bench prints IIP2 from both second-order products (stretch row +20 dBm).
-
-Findings 34 and 37 are open. ib1 now sits at the CG cascode gate, 1.20 to 1.29 V over the corners,
-and its output cascode XMcasc1 keeps only 16 mV of Vds above Vdsat at ff_hot and 47 mV at ss_hot
-(schematic of the bias block, extracted core), still saturated but under the 100 mV that every
-current-carrying bias device should keep; widening it alone moves the drop onto it and takes it
-out of saturation at ff_hot and ss_hot, so it needs a cascode gate of its own. The bias loop bench
-still loads the bias outputs with its own copies of the core's devices.
 
 Findings 40 to 42 concern the model and are open: the model's third-order term against the code
 (g3 against the inversion coefficient), its error with post-distortion off, and a row that holds its
