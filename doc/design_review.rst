@@ -410,7 +410,10 @@ with the held code 5, unless the row says otherwise.
        mirrors run at half their former density. The operating-point check reads the ten mirror
        and cascode devices that feed the core and refuses one under 50 mV.
      - Row bias_margin (bias bench): 107 mV at ff_hot, 122 to 170 mV elsewhere. Test cases
-       op_bias_casc1_linear, op_bias_first_linear and op_bias_last_linear.
+       op_bias_casc1_linear, op_bias_first_linear and op_bias_last_linear. The start-up's sense
+       device XMsense is the one exception: it carries the pull-up's 3 uA in triode by design, so
+       that it holds the kick node low. The mirror row is now 698 gates long and must be folded
+       when the bias block is drawn.
    * - 37
      - The bias loop bench carried its own copies of the core's devices.
      - minor
