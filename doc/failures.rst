@@ -272,7 +272,9 @@ gain at tt to 2.92 dB, under the specification's 3 dB. On the schematic the same
 the CG cascode adds at outp, which turns Mpd's drive against M2's third-order current. An ideal
 capacitor in place of the nfet padding gives 4.47 dB on the schematic, so the padding does not take
 it. Re-trimming moved the best code from 6 to 5 at tt (11.33 against 11.25 dBm) and did not bring
-the model's figure back (2.976 dB at code 6, 2.924 dB at code 5). The model's post-distortion part
+the model's figure back (2.976 dB at code 6, 2.924 dB at code 5). Nor does the cascode's size: with
+its fingers at 3 or 6 um instead of 4.5 um the schematic gives 3.83 or 4.82 dB at code 5 against
+4.88 dB. The model's post-distortion part
 still turns through an angle fitted to an earlier circuit, and it reads 0.8 dB under the
 transistors here; its row stays listed in signoff/pending until the model is fitted again from this
 circuit.

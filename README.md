@@ -83,13 +83,13 @@ nothing.
 | I1/ib1 and I2/ib2 (own rows, the operating-point windows) | 6.8 to 12.6, 35.8 to 66.4 | 8.84 to 10.47, 50.42 to 52.73 | | met, extracted core |
 
 The table above is the sign-off run of the circuit before the CG cascode (held code 6). The
-balanced circuit (CG cascode, nfet padding, R2 46.8 ohm, Lp2 2.95 nH, held code 5) gave, one bench at
-one corner with ``signoff sim signoff/kobnc.toml BENCH --corner C`` on the extracted core: least
-gain 12.31 dB and S11 -8.64 dB at ss_hot, NF 3.67 dB at tt and 4.17 dB at ff_hot, supply gain at
-most -21.71 dB over ten mismatch samples (ff_hot), balance within 0.81 dB and 3.97 degrees
-(ss_hot), least Rollett K 35 and mu 1.0256, two-tone PD gain 3.74 dB at tt, PD gain 5.05 to
-11.45 dB at 0.4/0.5 GHz and 0.38 to 1.00 dB at 2.3/2.4 GHz (held code 6), and IIP2 10.90 dBm at tt.
-The model's PD gain at tt is 2.92 dB against 3 dB and is listed in signoff/pending.
+balanced circuit (CG cascode, nfet padding, R2 46.8 ohm, Lp2 2.95 nH, the reworked bias mirrors,
+held code 5) gave, one bench at one corner with ``signoff sim signoff/kobnc.toml BENCH --corner C``
+on the extracted core: least gain 12.28 dB and S11 -8.61 dB at ss_hot, NF 3.68 dB at tt and
+4.18 dB at ff_hot, supply gain at most -23.10 dB over ten mismatch samples (ff_cold), balance
+within 0.81 dB and 3.85 degrees (ss_hot), every bias output device at least 107 mV above Vdsat
+(ff_hot), least Rollett K 35 and mu 1.0256, two-tone PD gain 3.74 dB at tt, and IIP2 10.90 dBm at
+tt. The model's PD gain at tt is 2.92 dB against 3 dB and is listed in signoff/pending.
 
 The four DC conditions of the antenna side are a 50 ohm path beside Lin (the benches' default), a
 series DC block, a 10 uH shunt of 3 ohm from rf_in to ground (a grounded antenna or a protection
