@@ -354,7 +354,7 @@ The macro after the silicon repairs was run outside the project's benches: the s
 each output, the balance over the band, the post-distortion at both band edges and every bias
 device's saturation. This table keeps the faults that the balanced core mends. Figures are from
 ``signoff sim signoff/kobnc.toml BENCH --corner C`` on the extracted core, one bench at one corner,
-with the held code 5, unless the row says otherwise.
+with the held code 6, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -400,7 +400,9 @@ with the held code 5, unless the row says otherwise.
    * - 36
      - The best code had moved to 5 to 7 over the corners.
      - minor
-     - The code was trimmed again at tt (code 5) on the balanced core. The DAC's shaping is kept.
+     - The code was trimmed again at tt on the balanced core (code 6, 0.09 dB above code 5). The
+       DAC's shaping is kept, so the held code is within one code of every corner's best but 1.07
+       and 1.44 dB under it at ff_cold and ff_hot (open).
      - ``make trim`` and ``make trim-corners`` (doc/linearity.rst).
    * - 34
      - ib1's output cascode XMcasc1 had 47 mV of Vds above Vdsat at ff_hot; with ib1 at the CG
@@ -435,7 +437,7 @@ with the held code 5, unless the row says otherwise.
 
 Two rows lost more than a third of their margin to the balance, and doc/failures.rst keeps both:
 the least gain over the band at ss_hot (13.47 to 12.31 dB) and the two-tone PD gain at tt (5.62 to
-3.74 dB), with the model's PD gain at tt now 2.92 dB, which is listed in signoff/pending. A stability
+3.72 dB), with the model's PD gain at tt now 2.91 dB, which is listed in signoff/pending. A stability
 bench gives Rollett K and mu from 10 MHz to 20 GHz, with rows K > 1 and mu > 1, and the two-tone
 bench prints IIP2 from both second-order products (stretch row +20 dBm).
 

@@ -267,7 +267,8 @@ The CG cascode took post-distortion gain at 1 GHz
 
 The two-tone PD gain of the held code at tt fell from 5.62 to 3.74 dB (extracted core, ``signoff sim
 signoff/kobnc.toml twotone --corner tt``), 72% of the pd_gain_tt row's margin, and the model's PD
-gain at tt to 2.92 dB, under the specification's 3 dB. On the schematic the same circuit gives
+gain at tt to 2.92 dB, under the specification's 3 dB (2.91 dB with the reworked bias and the
+code trimmed again to 6, 3.72 dB on transistors). On the schematic the same circuit gives
 5.04 dB, so about 1.3 dB of it comes with the drawn core's wiring, and the rest with the lag that
 the CG cascode adds at outp, which turns Mpd's drive against M2's third-order current. An ideal
 capacitor in place of the nfet padding gives 4.47 dB on the schematic, so the padding does not take

@@ -15,11 +15,13 @@ Trim
 ``make trim`` runs the trim bench (bench/trim.tcl) at tt. It sweeps pd_off and all 16 codes, picks
 the code with the highest IIP3, and writes it to bench/trim_code.spice, which the testbenches
 include. ``make trim-corners`` runs the same sweep at the other four corners and writes nothing. The
-table gives IIP3 in dBm from those runs on the extracted core, with the best code of each corner in
-bold. The held code is 6. The best code is 6 at tt and ff_cold, 7 at ss_hot and ss_cold and 5 at
-ff_hot, so the held code is within one code of the best everywhere; against each corner's best it
-gives up 0.20 dB at ss_hot, 0.70 dB at ss_cold and 0.37 dB at ff_hot. The DAC's shaping was not
-fitted again for this spread, which is one step of the string.
+table gives IIP3 in dBm from those runs on the balanced, extracted core (CG cascode, nfet padding,
+reworked bias mirrors), with the best code of each corner in bold. The held code is 6. Codes 5 and 6
+lie within 0.1 dB of each other at tt. The best code is 6 at tt and ss_hot, 7 at ss_cold and 5 at
+ff_cold and ff_hot, so the held code is within one code of the best everywhere. Against each
+corner's best it gives up 0.09 dB at ss_cold, 1.07 dB at ff_cold and 1.44 dB at ff_hot, more than
+the 0.5 dB that the DAC's shaping aims at. The shaping was not fitted again: the fast corners want a
+lower code and ss_cold a higher one, which a change of the tracking ratio alone cannot give both.
 
 .. list-table::
    :header-rows: 1
@@ -31,114 +33,114 @@ fitted again for this spread, which is one step of the string.
      - ff_cold
      - ff_hot
    * - pd_off
-     - 6.87
-     - 5.84
-     - 6.65
-     - 8.63
-     - 7.85
-   * - code 0
-     - 7.68
-     - 6.61
-     - 6.95
-     - 8.58
-     - 8.89
-   * - code 1
-     - 8.03
-     - 6.84
-     - 7.22
-     - 8.94
-     - 9.30
-   * - code 2
-     - 8.50
-     - 7.14
-     - 7.57
-     - 9.44
-     - 9.87
-   * - code 3
-     - 9.15
      - 7.54
-     - 8.04
-     - 10.16
-     - 10.71
-   * - code 4
-     - 10.04
-     - 8.04
-     - 8.66
-     - 11.23
-     - 11.92
-   * - code 5
-     - 11.29
+     - 6.21
+     - 6.96
+     - 10.63
      - 8.61
-     - 9.53
-     - 13.01
-     - **13.38**
-   * - code 6
-     - **12.48**
+   * - code 0
+     - 8.38
+     - 6.92
+     - 7.24
+     - 10.31
+     - 9.85
+   * - code 1
+     - 8.71
+     - 7.14
+     - 7.51
+     - 10.81
+     - 10.31
+   * - code 2
      - 9.15
-     - 10.58
-     - **15.93**
-     - 13.01
-   * - code 7
-     - 11.22
-     - **9.35**
-     - **11.28**
-     - 14.28
-     - 10.78
-   * - code 8
-     - 9.01
-     - 8.93
-     - 10.25
-     - 10.62
-     - 8.85
-   * - code 9
-     - 7.19
-     - 8.09
-     - 8.24
-     - 8.21
      - 7.43
+     - 7.85
+     - 11.45
+     - 10.94
+   * - code 3
+     - 9.73
+     - 7.79
+     - 8.28
+     - 12.25
+     - 11.79
+   * - code 4
+     - 10.45
+     - 8.25
+     - 8.81
+     - 13.07
+     - 12.74
+   * - code 5
+     - 11.17
+     - 8.67
+     - 9.45
+     - **13.28**
+     - **12.87**
+   * - code 6
+     - **11.26**
+     - **9.00**
+     - 10.04
+     - 12.21
+     - 11.42
+   * - code 7
+     - 10.17
+     - 8.99
+     - **10.13**
+     - 10.52
+     - 9.60
+   * - code 8
+     - 8.59
+     - 8.53
+     - 9.27
+     - 8.85
+     - 8.05
+   * - code 9
+     - 7.11
+     - 7.80
+     - 7.84
+     - 7.33
+     - 6.84
    * - code 10
-     - 5.80
-     - 7.27
-     - 6.42
-     - 6.37
-     - 6.45
+     - 5.89
+     - 7.07
+     - 6.38
+     - 5.98
+     - 5.95
    * - code 11
-     - 4.76
-     - 6.68
-     - 4.95
-     - 4.88
-     - 5.86
-   * - code 12
-     - 4.04
-     - 6.41
-     - 3.76
-     - 3.64
-     - 5.67
-   * - code 13
-     - 3.63
+     - 4.93
      - 6.52
-     - 2.81
-     - 2.62
-     - 5.92
+     - 5.07
+     - 4.76
+     - 5.38
+   * - code 12
+     - 4.23
+     - 6.23
+     - 3.95
+     - 3.70
+     - 5.15
+   * - code 13
+     - 3.81
+     - 6.27
+     - 3.02
+     - 2.78
+     - 5.30
    * - code 14
-     - 3.55
-     - 7.09
-     - 2.09
-     - 1.81
-     - 6.78
+     - 3.69
+     - 6.69
+     - 2.29
+     - 2.02
+     - 5.93
    * - code 15
-     - 3.84
-     - 8.16
-     - 1.59
-     - 1.21
-     - 8.63
+     - 3.90
+     - 7.57
+     - 1.77
+     - 1.44
+     - 7.27
 
 Held code at every corner
 -------------------------
 
 The own rows pd_gain_tt (at least 3 dB at tt) and pd_gain (at least 0 dB at every corner) judge the
 two-tone bench bench/twotone.sp in CI. ``make twotone`` runs it at the five corners. The figures
-below are from the sign-off run (``signoff run signoff/kobnc.toml``, extracted core).
+below are the trim runs above at the held code 6 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -148,33 +150,35 @@ below are from the sign-off run (``signoff run signoff/kobnc.toml``, extracted c
      - IIP3, code 6
      - Post-distortion gain
    * - tt
-     - 6.87 dBm
-     - 12.48 dBm
-     - 5.62 dB
+     - 7.54 dBm
+     - 11.26 dBm
+     - 3.72 dB
    * - ss_hot
-     - 5.84 dBm
-     - 9.15 dBm
-     - 3.32 dB
+     - 6.21 dBm
+     - 9.00 dBm
+     - 2.79 dB
    * - ss_cold
-     - 6.65 dBm
-     - 10.58 dBm
-     - 3.93 dB
+     - 6.96 dBm
+     - 10.04 dBm
+     - 3.08 dB
    * - ff_cold
-     - 8.63 dBm
-     - 15.93 dBm
-     - 7.30 dB
+     - 10.63 dBm
+     - 12.21 dBm
+     - 1.58 dB
    * - ff_hot
-     - 7.85 dBm
-     - 13.01 dBm
-     - 5.16 dB
+     - 8.61 dBm
+     - 11.42 dBm
+     - 2.81 dB
 
-On the stress-aware schematic (``signoff run signoff/kobnc_stress.toml``), which carries each
-device's drawn sa, sb and sd, the held code gains 7.10 dB at tt and 4.25 to 8.90 dB at the other
-corners.
+The balanced core gives up post-distortion gain at 1 GHz against the circuit before it (5.62 dB at
+tt), because the CG cascode and the drawn wiring turn outp's phase, which Mpd's drive follows
+(doc/failures.rst). At the band edges the held code gives 5.05 to 11.45 dB at 0.4/0.5 GHz and 0.38 to
+1.00 dB at 2.3/2.4 GHz (``signoff sim signoff/kobnc.toml edges --corner C``, extracted core), which
+the rows pd_gain_low, pd_gain_low_tt and pd_gain_high hold.
 
-Over 10 mismatch samples at tt (``make twotone-mismatch``, extracted core), the post-distortion
-gain of the held code runs from 3.79 to 5.83 dB (sigma 0.59 dB), and the IIP3 at the held code from
-9.49 to 13.04 dBm. The crossings (doc/crossings.rst) give 3.40 to 6.88 dB.
+The mismatch spread (``make twotone-mismatch``) and the crossings (doc/crossings.rst) were last run
+on the circuit before the CG cascode (3.79 to 5.83 dB over 10 samples at tt, 3.40 to 6.88 dB at the
+crossings) and have not been run on the balanced core.
 
 Note that the optimum moves with what surrounds M2, not only with the DAC. Decoupling the
 cascode's gate bias vcas with about 4.4 pF moved the best code at tt from 8 to 6 and took the PD gain of

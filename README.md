@@ -84,12 +84,12 @@ nothing.
 
 The table above is the sign-off run of the circuit before the CG cascode (held code 6). The
 balanced circuit (CG cascode, nfet padding, R2 46.8 ohm, Lp2 2.95 nH, the reworked bias mirrors,
-held code 5) gave, one bench at one corner with ``signoff sim signoff/kobnc.toml BENCH --corner C``
+held code 6) gave, one bench at one corner with ``signoff sim signoff/kobnc.toml BENCH --corner C``
 on the extracted core: least gain 12.28 dB and S11 -8.61 dB at ss_hot, NF 3.68 dB at tt and
 4.18 dB at ff_hot, supply gain at most -23.10 dB over ten mismatch samples (ff_cold), balance
 within 0.81 dB and 3.85 degrees (ss_hot), every bias output device at least 107 mV above Vdsat
-(ff_hot), least Rollett K 35 and mu 1.0256, two-tone PD gain 3.74 dB at tt, and IIP2 10.90 dBm at
-tt. The model's PD gain at tt is 2.92 dB against 3 dB and is listed in signoff/pending.
+(ff_hot), least Rollett K 35 and mu 1.0256, two-tone PD gain 3.72 dB at tt, and IIP2 10.73 dBm at
+tt. The model's PD gain at tt is 2.91 dB against 3 dB and is listed in signoff/pending.
 
 The four DC conditions of the antenna side are a 50 ohm path beside Lin (the benches' default), a
 series DC block, a 10 uH shunt of 3 ohm from rf_in to ground (a grounded antenna or a protection
@@ -132,7 +132,7 @@ doc/failures.rst the design failures met on the way.
 | outp, outn | out | differential output to the mixer (outp is the CG drain, in phase with rf_in), 300 fF load each |
 | bufp, bufn | out | test buffer output into the tester's 100 ohm differential |
 | abus | inout | analog test bus, high impedance when bus_sel = 00 |
-| code[3:0] | in | V_pd DAC code, 1.8 V logic (code 5 is the held trim, from bench/trim_code.spice) |
+| code[3:0] | in | V_pd DAC code, 1.8 V logic (code 6 is the held trim, from bench/trim_code.spice) |
 | bus_sel[1:0] | in | 00 off, 01 V_pd, 10 CG drain bias, 11 CS bias current (1/50 of the CS branch, with abus held near 0.9 V) |
 | buf_en | in | test buffer on when high; off draws no buffer current into any load |
 | pd_off | in | post-distortion off when high (Mpd gate pulled to 0 V) |
