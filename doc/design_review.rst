@@ -388,9 +388,9 @@ with the held code 6, unless the row says otherwise.
        low.
      - serious
      - The replica is a cascoded copy of M1 and its cascode at M1's density, and the cascode gate
-       is ib1 itself, 0.23 V above the replica's gate by the drop on Rsc, which also keeps the
+       is ib1 itself, about 0.2 V above the replica's gate by the drop on Rsc, which also keeps the
        replica a diode at RF. I1/ib1 is the width ratio, 8.
-     - Row cg_ratio: 8.01 to 8.18 over the corners. Row m1_margin: at least 102 mV (ss_hot).
+     - Row cg_ratio: 8.01 to 8.18 over the corners. Row m1_margin: at least 78 mV (ss_hot).
    * - 25, 29
      - The held code added only 0.6 to 0.7 dB of IIP3 at 2.3/2.4 GHz.
      - serious
@@ -411,7 +411,9 @@ with the held code 6, unless the row says otherwise.
      - XMcasc1 takes its own gate from a Vgs multiplier off vdd (never from the loop), and the pfet
        mirrors run at half their former density. The operating-point check reads the ten mirror
        and cascode devices that feed the core and refuses one under 50 mV.
-     - Row bias_margin (bias bench): 107 mV at ff_hot, 122 to 170 mV elsewhere. Test cases
+     - Row bias_margin (bias bench): 114 mV at ff_hot, 122 to 170 mV elsewhere. Behind a series DC
+       block rf_in sits 0.06 V higher and XMcasc1 keeps 70 mV at ff_hot (source bench), above
+       the check's 50 mV but under the 100 mV aim. Test cases
        op_bias_casc1_linear, op_bias_first_linear and op_bias_last_linear. The start-up's sense
        device XMsense is the one exception: it carries the pull-up's 3 uA in triode by design, so
        that it holds the kick node low. The mirror row is now 698 gates long and must be folded

@@ -288,3 +288,13 @@ called ``reset`` before each transient, which restores the defaults, so every on
 used reltol 1e-3. At 1 GHz it moved IIP3 by about 0.1 dB, but at 0.4/0.5 GHz it moved IM3 by
 1.5 dB. Each deck now sets the tolerances after every reset. Halving the step then moves IM3 by at
 most 0.10 dB at 0.4/0.5 GHz (10 ps step) and 0.02 dB at 2.3/2.4 GHz (4 ps step).
+
+A series DC block took ib1's output cascode out of its window
+-------------------------------------------------------------
+
+The whole CI run refused the source bench at ff_hot: behind a series DC block rf_in sits at
+0.128 V instead of 0.072 V, and ib1, which rides on rf_in through the replica, took XMcasc1 down to
+44 mV of Vds above Vdsat, under the operating-point check's 50 mV. Rsc, which sets the CG cascode's
+gate above the replica's, is now 2.0 um long instead of 2.4 um. XMcasc1 keeps 70 mV there, and M1
+keeps 78 mV at ss_hot (was 100 mV); the NF at ff_hot is 4.20 dB (``signoff sim signoff/kobnc.toml
+source --corner ff_hot``, extracted core).

@@ -7,7 +7,7 @@ set size(M1c)   {w 72 l 0.15 nf 16}
 set size(R1)    {w 5.73 l 5.42 count 2}
 set size(M1r)   {w 6 l 0.15 nf 2}
 set size(M1rc)  {w 9 l 0.15 nf 2}
-set size(Rsc)   {w 1.41 l 2.4}
+set size(Rsc)   {w 1.41 l 2.0}
 set size(Cib1)  {w 27 l 27 count 2}
 set size(Rg1)   {w 0.35 l 20}
 set size(Cg1)   {w 27 l 27 count 3}

@@ -37,11 +37,13 @@ XR1b outp pk1 vss sky130_fd_pr__res_high_po w=5.73 l=5.42
 * itself, so no DC path that the board gives rf_in moves M1 against it.
 XM1rc b1 ib1 r1 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.485 as=1.485 pd=9.66 ps=9.66 sa=5.59 sb=5.59 sd=0.33
 XM1r r1 b1 rf_in vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.99 as=0.99 pd=6.66 ps=6.66 sa=5.11 sb=5.11 sd=0.33
-* ib1 is also the cascode gate, about 0.23 V above the replica's gate by the
+* ib1 is also the cascode gate, about 0.2 V above the replica's gate by the
 * drop on Rsc. The MIMs on ib1 shunt the mirror's noise current away from
 * rf_in, and Rsc keeps the replica a diode at RF, so that it cancels most of
-* its own noise.
-XRsc ib1 b1 vss sky130_fd_pr__res_high_po w=1.41 l=2.4
+* its own noise. ib1 rides on rf_in's DC, which a series DC block lifts by
+* 0.06 V, so Rsc is kept short enough that ib1's output cascode still has
+* 70 mV at ff_hot there; M1 keeps 78 mV at ss_hot.
+XRsc ib1 b1 vss sky130_fd_pr__res_high_po w=1.41 l=2.0
 XCib1a ib1 vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCib1b ib1 vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XRg1 b1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=20

@@ -86,7 +86,7 @@ The table above is the sign-off run of the circuit before the CG cascode (held c
 balanced circuit (CG cascode, nfet padding, R2 46.8 ohm, Lp2 2.95 nH, the reworked bias mirrors,
 held code 6) gave, one bench at one corner with ``signoff sim signoff/kobnc.toml BENCH --corner C``
 on the extracted core: least gain 12.28 dB and S11 -8.61 dB at ss_hot, NF 3.68 dB at tt and
-4.18 dB at ff_hot, supply gain at most -23.10 dB over ten mismatch samples (ff_cold), balance
+4.20 dB at ff_hot, supply gain at most -23.10 dB over ten mismatch samples (ff_cold), balance
 within 0.81 dB and 3.85 degrees (ss_hot), every bias output device at least 107 mV above Vdsat
 (ff_hot), least Rollett K 35 and mu 1.0256, two-tone PD gain 3.72 dB at tt, and IIP2 10.73 dBm at
 tt. The model's PD gain at tt is 2.91 dB against 3 dB and is listed in signoff/pending.
