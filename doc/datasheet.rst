@@ -136,13 +136,40 @@ PD gain of 7.10 dB at tt and at least 4.25 dB (ss_hot) at every corner.
 
 .. figure:: datasheet_psr.png
 
-   Supply to differential output gain, 10 mismatch samples at each corner, extracted core
-   (signoff run).
+   Top: supply to differential output gain, 10 mismatch samples at each corner. Below: gain and
+   phase from vdd to outp (solid) and outn (dashed) for the same samples. Extracted core (signoff
+   run).
 
 .. figure:: datasheet_startup.png
 
    Reference current through the 10 us supply ramp, with the settling time of each corner,
    extracted core (signoff run).
+
+Output balance
+--------------
+
+outp follows rf_in and outn is inverted, and any imbalance leaves part of the signal in common mode
+at your mixer. The balance bench (bench/balance.sp) drives the pad from 50 ohm with 300 fF on
+each output and compares outp with the inverted outn over the band. The amplitude error stays
+within 0.93 dB and the phase error within 3.97 degrees, both at ss_hot. The amplitude error depends
+mostly on the corner, while the phase error grows toward 2.5 GHz. The stretch goals
+(0.3 dB and 2 degrees) are missed, the amplitude goal at every corner and the phase goal at tt,
+ss_hot and ss_cold.
+
+.. figure:: datasheet_balance.png
+
+   Amplitude and phase error of outp against the inverted outn at the five corners, with the limits
+   of the rows balance_amp and balance_phase, extracted core (signoff run).
+
+Supply transfer of each output
+------------------------------
+
+Each output hangs from vdd through its load, so a ripple on vdd reaches outp and outn almost in
+full. Over 1 MHz to 1 GHz each output follows vdd within 1.0 dB, and at 2.5 GHz it is 4.1 to 6.7 dB
+down with about 105 degrees of lag, at every corner and sample. The differential output rejects the
+ripple by at least 22.5 dB (ff_hot) only because the two transfers match. Your mixer's common-mode
+input therefore sees the supply ripple nearly unattenuated. The lower panels of the supply plot
+above give each output's own gain and phase from the same sign-off run.
 
 Linearity and the held code
 ---------------------------
@@ -160,6 +187,19 @@ core; doc/linearity.rst gives every code at every corner.
 
    Left: two-tone IIP3 against the code at tt (make trim). Right: two-tone IIP3 with pd_off and at
    the held code at each corner, with the model's IIP3 (signoff run). All on the extracted core.
+
+The code is trimmed at 1.0 and 1.1 GHz, and its gain falls toward the top of the band. The edges
+bench (bench/edges.sp) repeats the two-tone run at 0.4 and 0.5 GHz and at 2.3 and 2.4 GHz, with the
+same -30 dBm tones and the held code. At tt the PD gain is 6.34 dB at the low pair, 3.81 dB at 1.0
+and 1.1 GHz and 0.77 dB at the high pair. Over the five corners it is 5.15 to 8.57 dB at the low
+pair, 1.73 to 3.81 dB in the middle and 0.42 to 0.97 dB at the high pair, so the held code never
+makes IIP3 worse at these tones. Near the top of the band the post-distortion adds less than 1 dB.
+
+.. figure:: datasheet_pdgain.png
+
+   PD gain (two-tone IIP3 at the held code less that with pd_off) at the three tone pairs and the
+   five corners, with the limits of the rows pd_gain, pd_gain_tt, pd_gain_low, pd_gain_low_tt and
+   pd_gain_high, extracted core (signoff run).
 
 If you trim a part on the bench, use the analog bus at 01 to read V_pd, and step the code for the
 lowest IM3 at 1.0 and 1.1 GHz.

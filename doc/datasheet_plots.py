@@ -24,6 +24,12 @@ BAND_LOW = 0.3e9
 BAND_HIGH = 2.5e9
 PSR_LOW = 1e6
 PSR_HIGH = 2.5e9
+
+# Check the outputs at the sweep's ends only, since psr.sp reads 100 MHz and 1 GHz from a second
+# sweep whose points the curve does not hit.
+PSR_POINTS = {"1meg": 1e6, "2g5": 2.5e9}
+PSR_OUTPUTS = ["outp_gain_db", "outp_phase_deg", "outn_gain_db", "outn_phase_deg"]
+
 CODES = 16
 RAMP_US = 10
 
@@ -41,6 +47,13 @@ STRETCH_NOTE = re.compile(r"^stretch row (\w+), (.*)$")
 LIMIT_TEXT = re.compile(r"\(((?:at least|at most) [^)]*)\)")
 
 SOURCES = {"kobnc": "schematic with the extracted core"}
+
+# PD gain of each tone pair: tones, bench, figure, IIP3 at the held code, IIP3 with pd_off
+PD_POINTS = [
+    (0.4e9, 0.5e9, "edges", "pd_gain_low_db", "iip3_low_dbm", "iip3_low_off_dbm"),
+    (1.0e9, 1.1e9, "twotone", "pd_gain_db", "iip3_dbm", "iip3_off_dbm"),
+    (2.3e9, 2.4e9, "edges", "pd_gain_high_db", "iip3_high_dbm", "iip3_high_off_dbm"),
+]
 
 COLOURS = {
     "tt": "black",
@@ -154,6 +167,24 @@ def agree(curve_value, printed, what, path):
         raise DataError(f"{shown(path)}: {what} is {curve_value:.4f} on the curve but {printed} in run.log")
 
 
+def wrapped(degrees):
+    return (degrees + 180) % 360 - 180
+
+
+def unwrapped(phases):
+    result = [phases[0]]
+    for value in phases[1:]:
+        result.append(value - 360 * round((value - result[-1]) / 360))
+    return result
+
+
+def point_index(frequency, wanted, path):
+    for index, value in enumerate(frequency):
+        if abs(value - wanted) <= 1e-6 * wanted:
+            return index
+    raise DataError(f"{shown(path)}: the curve has no point at {wanted:g} Hz")
+
+
 class Sources:
     def __init__(self, arguments):
         self.run = arguments.run.resolve()
@@ -213,12 +244,46 @@ def load_psr(sources, corners, samples):
         curves[corner] = []
         for entry in found[corner]:
             path = entry / "psr_curve.txt"
-            frequency, gain, *_ = read_curve(path, ["frequency", "supply_gain_db", "outp_gain_db", "outp_phase_deg",
-                                                    "outn_gain_db", "outn_phase_deg"])
-            agree(max(band(frequency, gain, PSR_LOW, PSR_HIGH, path)),
-                  figure(read_figures(entry / "run.log"), "gain_max_db", entry / "run.log"),
+            log = entry / "run.log"
+            frequency, gain, *outputs = read_curve(path, ["frequency", "supply_gain_db"] + PSR_OUTPUTS)
+            figures = read_figures(log)
+            agree(max(band(frequency, gain, PSR_LOW, PSR_HIGH, path)), figure(figures, "gain_max_db", log),
                   "the greatest supply gain", path)
-            curves[corner].append((frequency, gain))
+
+            # check each output against the points that the run printed
+            for label, wanted in PSR_POINTS.items():
+                index = point_index(frequency, wanted, path)
+                for column, values in zip(PSR_OUTPUTS, outputs):
+                    stem, unit = column.rsplit("_", 1)
+                    name = f"{stem}_{label}_{unit}"
+                    printed = figure(figures, name, log)
+                    difference = values[index] - printed
+                    if unit == "deg":
+                        difference = wrapped(difference)
+                    if abs(difference) > FIGURE_TOLERANCE:
+                        raise DataError(f"{shown(path)}: {name} is {values[index]:.4f} on the curve "
+                                        f"but {printed} in run.log")
+
+            outp_gain, outp_phase, outn_gain, outn_phase = outputs
+            curves[corner].append((frequency, gain, outp_gain, unwrapped(outp_phase), outn_gain,
+                                   unwrapped(outn_phase)))
+    return curves
+
+
+# amplitude and phase of outp against the inverted outn
+def load_balance(sources, corners):
+    curves = {}
+    for corner in corners:
+        folder = sources.corner_folder("balance", corner)
+        path = folder / "balance_curve.txt"
+        log = folder / "run.log"
+        frequency, amplitude, phase = read_curve(path, ["frequency", "amp_error_db", "phase_error_deg"])
+        figures = read_figures(log)
+        agree(max(abs(value) for value in band(frequency, amplitude, BAND_LOW, BAND_HIGH, path)),
+              figure(figures, "amp_error_db", log), "the greatest amplitude error", path)
+        agree(max(abs(value) for value in band(frequency, phase, BAND_LOW, BAND_HIGH, path)),
+              figure(figures, "phase_error_deg", log), "the greatest phase error", path)
+        curves[corner] = (frequency, amplitude, phase)
     return curves
 
 
@@ -278,6 +343,22 @@ def load_twotone(run, corners):
     return result
 
 
+# PD gain at the three tone pairs, always from the run folder
+def load_pd_gain(run, corners):
+    result = {}
+    for corner in corners:
+        result[corner] = []
+        for _, _, bench, name, held, off in PD_POINTS:
+            path = run / "spec" / bench / corner / "run.log"
+            figures = read_figures(path)
+            gain = figure(figures, name, path)
+            difference = figure(figures, held, path) - figure(figures, off, path)
+            if abs(difference - gain) > FIGURE_TOLERANCE:
+                raise DataError(f"{shown(path)}: {name} = {gain} but {held} less {off} is {difference:.4f}")
+            result[corner].append(gain)
+    return result
+
+
 # model fit and two-tone run at every corner, from the model bench's log
 MODEL_FIGURES = ["a1", "a2", "a3", "a1_off", "a2_off", "a3_off", "nf_1ghz_db", "pad_ratio",
                  "harmonic_spread_db", "iip3_off_dbm", "iip3_dbm", "iip3_pd_gain_db", "gain_error_db"]
@@ -296,15 +377,15 @@ def limit_line(axes, low, high, value, label="limit"):
     axes.plot([low, high], [value, value], label=label, **LIMIT_STYLE)
 
 
-def save(figure_object, path, source):
+def save(figure_object, path, source, colours=64):
     figure_object.set_dpi(100)
     figure_object.canvas.draw()
     image = Image.frombuffer("RGBA", figure_object.canvas.get_width_height(),
                              figure_object.canvas.buffer_rgba(), "raw", "RGBA", 0, 1)
     plt.close(figure_object)
 
-    # Quantize to a palette of 64 colours to keep the PNGs small in git.
-    image = image.convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT)
+    # Quantize to a small palette to keep the PNGs small in git.
+    image = image.convert("RGB").quantize(colors=colours, method=Image.Quantize.MEDIANCUT)
     info = PngInfo()
     info.add_text("Software", f"{GENERATOR} (Matplotlib {matplotlib.__version__})")
     info.add_text("Comment", f"Generated by {GENERATOR} from {source}")
@@ -334,19 +415,98 @@ def plot_rf(curves, specs, path, source):
 
 
 def plot_psr(curves, specs, path, source):
-    figure_object, axes = plt.subplots(figsize=(6, 3.5), layout="constrained")
+    figure_object, (axes, gain_axes, phase_axes) = plt.subplots(
+        3, 1, figsize=(6, 8), sharex=True, layout="constrained", gridspec_kw={"height_ratios": [4, 3, 3]})
     for corner, samples in curves.items():
-        for index, (frequency, gain) in enumerate(samples):
-            axes.semilogx(frequency, gain, color=COLOURS.get(corner), linewidth=0.6,
-                          label=corner if index == 0 else None)
+        colour = COLOURS.get(corner)
+        for index, (frequency, gain, outp_gain, outp_phase, outn_gain, outn_phase) in enumerate(samples):
+            axes.semilogx(frequency, gain, color=colour, linewidth=0.6, label=corner if index == 0 else None)
+            gain_axes.semilogx(frequency, outp_gain, color=colour, linewidth=0.6)
+            gain_axes.semilogx(frequency, outn_gain, color=colour, linewidth=0.6, linestyle="--")
+            phase_axes.semilogx(frequency, outp_phase, color=colour, linewidth=0.6)
+            phase_axes.semilogx(frequency, outn_phase, color=colour, linewidth=0.6, linestyle="--")
     limit_line(axes, PSR_LOW, PSR_HIGH, specs["psr"]["max"])
     count = len(next(iter(curves.values())))
     axes.set_title(f"VDD to differential output, {count} mismatch samples a corner", fontsize=10)
-    axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Gain (dB)")
-    axes.set_xlim(PSR_LOW, PSR_HIGH)
-    axes.grid(True, which="both", linewidth=0.3)
     axes.legend(ncol=3, fontsize=8, loc="lower left")
+
+    # label the outputs by line style
+    gain_axes.set_title("VDD to each output", fontsize=10)
+    gain_axes.plot([], [], color="black", linewidth=0.8, label="outp")
+    gain_axes.plot([], [], color="black", linewidth=0.8, linestyle="--", label="outn")
+    gain_axes.legend(fontsize=8, loc="lower left")
+    gain_axes.set_ylabel("Gain (dB)")
+    phase_axes.set_ylabel("Phase (degrees)")
+    phase_axes.set_xlabel("Frequency (Hz)")
+    phase_axes.set_xlim(PSR_LOW, PSR_HIGH)
+    for each in (axes, gain_axes, phase_axes):
+        each.grid(True, which="both", linewidth=0.3)
+
+    # Give this plot a larger palette, since at 64 colours its many curves take the limit's purple.
+    save(figure_object, path, source, colours=128)
+
+
+def plot_balance(curves, specs, path, source):
+    figure_object, (amplitude_axes, phase_axes) = plt.subplots(2, 1, figsize=(6, 5), sharex=True,
+                                                               layout="constrained")
+    for corner, (frequency, amplitude, phase) in curves.items():
+        style = {"color": COLOURS.get(corner), "linewidth": 1.2, "label": corner}
+        amplitude_axes.plot([f / 1e9 for f in frequency], amplitude, **style)
+        phase_axes.plot([f / 1e9 for f in frequency], phase, **style)
+    for axes, row, label in [(amplitude_axes, "balance_amp", "Amplitude error (dB)"),
+                             (phase_axes, "balance_phase", "Phase error (degrees)")]:
+        limit = specs[row]["max"]
+        limit_line(axes, BAND_LOW / 1e9, BAND_HIGH / 1e9, limit)
+        limit_line(axes, BAND_LOW / 1e9, BAND_HIGH / 1e9, -limit, label=None)
+        axes.axhline(0, color="tab:gray", linewidth=0.6)
+        axes.set_ylabel(label)
+        axes.grid(True, linewidth=0.4)
+    figure_object.legend(*amplitude_axes.get_legend_handles_labels(), ncol=6, fontsize=8,
+                         loc="outside upper center")
+    phase_axes.set_xlabel("Frequency (GHz)")
+    phase_axes.set_xlim(BAND_LOW / 1e9, BAND_HIGH / 1e9)
+    save(figure_object, path, source)
+
+
+def plot_pd_gain(gains, specs, code, path, source):
+    corners = list(gains)
+    centres = [(tone1 + tone2) / 2 for tone1, tone2, *_ in PD_POINTS]
+    figure_object, axes = plt.subplots(figsize=(6, 3.5), layout="constrained")
+    for corner, values in gains.items():
+        axes.plot([f / 1e9 for f in centres], values, "o-", color=COLOURS.get(corner), markersize=4,
+                  linewidth=1.2, label=corner)
+
+    # limits held at every corner as one line, the others as bars
+    common = []
+    partial = {}
+    for centre, (_, _, bench, name, *_) in zip(centres, PD_POINTS):
+        figure_name = f"{bench}.{name}"
+        rows = [spec for spec in specs.values()
+                if spec["figure"] == figure_name and "min" in spec and not spec.get("stretch")]
+        if not rows:
+            raise DataError(f"no [[spec]] row gives {figure_name} a lower limit")
+        every = [spec["min"] for spec in rows if set(spec.get("corners", corners)) >= set(corners)]
+        if not every:
+            raise DataError(f"no [[spec]] row holds {figure_name} at every corner")
+        common.append(max(every))
+        for spec in rows:
+            applies = spec.get("corners", corners)
+            if not set(applies) >= set(corners):
+                partial.setdefault(", ".join(applies), []).append((centre, spec["min"]))
+    axes.plot([f / 1e9 for f in centres], common, label="limit", **LIMIT_STYLE)
+    for where, points in partial.items():
+        axes.plot([centre / 1e9 for centre, _ in points], [value for _, value in points], "_",
+                  color=LIMIT_STYLE["color"], markersize=24, markeredgewidth=1.5, label=f"limit at {where}")
+
+    axes.set_title(f"IIP3 at the held code {code} less IIP3 with pd_off", fontsize=10)
+    axes.set_xlabel("Tones (GHz), plotted at their centre")
+    axes.set_ylabel("PD gain (dB)")
+    axes.set_xlim(BAND_LOW / 1e9, BAND_HIGH / 1e9)
+    axes.set_xticks([f / 1e9 for f in centres],
+                    [f"{tone1 / 1e9:.1f} and {tone2 / 1e9:.1f}" for tone1, tone2, *_ in PD_POINTS])
+    axes.grid(True, linewidth=0.4)
+    axes.legend(ncol=2, fontsize=8)
     save(figure_object, path, source)
 
 
@@ -571,8 +731,8 @@ def main():
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "kobnc",
                         help="sign-off run folder (report.json, values.csv, twotone logs and curves)")
     parser.add_argument("--from-sim", action="store_true",
-                        help="take the ac, noise, psr and top curves from the RUN.sim.BENCH folders "
-                             "of signoff sim")
+                        help="take the ac, noise, psr, top and balance curves from the RUN.sim.BENCH "
+                             "folders of signoff sim")
     parser.add_argument("--trim", type=Path,
                         default=ROOT / "build" / "signoff" / "kobnc.sim.trim" / "spec" / "trim" / "tt",
                         help="folder with the trim_*.log files of make trim")
@@ -594,11 +754,15 @@ def main():
         psr = load_psr(sources, corners, spec_for_figure(specs, "psr.gain_max_db")["samples"])
         progress("reading start-up")
         startup = load_startup(sources, corners)
+        progress("reading output balance")
+        balance = load_balance(sources, corners)
         progress(f"reading the trim from {shown(sources.trim)}")
         trim = load_trim(sources.trim)
         code = held_code()
         progress("reading the two-tone figures")
         twotone = load_twotone(sources.run, corners)
+        progress("reading the PD gain at the three tone pairs")
+        pd_gain = load_pd_gain(sources.run, corners)
         progress("reading the model fits")
         model = load_model(sources.run, corners)
         progress("reading report.json and values.csv")
@@ -611,6 +775,8 @@ def main():
         plot_iip3(trim, code, twotone, model, output / "datasheet_iip3.png",
                   f"{shown(sources.trim)} and {shown(sources.run)}")
         plot_startup(startup, specs, output / "datasheet_startup.png", curve_source)
+        plot_balance(balance, specs, output / "datasheet_balance.png", curve_source)
+        plot_pd_gain(pd_gain, specs, code, output / "datasheet_pdgain.png", shown(sources.run))
         write_table(rows, corners, output / "datasheet_table.rst", sources.run / "report.json")
         write_model_table(model, twotone, corners, output / "datasheet_model.rst", sources.run)
     except KeyError as error:
