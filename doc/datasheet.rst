@@ -94,16 +94,18 @@ Operating conditions
    * - Load
      - 300 fF on each output
    * - Supply current, buffer off
-     - 10.71 mA at tt (limit 13 mA), extracted core
+     - 10.73 mA at tt (limit 13 mA), extracted core
    * - Core area
      - 250 by 167 um
 
 Results
 -------
 
-Every figure below comes from one ``signoff run signoff/kobnc.toml``, which ended in SIGNOFF PASS
-with nothing pending. The stretch row for NF at tt is missed (3.65 dB against 3.5); it is printed
-and gates nothing.
+Every figure below comes from one ``signoff run signoff/kobnc.toml``, which ended in SIGNOFF OPEN.
+Every row is met except iip3_pd_gain, the model's PD gain at tt (2.94 dB against 3 dB), which
+stands in signoff/pending because the model's post-distortion angle was fitted to an earlier
+circuit. The stretch rows nf_stretch (3.69 dB against 3.5 at tt), balance_amp_stretch,
+balance_phase_stretch and iip2_stretch are missed. They are printed and gate nothing.
 It simulates the whole macro with the core extracted from its layout (capacitance only) and the
 bias, buffer and bus blocks as schematics with estimated wire loads. The rows iip3, iip3_pd_gain,
 model_agreement and iip3_stretch come from the real-number model, fitted in the same run from the
@@ -116,19 +118,19 @@ corner where a row does not apply.
 
 ``signoff run signoff/kobnc_core.toml`` passes DRC (Magic and KLayout), LVS and extraction of the
 drawn core. Two planted circuit faults are caught by the run: a start-up device left unconnected
-fails function_tt, and Cpd wired to outn instead of outp fails iip3_pd_gain.
+fails function_tt, and Cpd wired to outn instead of outp fails pd_gain_tt.
 
 The own rows source_gain, source_s11, source_nf and source_cg_shift run the macro over four DC
 conditions of the antenna side: a 50 ohm path beside Lin, a series DC block, a 10 uH shunt of
 3 ohm from rf_in to ground, and Lin at a real coil's 2 ohm. The CG branch current moves by at most
-2.12% (ff_hot) against the 50 ohm path, so you may use any of them. The rows pair_margin,
-m1_margin and m2_margin give the saturation margin of the reference pair (at least 187 mV, ss_cold),
-M1 (983 mV, ff_hot) and M2 (155 mV, ss_cold).
+0.44% (ff_hot) against the 50 ohm path, so you may use any of them. The rows pair_margin,
+m1_margin and m2_margin give the saturation margin of the reference pair (at least 172 mV, ss_cold),
+M1 (78 mV, ss_hot) and M2 (153 mV, ss_cold).
 
 ``signoff run signoff/kobnc_stress.toml`` runs the schematic of every block with each core
 device's drawn sa, sb and sd, which the capacitance extraction leaves out. It ended in SIGNOFF
-PASS: supply current 10.78 mA at tt, I1/ib1 8.81 to 10.30, I2/ib2 50.58 to 53.42, and a two-tone
-PD gain of 7.10 dB at tt and at least 4.25 dB (ss_hot) at every corner.
+PASS: supply current 10.79 mA at tt, I1/ib1 7.93 to 8.07, I2/ib2 50.61 to 53.44, and a two-tone
+PD gain of 4.65 dB at tt and at least 0.40 dB (ff_cold) at every corner.
 
 .. figure:: datasheet_rf.png
 
@@ -177,10 +179,10 @@ Linearity and the held code
 The post-distortion code is trimmed once, at tt and 27 C, and held. ``make trim`` runs a two-tone
 transient (1.0 and 1.1 GHz, -30 dBm each, from 50 ohm) on the whole macro for pd_off and each of
 the 16 codes, and writes the code with the highest IIP3 to bench/trim_code.spice. The best code is
-6, at 12.48 dBm against 6.87 dBm with pd_off. The same sweep at the other corners
-(``make trim-corners``) puts the best code at 6 at ff_cold, 7 at ss_hot and ss_cold and 5 at
+6, at 11.26 dBm against 7.54 dBm with pd_off. The same sweep at the other corners
+(``make trim-corners``) puts the best code at 6 at ss_hot, 7 at ss_cold and 5 at ff_cold and
 ff_hot, so the held code is within one code of the best everywhere. The two-tone run at the held
-code gives at least 3.32 dB (ss_hot) more IIP3 than pd_off at every corner. All on the extracted
+code gives at least 1.73 dB (ff_cold) more IIP3 than pd_off at every corner. All on the extracted
 core; doc/linearity.rst gives every code at every corner.
 
 .. figure:: datasheet_iip3.png
@@ -229,7 +231,7 @@ from the fundamental, a2 from the second harmonic and a3 from the third harmonic
 refers the harmonics to the pad through the .ac response at 2 and 3 GHz. It reads the NF at 1 GHz
 from .noise. It then runs the model in Icarus with the two tones of the specification and reads
 IIP3 as Pin + (P1 - P3)/2 with the larger third-order product, as the transistor bench does.
-Over -35 to -25 dBm the third-harmonic IIP3 moves by at most 0.63 dB (ss_cold, figure
+Over -35 to -25 dBm the third-harmonic IIP3 moves by at most 1.76 dB (ff_cold, figure
 harmonic_spread_db).
 
 The third harmonic reads the cancellation of M2 and Mpd poorly, because it carries three times the
@@ -242,11 +244,12 @@ gives the analysis.
 
 .. include:: datasheet_model.rst
 
-At tt the corrected model reads 1.06 dB low with pd_off and 3.18 dB low at the held code, so its
-PD gain is 3.49 dB against 5.62 dB from the two-tone run (signoff run, model fitted from the
-extracted core). At the other corners it reads low by 1.15 to 1.64 dB with pd_off and by 1.83
-(ff_hot) to 4.34 dB (ff_cold) at the held code, so it errs low at every corner. Use the two-tone
-figures where the linearity margin matters. The model's gain
+At tt the corrected model reads 1.49 dB low with pd_off and 2.36 dB low at the held code, so its
+PD gain is 2.94 dB against 3.81 dB from the two-tone run (signoff run, model fitted from the
+extracted core). At the other corners it reads low by 1.23 to 3.20 dB with pd_off. At the held code
+it reads low by 2.76 dB (ss_hot) and 2.37 dB (ss_cold) but high by 0.63 dB (ff_cold) and 0.11 dB
+(ff_hot), so it overstates the PD gain at the fast corners. Use the two-tone figures where the
+linearity margin matters. The model's gain
 at 1 GHz agrees with an .ac of the same netlist within 0.008 dB at every corner.
 
 Layout
