@@ -298,3 +298,14 @@ The whole CI run refused the source bench at ff_hot: behind a series DC block rf
 gate above the replica's, is now 2.0 um long instead of 2.4 um. XMcasc1 keeps 70 mV there, and M1
 keeps 78 mV at ss_hot (was 100 mV); the NF at ff_hot is 4.20 dB (``signoff sim signoff/kobnc.toml
 source --corner ff_hot``, extracted core).
+
+The held code lost most of its gain at the fast cold corner
+-----------------------------------------------------------
+
+In the whole CI run the two-tone PD gain of the held code at ff_cold is 1.73 dB on the extracted
+core (the least of the five corners, against 3.32 dB at ss_hot before, 48% of the pd_gain row's
+margin) and 0.40 dB on the stress-aware schematic (4.25 dB before, 91% of that row's margin). The
+trim moved the held code to 6 at tt, where codes 5 and 6 lie within 0.1 dB, while ff_cold and
+ff_hot have their best at code 5 and give up 1.07 and 1.44 dB at code 6 (doc/linearity.rst). The
+DAC's shaping, which should put the fast corners' best on tt's, has not been fitted again for the
+balanced core; that re-fit is the answer and is still open.

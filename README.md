@@ -53,43 +53,43 @@ core (the bias, buffer and bus are schematic with estimated wire loads), at the 
 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V,
 -40 C, low) and ff_hot (1.71 V, 85 C, low). The supply-rejection row draws 10 mismatch samples at
 each corner. Worst is the worst over the corners where the row applies. The held V_pd code is 6.
-The run ended in SIGNOFF PASS, with nothing pending, and doc/datasheet.rst gives every row at every
-corner. The stretch row for NF at tt is missed (3.65 dB against 3.5); it is printed and gates
-nothing.
+The run (the whole CI run on a clean clone) ended in SIGNOFF OPEN: every row is met except the
+model's PD gain at tt, 2.94 dB against 3 dB, which is listed in signoff/pending with its attempts
+(doc/failures.rst). The two-tone transistor run of the same netlist gives 3.81 dB there.
+doc/datasheet.rst gives every row at every corner. The stretch rows for NF at tt, balance and IIP2
+are missed; they are printed and gate nothing.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain from the pad, least over 0.3 to 2.5 GHz | at least 10 dB | 13.47 dB | ss_hot | met, extracted core |
-| NF over the band | at most 4.5 dB | 4.15 dB | ff_hot | met, extracted core |
-| S11 over the band | at most -8 dB | -8.37 dB | ss_hot | met, extracted core |
-| VDD to differential output, 1 MHz to 2.5 GHz, mismatch | at most -10 dB | -11.95 dB | ff_cold, sample 5 | met, extracted core |
-| Supply current, buffer off | at most 13 mA | 10.71 mA | tt | met, extracted core |
-| Whole circuit, 1.0 GHz tone after a 10 us ramp | at least 10 dB | 16.68 dB | ss_hot | met, extracted core (17.31 dB at tt) |
-| Start-up settling from the ramp | at most 12 us | 9.02 us | ss_cold | met, extracted core |
-| Two-tone IIP3 gain of the held code over pd_off, tt | at least 3 dB | 5.62 dB | tt | met, extracted core |
-| Two-tone IIP3 gain of the held code over pd_off, every corner | at least 0 dB | 3.32 dB | ss_hot | met, extracted core |
-| IIP3, model, held code | at least -10 dBm | 6.28 dBm | ss_hot | met, model fitted from the extracted core (9.30 dBm at tt) |
-| IIP3 gain from post-distortion, model, tt | at least 3 dB | 3.49 dB | tt | met, model fitted from the extracted core |
+| Gain from the pad, least over 0.3 to 2.5 GHz | at least 10 dB | 12.23 dB | ss_hot | met, extracted core |
+| NF over the band | at most 4.5 dB | 4.20 dB | ff_hot | met, extracted core |
+| S11 over the band | at most -8 dB | -8.56 dB | ss_hot | met, extracted core |
+| VDD to differential output, 1 MHz to 2.5 GHz, mismatch | at most -10 dB | -22.45 dB | ff_hot, sample 7 | met, extracted core |
+| Supply current, buffer off | at most 13 mA | 10.73 mA | tt | met, extracted core |
+| Whole circuit, 1.0 GHz tone after a 10 us ramp | at least 10 dB | 16.21 dB | ss_hot | met, extracted core (16.88 dB at tt) |
+| Start-up settling from the ramp | at most 12 us | 8.69 us | ss_cold | met, extracted core |
+| Two-tone IIP3 gain of the held code over pd_off, tt | at least 3 dB | 3.81 dB | tt | met, extracted core |
+| Two-tone IIP3 gain of the held code over pd_off, every corner | at least 0 dB | 1.73 dB | ff_cold | met, extracted core |
+| The same at 0.4/0.5 GHz, every corner and tt (own rows) | at least 0 dB, 3 dB at tt | 5.15 dB, 6.34 dB at tt | ss_cold | met, extracted core |
+| The same at 2.3/2.4 GHz (own row) | at least 0 dB | 0.42 dB | ff_cold | met, extracted core |
+| IIP3, model, held code | at least -10 dBm | 6.14 dBm | ss_hot | met, model fitted from the extracted core (8.92 dBm at tt) |
+| IIP3 gain from post-distortion, model, tt | at least 3 dB | 2.94 dB | tt | missed, listed in signoff/pending |
 | Model gain at 1 GHz against the transistors' .ac | at most 1 dB | 0.008 dB | ss_hot | met, model against extracted core |
-| IIP3 at tt, model (stretch) | at least -5 dBm | 9.30 dBm | tt | met, model fitted from the extracted core |
-| NF at tt (stretch) | at most 3.5 dB | 3.65 dB | tt | missed, extracted core |
-| Test buffer gain into 100 ohm | -12 to 0 dB | -7.67 dB | ss_hot | met, extracted core |
+| Balance of outp against -outn over the band (own rows) | at most 1 dB, 5 degrees | 0.93 dB, 3.97 degrees | ss_hot | met, extracted core |
+| Least Rollett K and mu, 10 MHz to 20 GHz (own rows) | above 1 | 35.6, 1.026 | ff_hot, ss_hot | met, extracted core |
+| IIP3 at tt, model (stretch) | at least -5 dBm | 8.92 dBm | tt | met, model fitted from the extracted core |
+| NF at tt (stretch) | at most 3.5 dB | 3.69 dB | tt | missed, extracted core |
+| Balance (stretch) | at most 0.3 dB, 2 degrees | 0.93 dB, 3.97 degrees | ss_hot | missed, extracted core |
+| IIP2 at 1.0/1.1 GHz (stretch) | at least +20 dBm | 8.84 dBm | ss_cold | missed, extracted core |
+| Test buffer gain into 100 ohm | -12 to 0 dB | -7.73 dB | ss_hot | met, extracted core |
 | Buffer off, current into two 50 ohm loads to ground | at most 10 uA | 3.67 uA | ff_hot | met, extracted core |
-| Analog bus readings (V_pd, CG drain, CS copy) | 10 mV, 20 mV, 0.7 to 1.3 | 0.0013 mV, 0.72 mV, 1.10 | | met, extracted core |
-| Gain, S11 and NF over four DC conditions of the antenna side (own rows) | as the rows above | 13.43 dB, -8.32 dB, 4.15 dB | ss_hot, ss_hot, ff_hot | met, extracted core |
-| CG branch current over those conditions against the 50 ohm path (own row) | at most 5% | 2.12% | ff_hot | met, extracted core |
-| Reference pair, Vds above Vdsat of its lesser device (own row) | at least 150 mV | 187 mV | ss_cold | met, schematic of the bias block |
-| M1 and M2, Vds above Vdsat (own rows) | at least 50 mV | 983 mV, 155 mV | ff_hot, ss_cold | met, extracted core |
-| I1/ib1 and I2/ib2 (own rows, the operating-point windows) | 6.8 to 12.6, 35.8 to 66.4 | 8.84 to 10.47, 50.42 to 52.73 | | met, extracted core |
-
-The table above is the sign-off run of the circuit before the CG cascode (held code 6). The
-balanced circuit (CG cascode, nfet padding, R2 46.8 ohm, Lp2 2.95 nH, the reworked bias mirrors,
-held code 6) gave, one bench at one corner with ``signoff sim signoff/kobnc.toml BENCH --corner C``
-on the extracted core: least gain 12.28 dB and S11 -8.61 dB at ss_hot, NF 3.68 dB at tt and
-4.20 dB at ff_hot, supply gain at most -23.10 dB over ten mismatch samples (ff_cold), balance
-within 0.81 dB and 3.85 degrees (ss_hot), every bias output device at least 107 mV above Vdsat
-(ff_hot), least Rollett K 35 and mu 1.0256, two-tone PD gain 3.72 dB at tt, and IIP2 10.73 dBm at
-tt. The model's PD gain at tt is 2.91 dB against 3 dB and is listed in signoff/pending.
+| Analog bus readings (V_pd, CG drain, CS copy) | 10 mV, 20 mV, 0.7 to 1.3 | 0.0013 mV, 0.70 mV, 1.10 | | met, extracted core |
+| Gain, S11 and NF over four DC conditions of the antenna side (own rows) | as the rows above | 12.20 dB, -8.54 dB, 4.20 dB | ss_hot, ss_hot, ff_hot | met, extracted core |
+| CG branch current over those conditions against the 50 ohm path (own row) | at most 5% | 0.44% | ff_hot | met, extracted core |
+| Reference pair, Vds above Vdsat of its lesser device (own row) | at least 150 mV | 172 mV | ss_cold | met, schematic of the bias block |
+| Bias output mirrors and cascodes, Vds above Vdsat (own row) | at least 100 mV | 114 mV | ff_hot | met, schematic of the bias block |
+| M1 and M2, Vds above Vdsat (own rows) | at least 50 mV | 78 mV, 153 mV | ss_hot, ss_cold | met, extracted core |
+| I1/ib1 and I2/ib2 (own rows, the operating-point windows) | 6.8 to 12.6, 35.8 to 66.4 | 8.02 to 8.18, 50.43 to 52.75 | | met, extracted core |
 
 The four DC conditions of the antenna side are a 50 ohm path beside Lin (the benches' default), a
 series DC block, a 10 uH shunt of 3 ohm from rf_in to ground (a grounded antenna or a protection
@@ -97,8 +97,8 @@ coil), and Lin at a real coil's 2 ohm of DC resistance (bench/source.sp).
 
 `signoff run signoff/kobnc_stress.toml` runs the schematic of every block with each core device's
 drawn sa, sb and sd, which the capacitance extraction leaves out, on the rows that stress moves. It
-ended in SIGNOFF PASS: supply current 10.78 mA at tt, I1/ib1 8.81 to 10.30, I2/ib2 50.58 to 53.42,
-and a two-tone PD gain of 7.10 dB at tt and at least 4.25 dB (ss_hot) at every corner.
+ended in SIGNOFF PASS in the same CI run: supply current 10.79 mA at tt, I1/ib1 7.93 to 8.07, I2/ib2 50.61 to 53.44,
+and a two-tone PD gain of 4.65 dB at tt and at least 0.40 dB (ff_cold) at every corner.
 
 `signoff run signoff/kobnc_core.toml` passes DRC (Magic and KLayout), LVS (netgen) and extraction
 of the drawn core, which measures 250 by 167 um. The floorplan is symmetric about rf_in, with the
