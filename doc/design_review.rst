@@ -353,8 +353,8 @@ Review of the silicon repairs
 The macro after the silicon repairs was run outside the project's benches: the supply transfer of
 each output, the balance over the band, the post-distortion at both band edges and every bias
 device's saturation. This table keeps the faults that the balanced core mends. Figures are from
-``signoff sim signoff/kobnc.toml BENCH --corner C`` on the extracted core, one bench at one corner,
-with the held code 6, unless the row says otherwise.
+the whole CI run (``signoff run signoff/kobnc.toml``, extracted core, held code 6), unless the row
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -372,8 +372,8 @@ with the held code 6, unless the row says otherwise.
      - The bias nodes that act on the input stay quiet against vss. The balance is made at the
        loads: the outn padding sized with the decouplings in place, Lp2/R2 = Lp1/R1, and the
        padding an nfet in inversion rather than a MIM (doc/failures.rst).
-     - Row psr with ten mismatch samples: -27.95 dB (tt), -29.87 (ss_hot), -30.87 (ss_cold),
-       -22.97 (ff_cold), -21.71 dB (ff_hot). The psr bench prints each output's own supply gain and
+     - Row psr with ten mismatch samples: -27.84 dB (tt), -30.36 (ss_hot), -30.79 (ss_cold),
+       -22.94 (ff_cold), -22.45 dB (ff_hot). The psr bench prints each output's own supply gain and
        phase at 1 MHz, 100 MHz, 1 GHz and 2.5 GHz.
    * - 24, 35
      - Amplitude error of outp against -outn at 2.5 GHz up to 2.60 dB, phase error up to
@@ -381,7 +381,7 @@ with the held code 6, unless the row says otherwise.
      - serious
      - A cascode on M1 (16 fingers of 4.5 um, gate on ib1) gives outp the lag that M2's cascode
        gives outn, and R1*C1 = R2*C2 with the nfet padding sized on the extracted core.
-     - Rows balance_amp and balance_phase: at most 0.81 dB (ss_hot) and 3.97 degrees (ss_hot).
+     - Rows balance_amp and balance_phase: at most 0.93 dB (ss_hot) and 3.97 degrees (ss_hot).
        The stretch rows (0.3 dB, 2 degrees) are missed at ss_hot, ss_cold and ff_cold.
    * - 28
      - A CG cascode on vcas or with an uncascoded replica leaves M1 near triode and I1 30 to 35%
@@ -438,8 +438,8 @@ with the held code 6, unless the row says otherwise.
      - doc/failures.rst.
 
 Two rows lost more than a third of their margin to the balance, and doc/failures.rst keeps both:
-the least gain over the band at ss_hot (13.47 to 12.31 dB) and the two-tone PD gain at tt (5.62 to
-3.72 dB), with the model's PD gain at tt now 2.91 dB, which is listed in signoff/pending. A stability
+the least gain over the band at ss_hot (13.47 to 12.23 dB) and the two-tone PD gain at tt (5.62 to
+3.81 dB), with the model's PD gain at tt now 2.94 dB, which is listed in signoff/pending. A stability
 bench gives Rollett K and mu from 10 MHz to 20 GHz, with rows K > 1 and mu > 1, and the two-tone
 bench prints IIP2 from both second-order products (stretch row +20 dBm).
 

@@ -247,14 +247,14 @@ and the supply gain to -17 dB at the fast corners. The MIM's capacitance moves b
 corner while the 300 fF mixer load at both outputs does not, so the two output time constants
 part. With an ideal capacitor in its place the phase error stayed within 2.4 degrees at every
 corner. The padding is now an nfet in inversion (gate on outn, 165 x 1 um), whose oxide moves by
-3.5%: on the extracted core the phase error is at most 3.97 degrees and the supply gain at most
--21.71 dB over ten mismatch samples at every corner.
+3.5%: in the whole CI run (extracted core) the phase error is at most 3.97 degrees and the supply
+gain at most -22.45 dB over ten mismatch samples at every corner.
 
 Balancing the outputs cost gain at the top of the band
 ------------------------------------------------------
 
-The least gain over the band at ss_hot fell from 13.47 to 12.31 dB (extracted core, ``signoff sim
-signoff/kobnc.toml ac --corner ss_hot``), 34% of that row's margin. Before, outn ran up to 1.8 dB
+The least gain over the band at ss_hot fell from 13.47 to 12.23 dB (the whole CI run, extracted
+core), 36% of that row's margin. Before, outn ran up to 1.8 dB
 above outp at 2.5 GHz and carried the differential gain there. Once balanced, the top of the band
 is set by outp alone, twice gm1/(w*C1), and C1 is mostly the 300 fF mixer load. More shunt peaking
 moves the peak, not the 2.5 GHz gain, and larger loads raise the low band only. The test buffer's

@@ -14,8 +14,8 @@ XM1db rf_in vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.495 as=0.49
 
 * CG cascode
 * Its source pole at d1 gives outp the lag that M2's cascode gives outn. Fingers
-* of 4.5 um put the pole where the balance holds at every corner, and lower its
-* Vgs so that M1 keeps 100 mV over Vdsat.
+* of 4.5 um put the pole where the balance holds at every corner, and their
+* lower Vgs leaves M1 more Vds.
 * The cascode and the replica's cascode share the run above M1's in the same
 * order, with a dummy either side of the replica pair.
 XM1ca outp ib1 d1 vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8 ad=5.94 as=5.94 pd=38.64 ps=38.64 sa=1.27 sb=7.03 sd=0.33
@@ -96,8 +96,9 @@ XRb2 ib2 vb2 vss sky130_fd_pr__res_high_po w=1.41 l=2
 * outn padding
 * Make R2*C2 equal R1*C1, so supply ripple reaches both outputs as common mode
 * and the two outputs balance. The padding is an nfet in inversion, not a MIM:
-* the MIM's corner spread (11%) against the fixed mixer load would move the
-* balance by 5 degrees, the oxide's (3.5%) moves it by under 1.
+* the MIM's corner spread (11%) against the fixed mixer load swung the phase
+* error from +4.8 to -6.8 degrees over the corners; the oxide's (3.5%) keeps it
+* within 4.
 XMpad vss outn vss vss sky130_fd_pr__nfet_01v8 w=165 l=1 nf=33 ad=24.65 as=24.65 pd=179.86 ps=179.86 sa=0.29 sb=0.29 sd=0.29
 
 * post-distortion device
