@@ -309,3 +309,15 @@ trim moved the held code to 6 at tt, where codes 5 and 6 lie within 0.1 dB, whil
 ff_hot have their best at code 5 and give up 1.07 and 1.44 dB at code 6 (doc/linearity.rst). The
 DAC's shaping, which should put the fast corners' best on tt's, has not been fitted again for the
 balanced core; that re-fit is the answer and is still open.
+
+The cascode took most of M1's headroom, and the bias rework some of the pair's
+-------------------------------------------------------------------------------
+
+In the whole CI run M1 keeps 78 mV of Vds above Vdsat at ss_hot, against 983 mV before (the
+m1_margin row asks 50 mV, so 97% of its margin went). This is the CG cascode's price: M1's drain is
+now d1, one cascode Vgs below ib1, not outp. The cascode's 4.5 um fingers lower that Vgs, and Rsc's
+drop above the replica's gate sets the rest. Rsc cannot be longer, because ib1 rides on rf_in and a
+series DC block then takes ib1's output cascode under the check's 50 mV at ff_hot, so M1's margin
+is held where both fit. The reference pair keeps 172 mV at ss_cold against 187 mV before (40% of
+the pair_margin row's 37 mV margin), from the rebalanced pfet cascode divider and the raised pfet
+gate that give every bias output 100 mV; the pair stays above its 150 mV at every corner.
