@@ -179,9 +179,10 @@ Linearity and the held code
 The post-distortion code is trimmed once, at tt and 27 C, and held. ``make trim`` runs a two-tone
 transient (1.0 and 1.1 GHz, -30 dBm each, from 50 ohm) on the whole macro for pd_off and each of
 the 16 codes, and writes the code with the highest IIP3 to bench/trim_code.spice. The best code is
-6, at 11.26 dBm against 7.54 dBm with pd_off. The same sweep at the other corners
-(``make trim-corners``) puts the best code at 6 at ss_hot, 7 at ss_cold and 5 at ff_cold and
-ff_hot, so the held code is within one code of the best everywhere. The two-tone run at the held
+5, at 11.23 dBm against 7.47 dBm with pd_off. The same sweep at the other corners
+(``make trim-corners``) puts the best code at 6 at ss_hot and ss_cold, 4 at ff_cold and 5 at
+ff_hot, so the held code is within one code of the best everywhere and at most 0.45 dB (ss_cold)
+under its IIP3. The two-tone run at the held
 code gives at least 1.73 dB (ff_cold) more IIP3 than pd_off at every corner. All on the extracted
 core; doc/linearity.rst gives every code at every corner.
 

@@ -400,9 +400,10 @@ says otherwise.
    * - 36
      - The best code had moved to 5 to 7 over the corners.
      - minor
-     - The code was trimmed again at tt on the balanced core (code 6, 0.09 dB above code 5). The
-       DAC's shaping is kept, so the held code is within one code of every corner's best but 1.07
-       and 1.44 dB under it at ff_cold and ff_hot (open).
+     - The DAC's ratio and the string's offset below code 0 were fitted again on the trim tables
+       of the five corners (Ra 15.7 um, Rb ten units), and the code trimmed again at tt (code 5).
+       The held code is within one code of every corner's best and at most 0.45 dB (ss_cold)
+       under its IIP3.
      - ``make trim`` and ``make trim-corners`` (doc/linearity.rst).
    * - 34
      - ib1's output cascode XMcasc1 had 47 mV of Vds above Vdsat at ff_hot; with ib1 at the CG

@@ -306,9 +306,16 @@ In the whole CI run the two-tone PD gain of the held code at ff_cold is 1.73 dB 
 core (the least of the five corners, against 3.32 dB at ss_hot before, 48% of the pd_gain row's
 margin) and 0.40 dB on the stress-aware schematic (4.25 dB before, 91% of that row's margin). The
 trim moved the held code to 6 at tt, where codes 5 and 6 lie within 0.1 dB, while ff_cold and
-ff_hot have their best at code 5 and give up 1.07 and 1.44 dB at code 6 (doc/linearity.rst). The
-DAC's shaping, which should put the fast corners' best on tt's, has not been fitted again for the
-balanced core; that re-fit is the answer and is still open.
+ff_hot have their best at code 5 and give up 1.07 and 1.44 dB at code 6 (doc/linearity.rst).
+
+Fix: the DAC's ratio and the offset that the string current puts below code 0 were fitted again,
+together, so that the code held from tt loses the least at the worst corner. The trim tables give
+IIP3 against V_pd at each corner and the DAC's operating point gives V_pd at each code. The first
+re-fit (Ra 16 um, Rb ten units) lost 0.51 dB at ss_cold and put ss_hot's best two codes away. Ra at
+15.7 um and Rb at ten units hold code 5, which is within one code of each corner's best and gives
+up at most 0.45 dB (ss_cold); its PD gain in the trim runs is at least 2.39 dB (ff_cold), against
+1.58 dB for code 6 on the old DAC (``make trim`` and ``signoff sim signoff/kobnc.toml trim --corner
+C`` at the other four corners, extracted core).
 
 The cascode took most of M1's headroom, and the bias rework some of the pair's
 -------------------------------------------------------------------------------

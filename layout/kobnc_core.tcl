@@ -24,8 +24,8 @@ set size(Cpd)   {w 20 l 20}
 set size(Rpd)   {w 0.35 l 60}
 set size(Mpd)   {w 54 l 0.3 nf 18}
 set size(Mtrack) {w 100 l 0.15 nf 25 count 2}
-set size(Ra)    {w 0.35 l 20 count 4}
-set size(Rb)    {w 1.41 l 4.75 count 11}
+set size(Ra)    {w 0.35 l 15.7 count 4}
+set size(Rb)    {w 1.41 l 4.75 count 10}
 set size(Ru)    {w 1.41 l 4.75 count 16}
 set size(Minv_p) {w 1 l 0.15 nf 1}
 set size(Minv_n) {w 0.5 l 0.15 nf 1}
@@ -1387,7 +1387,9 @@ proc dac {xs ys} {
     path m3 0.4 [list [expr {[lindex [lindex $levels 0] 0] - 0.48}] $yb $x_t0 $yb $x_t0 $y $x $y]
 
     # take the far end of Rb to the vss bus: metal4 up, metal5 at the bus
-    lassign [centre [lindex $rb_top end]] x y
+    # An odd count of Rb units ends at the top of the chain, an even count at the bottom.
+    if {[dict get $size(Rb) count] % 2} {set far [lindex $rb_top end]} else {set far [lindex $rb_bottom end]}
+    lassign [centre $far] x y
     via 1 4 $x $y
     path m4 0.4 [list $x $y $x [lindex $vss_bus 0]]
     stack 4 5 [expr {$x - 0.8}] [expr {[lindex $vss_bus 0] + 0.1}] [expr {$x + 0.8}] [expr {[lindex $vss_bus 1] - 0.1}]

@@ -8,14 +8,16 @@ XMtrack_1 ibt ibt vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as
 XMtrack_2 ibt ibt vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=17.08 as=17.08 pd=112.54 ps=112.54 sa=0.31 sb=0.31 sd=0.33
 
 * scale it by 0.76
-* The best V_pd moves about 0.76 times as far as M2's threshold does. Ra is drawn narrow, so the
-* ratio rises a little in the high resistor corner, where the best V_pd is higher.
-* 5.2 kohm, four strips to keep the head mismatch near 0.5%
-XRa0 ibt t0 vss sky130_fd_pr__res_high_po w=0.35 l=20
-XRa1 ibt t0 vss sky130_fd_pr__res_high_po w=0.35 l=20
-XRa2 ibt t0 vss sky130_fd_pr__res_high_po w=0.35 l=20
-XRa3 ibt t0 vss sky130_fd_pr__res_high_po w=0.35 l=20
-* 15.1 kohm, eleven string units
+* From ss to ff the best V_pd moves about 60 mV where this diode moves 50, so no ratio follows
+* it alone. The ratio and the string current's offset below code 0 are set together, on the
+* two-tone trim tables of the five corners, so that the held code lands within one code and
+* 0.5 dB of each corner's best.
+* 4.2 kohm, four strips to keep the head mismatch near 0.5%
+XRa0 ibt t0 vss sky130_fd_pr__res_high_po w=0.35 l=15.7
+XRa1 ibt t0 vss sky130_fd_pr__res_high_po w=0.35 l=15.7
+XRa2 ibt t0 vss sky130_fd_pr__res_high_po w=0.35 l=15.7
+XRa3 ibt t0 vss sky130_fd_pr__res_high_po w=0.35 l=15.7
+* 13.7 kohm, ten string units
 XRb0 t0 b1 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
 XRb1 b1 b2 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
 XRb2 b2 b3 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
@@ -25,11 +27,10 @@ XRb5 b5 b6 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
 XRb6 b6 b7 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
 XRb7 b7 b8 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
 XRb8 b8 b9 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
-XRb9 b9 b10 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
-XRb10 b10 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.75
+XRb9 b9 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.75
 
 * step the string
-* 1.37 kohm at 10 uA gives 13.7 mV a code. The string current in Ra and Rb adds 2.6 codes below code 0.
+* 1.37 kohm at 10 uA gives 13.7 mV a code. The string current in Ra and Rb adds 2.4 codes below code 0.
 XRu0 t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
 XRu1 t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
 XRu2 t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=4.75
