@@ -30,7 +30,7 @@ model: $(GDS)
 
 # phase correction of the model's post-distortion part, from make a3 and make trim at tt
 model-correction:
-	tclsh bench/model_correction.tcl
+	tclsh model/model_correction.tcl
 
 # two-tone IIP3, post-distortion off and at the held code, at every corner
 twotone: $(GDS)

@@ -226,7 +226,7 @@ chapter 2). The default coefficients are the tt fit in model/kobnc_coefficients.
 Override A1, A2, A3, A1_OFF, A2_OFF, A3_OFF and NF_DB with the fit of another corner from the table
 below, and set NOISE_ON to 0 where the noise would bury what you measure.
 
-The model bench (bench/model.tcl) fits the coefficients at each corner. It runs the extracted
+The model bench (model/model.tcl) fits the coefficients at each corner. It runs the extracted
 macro at pd_off and at the held code with a single 1.0 GHz tone at -35, -30 and -25 dBm, takes a1
 from the fundamental, a2 from the second harmonic and a3 from the third harmonic at -30 dBm, and
 refers the harmonics to the pad through the .ac response at 2 and 3 GHz. It reads the NF at 1 GHz

@@ -526,7 +526,7 @@ compared with ``make twotone`` and corrected where they differ by more than 1 dB
 The model's third-order term
 ----------------------------
 
-The model bench (bench/model.tcl) fits a3 from the third harmonic at -30 dBm and refers IIP3 to the
+The model bench (model/model.tcl) fits a3 from the third harmonic at -30 dBm and refers IIP3 to the
 available power of the 50 ohm source through the pad's share of the source EMF, which the same
 transient measures (0.53 at tt). The earlier table took the pad voltage as if it were across
 50 ohm, which reads 0.54 dB high. With that referral the third harmonic gives 4.83 dBm with pd_off
@@ -547,6 +547,6 @@ and mixes with the tone, which neither of these estimates holds.
 The model therefore turns Mpd's part by one angle, fitted by least squares in dB to the two-tone
 IIP3 of all 16 codes at tt (``make model-correction`` from ``make a3`` and ``make trim``). The fit
 gives 0.31 rad with an rms error of 0.83 dB over the codes, and it keeps the best code at 8. The
-angle is held at every corner, in bench/model_correction.txt. At tt the model gives 4.95 dBm with
+angle is held at every corner, in model/model_correction.txt. At tt the model gives 4.95 dBm with
 pd_off and 9.87 dBm at code 8 (``signoff sim signoff/kobnc.toml model --corner tt``), 0.59 and
 0.86 dB below the two-tone run, and a PD gain of 4.92 dB against 5.19 dB.

@@ -1,5 +1,5 @@
 # Third-order fit against known series
-source [file join [file dirname [info script]] .. .. bench a3_fit.tcl]
+source [file join [file dirname [info script]] .. .. model a3_fit.tcl]
 
 proc check {name condition detail} {
     if {$condition} {

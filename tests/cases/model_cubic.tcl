@@ -1,6 +1,6 @@
 # Model two-tone and noise against closed forms
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-source [file join $root bench model_im3.tcl]
+source [file join $root model model_im3.tcl]
 
 proc check {name condition detail} {
     if {$condition} {
@@ -24,7 +24,7 @@ proc simulate {name parameters} {
     set binary [file join $dir $name.vvp]
     set log [file join $dir $name.log]
     exec iverilog -g2012 -o $binary -I [file join $root model] {*}$overrides \
-        [file join $root model kobnc.sv] [file join $root bench model_tb.sv] 2>@1
+        [file join $root model kobnc.sv] [file join $root model model_tb.sv] 2>@1
     exec vvp -n $binary > $log 2>@1
     return $log
 }

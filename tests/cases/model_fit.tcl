@@ -1,5 +1,5 @@
 # Model fit against known series
-source [file join [file dirname [info script]] .. .. bench model_fit.tcl]
+source [file join [file dirname [info script]] .. .. model model_fit.tcl]
 
 proc check {name condition detail} {
     if {$condition} {

@@ -1,5 +1,5 @@
 # Model two-tone reader against known logs
-source [file join [file dirname [info script]] .. .. bench model_im3.tcl]
+source [file join [file dirname [info script]] .. .. model model_im3.tcl]
 
 proc check {name condition detail} {
     if {$condition} {

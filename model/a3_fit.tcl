@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Third-order fit of the single-tone sweep
 
-source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] .. bench common.tcl]
 
 # solve a small linear system by Gaussian elimination with pivoting
 proc solve {matrix vector} {

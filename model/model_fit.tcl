@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Model coefficients from single-tone sweeps
 
-source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] .. bench common.tcl]
 
 # complex numbers as {re im}
 proc cmul {a b} {
@@ -160,7 +160,7 @@ proc iip3_available_dbm {ratio pad_ratio} {
     return [expr {10 * log10($power / 1e-3)}]
 }
 
-# the rotation of the post-distortion part, from bench/model_correction.txt
+# the rotation of the post-distortion part, from model/model_correction.txt
 proc read_rotation {path} {
     if {![file exists $path]} {
         error "model_fit: no correction file $path"

@@ -1,6 +1,6 @@
 # Two-tone figures of the kobnc model testbench
 
-source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] .. bench common.tcl]
 
 # find a frequency in a list within a relative tolerance
 proc model_find {frequencies wanted} {
