@@ -5,7 +5,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/layout/kobnc_core.gds
 
-.PHONY: all top bias-loop model model-correction a3 twotone twotone-mismatch trim trim-corners crossings layout layout-png datasheet test signoff check clean
+.PHONY: all top bias-loop model a3 twotone twotone-mismatch trim trim-corners crossings layout layout-png datasheet test signoff check clean
 
 # whole circuit at tt
 all: top
@@ -27,10 +27,6 @@ a3: $(GDS)
 model: $(GDS)
 	$(SIGNOFF) sim signoff/kobnc.toml model --corner tt
 	cp build/signoff/kobnc.sim.model/spec/model/tt/kobnc_coefficients.svh model/kobnc_coefficients.svh
-
-# phase correction of the model's post-distortion part, from make a3 and make trim at tt
-model-correction:
-	tclsh model/model_correction.tcl
 
 # two-tone IIP3, post-distortion off and at the held code, at every corner
 twotone: $(GDS)

@@ -2,7 +2,7 @@
 # V_pd code trim
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root bench common.tcl]
+source [file join $root bench twotone_states.tcl]
 set states {off 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 set groups 4
 
@@ -20,74 +20,10 @@ set netlist [dict get $settings SIGNOFF_NETLIST]
 set folder [dict get $settings SIGNOFF_DIR]
 set corner [dict get $settings SIGNOFF_CORNER]
 
-# write one deck for a group of states
-proc deck {states} {
-    global root header netlist
-    set text "kobnc V_pd trim, states $states\n"
-    foreach file [list $header $netlist $root/spice/coil.spice $root/spice/kobnc.spice \
-                      $root/bench/fixture.spice $root/bench/pins_static.spice $root/bench/twotone_source.spice] {
-        append text ".include $file\n"
-    }
-    append text ".include $root/bench/operating_point.ctl\n"
-    append text {.control
-if $?meas_error
-  echo "no figure: trim: no run, see the errors above"
-  quit
-end
-save v(outp) v(outn)
-.endc
-}
-    foreach state $states {
-        if {$state eq "off"} {
-            set pins "alterparam pd_off_level = 1\nalterparam pd_code = 0"
-        } else {
-            set pins "alterparam pd_off_level = 0\nalterparam pd_code = $state"
-        }
-        # set the tolerances after the reset, which drops them
-        append text ".control\n$pins\nreset\noption reltol=1e-5 abstol=1e-13 vntol=1e-8\ntran 2p 50n 0 2p\n.endc\n"
-        append text ".include $root/bench/twotone_window.ctl\n"
-        append text ".include $root/bench/measure/twotone.ctl\n"
-        append text ".control\nif \$?meas_error\n  echo \"no figure: trim: state $state\"\n  unset meas_error\n"
-        append text "else\n  echo \"state $state iip3_dbm = \$&twotone_iip3_dbm\"\nend\n.endc\n"
-    }
-    append text ".end\n"
-    return $text
-}
-
-# run the groups side by side, one thread each
+# run the states side by side, one thread each
 puts "trim: [llength $states] states at $corner in $groups runs"
-set size [expr {([llength $states] + $groups - 1) / $groups}]
-set runs {}
-for {set first 0} {$first < [llength $states]} {incr first $size} {
-    set name [file join $folder trim_[llength $runs]]
-    set handle [open $name.sp w]
-    puts -nonewline $handle [deck [lrange $states $first [expr {$first + $size - 1}]]]
-    close $handle
-    lappend runs $name
-}
-if {[catch {run_side_by_side $runs 60} message]} {
-    fail $message
-}
-
-# collect the IIP3 of every state
-set iip3 [dict create]
-foreach name $runs {
-    if {[catch {checked_log $name} log]} {
-        fail $log
-    }
-    foreach line [split $log \n] {
-        if {[regexp {^state (\S+) iip3_dbm = (\S+)$} $line -> state value]} {
-            if {![string is double -strict $value]} {
-                fail "garbled line in [file tail $name].log: $line"
-            }
-            dict set iip3 $state $value
-        }
-    }
-}
-foreach state $states {
-    if {![dict exists $iip3 $state]} {
-        fail "no IIP3 for state $state"
-    }
+if {[catch {twotone_states_run $root $header $netlist $folder trim $states $groups} iip3]} {
+    fail $iip3
 }
 
 # pick the code with the highest IIP3

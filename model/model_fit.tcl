@@ -32,10 +32,6 @@ proc cabs {a} {
     return [expr {hypot([lindex $a 0], [lindex $a 1])}]
 }
 
-proc crotate {a angle} {
-    return [cmul $a [list [expr {cos($angle)}] [expr {sin($angle)}]]]
-}
-
 # phasor of a correlation over a window: 2/T times the integral of y exp(-j w t)
 proc phasor {cosine sine window} {
     return [list [expr {2.0 * $cosine / $window}] [expr {-2.0 * $sine / $window}]]
@@ -128,13 +124,57 @@ proc third_ratio {third response amplitude} {
     return [cscale [cdiv $third [lindex $response 2]] [expr {4.0 / $amplitude ** 3}]]
 }
 
-# third harmonic of the held code with its post-distortion part turned by an angle
-# The part that Mpd adds is the held code's harmonic less pd_off's, both taken at
-# pd_off's pad amplitude.
-proc corrected_third {off held angle} {
-    set scale [expr {([dict get $off pad] / [dict get $held pad]) ** 3}]
-    set part [cadd [cscale [dict get $held third] $scale] [cscale [dict get $off third] -1.0]]
-    return [cadd [dict get $off third] [crotate $part $angle]]
+# fundamental and pad phasors of one level over the source EMF
+# The source is E sin(wt), whose phasor is -j E.
+proc emf_gains {log level window} {
+    if {![dict exists $log levels $level]} {
+        error "model_fit: no tone at $level dBm"
+    }
+    lassign [dict get $log levels $level] in_c in_s c1 s1
+    set emf [list 0.0 [expr {-[source_emf $level]}]]
+    return [list [cdiv [phasor $c1 $s1 $window] $emf] [cdiv [phasor $in_c $in_s $window] $emf]]
+}
+
+# values at u = 0 and slopes of g(u) = g0 + g1 u + g2 u^2 through three points (Newton's form)
+proc quadratic_through {points} {
+    if {[llength $points] != 3} {
+        error "model_fit: the compression needs exactly three levels"
+    }
+    lassign $points first second third
+    lassign $first u0 y0
+    lassign $second u1 y1
+    lassign $third u2 y2
+    if {$u0 == $u1 || $u1 == $u2 || $u0 == $u2} {
+        error "model_fit: two levels have the same amplitude"
+    }
+    set d01 [cscale [cadd $y1 [cscale $y0 -1.0]] [expr {1.0 / ($u1 - $u0)}]]
+    set d12 [cscale [cadd $y2 [cscale $y1 -1.0]] [expr {1.0 / ($u2 - $u1)}]]
+    set g2 [cscale [cadd $d12 [cscale $d01 -1.0]] [expr {1.0 / ($u2 - $u0)}]]
+    set g1 [cadd $d01 [cscale $g2 [expr {-($u0 + $u1)}]]]
+    set g0 [cadd [cadd $y0 [cscale $g1 [expr {-$u0}]]] [cscale $g2 [expr {-$u0 * $u0}]]]
+    return [list $g0 $g1 $g2]
+}
+
+# pad-referred a3/a1, the small-signal pad ratio and a1 from the fundamental's compression
+# The gain from the source EMF E to the output is G(E) = G0 (1 + 3/4 (a3/a1) r^2 E^2 + ...), with
+# r the pad's small-signal share of E. The compression is read against E, not against the pad
+# voltage, because the pad carries its own third-order part, which the two-tone products carry
+# too but the third harmonic weighs otherwise.
+proc compression_ratio {log levels window} {
+    set gains {}
+    set pads {}
+    foreach level $levels {
+        lassign [emf_gains $log $level $window] gain pad
+        set u [expr {[source_emf $level] ** 2}]
+        lappend gains [list $u $gain]
+        lappend pads [list $u $pad]
+    }
+    lassign [quadratic_through $gains] g0 g1
+    set ratio [cabs [lindex [quadratic_through $pads] 0]]
+    if {[cabs $g0] <= 0 || $ratio <= 0} {
+        error "model_fit: no small-signal gain from the levels"
+    }
+    return [list [cscale [cdiv $g1 $g0] [expr {4.0 / 3.0 / $ratio ** 2}]] $ratio [expr {[cabs $g0] / $ratio}]]
 }
 
 # real coefficient from a complex ratio: its magnitude, with the sign of its real part
@@ -160,43 +200,57 @@ proc iip3_available_dbm {ratio pad_ratio} {
     return [expr {10 * log10($power / 1e-3)}]
 }
 
-# the rotation of the post-distortion part, from model/model_correction.txt
-proc read_rotation {path} {
-    if {![file exists $path]} {
-        error "model_fit: no correction file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line {^pd_rotation_rad = (\S+)$} $text -> angle] || ![is_number $angle]} {
-        error "model_fit: no pd_rotation_rad line in $path"
-    }
-    return $angle
-}
-
-# fit both coefficient sets at one level
-# Returns a1, a2, a3 for pd_off and the held code, the pad ratio and the IIP3s.
-proc fit {off_log held_log level angle window} {
+# fit both coefficient sets
+# a1 is the small-signal gain from the levels, a2 comes from the second harmonic at the level, and
+# the CS path's a3 from pd_off's compression over the levels. Mpd's part is the held code's compression less pd_off's: its
+# size against the CS part gives Mpd's a3 at the held code, and its angle the lag of Mpd's drive,
+# which the model applies as a delay. An angle psi at the tone frequency f is a delay of
+# -psi / (2 pi f), which turns each two-tone product by its own frequency, as the circuit does.
+proc fit {off_log held_log levels level window frequency} {
     set off [harmonics $off_log $level $window]
     set held [harmonics $held_log $level $window]
     set off_response [dict get $off_log response]
     set held_response [dict get $held_log response]
-
+    lassign [compression_ratio $off_log $levels $window] b3 ratio a1
+    lassign [compression_ratio $held_log $levels $window] b3_held ratio_held a1_held
     set result [dict create]
-    foreach {name state response third} [list off $off $off_response [dict get $off third] \
-                                            held $held $held_response [corrected_third $off $held $angle]] {
-        set amplitude [dict get $off pad]
-        set a1 [cabs [dict get $state gain]]
-        set b2 [second_ratio [dict get $state second] $response [dict get $state pad]]
-        set b3 [third_ratio $third $response $amplitude]
-        dict set result $name a1 $a1
-        dict set result $name a2 [expr {$a1 * [signed $b2]}]
-        dict set result $name a3 [expr {$a1 * [signed $b3]}]
-        dict set result $name pad_ratio [dict get $state ratio]
-        dict set result $name iip3_dbm [iip3_available_dbm $b3 [dict get $state ratio]]
-        dict set result $name nf_db [dict get [expr {$name eq "off" ? $off_log : $held_log}] nf_db]
+
+    # pd_off
+    set b2 [second_ratio [dict get $off second] $off_response [dict get $off pad]]
+    dict set result off a1 $a1
+    dict set result off a2 [expr {$a1 * [signed $b2]}]
+    dict set result off a3 [expr {$a1 * [signed $b3]}]
+    dict set result off pad_ratio $ratio
+    dict set result off iip3_dbm [iip3_available_dbm $b3 $ratio]
+    dict set result off harmonic_dbm [iip3_available_dbm \
+        [third_ratio [dict get $off third] $off_response [dict get $off pad]] [dict get $off ratio]]
+    dict set result off nf_db [dict get $off_log nf_db]
+
+    # held code
+    set b2_held [second_ratio [dict get $held second] $held_response [dict get $held pad]]
+    dict set result held a1 $a1_held
+    dict set result held a2 [expr {$a1_held * [signed $b2_held]}]
+    dict set result held pad_ratio $ratio_held
+    dict set result held iip3_dbm [iip3_available_dbm $b3_held $ratio_held]
+    dict set result held harmonic_dbm [iip3_available_dbm \
+        [third_ratio [dict get $held third] $held_response [dict get $held pad]] [dict get $held ratio]]
+    dict set result held nf_db [dict get $held_log nf_db]
+
+    # Mpd's part against the CS part
+    set part [cadd $b3_held [cscale $b3 -1.0]]
+    set size [expr {[cabs $part] / [cabs $b3]}]
+    if {$size <= 1e-6} {
+        error "model_fit: the held code adds no third-order part"
     }
-    set raw [third_ratio [dict get $held third] $held_response [dict get $held pad]]
-    dict set result held harmonic_dbm [iip3_available_dbm $raw [dict get $held ratio]]
+    set turn [cdiv $part $b3]
+    set angle [expr {atan2([lindex $turn 1], [lindex $turn 0])}]
+    set sign 1.0
+    if {cos($angle) < 0} {
+        set sign -1.0
+        set angle [expr {$angle > 0 ? $angle - acos(-1) : $angle + acos(-1)}]
+    }
+    dict set result held a3_pd [expr {$sign * $size * [dict get $result off a3]}]
+    dict set result held pd_angle $angle
+    dict set result held pd_delay [expr {-$angle / (2.0 * acos(-1) * $frequency)}]
     return $result
 }

@@ -53,6 +53,15 @@ proc model_lines {tones state} {
     return [list $pad {*}$amplitudes]
 }
 
+# the testbench's states: the post-distortion off, then each code
+proc model_states {} {
+    set states off
+    for {set code 0} {$code < 16} {incr code} {
+        lappend states code$code
+    }
+    return $states
+}
+
 # read a testbench log into a dict: state -> {pad {freq amp} out {freq amp ...}}
 proc read_tones {path} {
     if {![file readable $path]} {
@@ -85,7 +94,7 @@ proc read_tones {path} {
             error "model_im3: garbled line: $line"
         }
         lassign $line tag state name frequency amplitude
-        if {$state ni {off held} || $name ni {pad out}} {
+        if {$state ni [model_states] || $name ni {pad out}} {
             error "model_im3: garbled line: $line"
         }
         if {![is_number $frequency] || ![is_number $amplitude] || $frequency <= 0 || $amplitude < 0} {
@@ -112,7 +121,7 @@ proc read_tones {path} {
     }
 
     # check that each state is complete
-    foreach state {off held} {
+    foreach state [model_states] {
         model_lines $tones $state
     }
     return $tones
@@ -167,12 +176,12 @@ proc read_samples {path} {
             error "model_im3: garbled line: $line"
         }
         lassign $line tag state time value
-        if {$state ni {off held} || ![is_number $time] || ![is_number $value]} {
+        if {$state ni {off code0} || ![is_number $time] || ![is_number $value]} {
             error "model_im3: garbled line: $line"
         }
         dict lappend samples $state [expr {double($value)}]
     }
-    foreach state {off held} {
+    foreach state {off code0} {
         if {![dict exists $samples $state]} {
             error "model_im3: no $state samples in $path"
         }

@@ -156,7 +156,6 @@ clock and no synthesised logic, and there is no logic view or digital flow.
 | `make bias-loop` | forces the reference's pfet gate from 0 to vdd in the whole macro at every corner and counts its operating points, with the start-up held off and free (about 3 minutes a corner) |
 | `make crossings` | every bench at the crossings of bench/crossings.toml (about 4 minutes) |
 | `make model` | fits the real-number model at tt, runs its two-tone in Icarus and copies the fit into model/kobnc_coefficients.svh (under a minute) |
-| `make model-correction` | fits the phase correction of the model's post-distortion part to `make a3` and `make trim` at tt, into model/model_correction.txt |
 | `make datasheet` | writes the datasheet's plots and tables in doc/ from the last `signoff run` (sets up build/venv with matplotlib from PyPI) |
 | `make a3` | single-tone sweep of pd_off and every code at tt, with the compression fit and the third-harmonic IIP3 (about 40 minutes on the extracted core) |
 
@@ -169,8 +168,8 @@ source.sp (gain, S11, NF and M1's current over four DC conditions of the antenna
 (the operating point's ratios and margins), bias_loop.sp (the reference's operating points, with the real blocks on its outputs),
 trim.tcl (the trim), a3.sp (the single-tone sweep of every code) and core.sp (the core alone, for
 its drawn configuration). The model's fit and its two-tone run sit beside the model in model/:
-model.tcl (the model bench), model_fit.tcl, model_im3.tcl, model_tb.sv, a3_fit.tcl (the a3 bench's
-fit) and model_correction.tcl. bench/common.tcl holds what the command benches and the fits share: the settings, the
+model.tcl (the model bench), model_fit.tcl, model_code.tcl, model_im3.tcl, model_tb.sv and a3_fit.tcl (the
+a3 bench's fit). bench/common.tcl holds what the command benches and the fits share: the settings, the
 side-by-side ngspice runs, their log checks and the number check. Each testbench prints its figures
 only when the operating point holds: the reference between
 25 and 90 uA, the start-up device under 1% of it, and the CG and CS branches on their mirror ratios
