@@ -102,7 +102,7 @@ Results
 -------
 
 Every figure below comes from one ``signoff run signoff/kobnc.toml``, which ended in SIGNOFF OPEN.
-Every row is met except iip3_pd_gain, the model's PD gain at tt (2.94 dB against 3 dB), which
+Every row is met except iip3_pd_gain, the model's PD gain at tt (2.89 dB against 3 dB), which
 stands in signoff/pending because the model's post-distortion angle was fitted to an earlier
 circuit. The stretch rows nf_stretch (3.69 dB against 3.5 at tt), balance_amp_stretch,
 balance_phase_stretch and iip2_stretch are missed. They are printed and gate nothing.
@@ -129,8 +129,8 @@ M1 (78 mV, ss_hot) and M2 (153 mV, ss_cold).
 
 ``signoff run signoff/kobnc_stress.toml`` runs the schematic of every block with each core
 device's drawn sa, sb and sd, which the capacitance extraction leaves out. It ended in SIGNOFF
-PASS: supply current 10.79 mA at tt, I1/ib1 7.93 to 8.07, I2/ib2 50.61 to 53.44, and a two-tone
-PD gain of 4.65 dB at tt and at least 0.40 dB (ff_cold) at every corner.
+PASS: supply current 10.79 mA at tt, I1/ib1 7.93 to 8.07, I2/ib2 50.60 to 53.44, and a two-tone
+PD gain of 5.05 dB at tt and at least 1.30 dB (ff_cold) at every corner.
 
 .. figure:: datasheet_rf.png
 
@@ -183,7 +183,7 @@ the 16 codes, and writes the code with the highest IIP3 to bench/trim_code.spice
 (``make trim-corners``) puts the best code at 6 at ss_hot and ss_cold, 4 at ff_cold and 5 at
 ff_hot, so the held code is within one code of the best everywhere and at most 0.45 dB (ss_cold)
 under its IIP3. The two-tone run at the held
-code gives at least 1.73 dB (ff_cold) more IIP3 than pd_off at every corner. All on the extracted
+code gives at least 2.40 dB (ff_cold) more IIP3 than pd_off at every corner. All on the extracted
 core; doc/linearity.rst gives every code at every corner.
 
 .. figure:: datasheet_iip3.png
@@ -193,9 +193,9 @@ core; doc/linearity.rst gives every code at every corner.
 
 The code is trimmed at 1.0 and 1.1 GHz, and its gain falls toward the top of the band. The edges
 bench (bench/edges.sp) repeats the two-tone run at 0.4 and 0.5 GHz and at 2.3 and 2.4 GHz, with the
-same -30 dBm tones and the held code. At tt the PD gain is 6.34 dB at the low pair, 3.81 dB at 1.0
-and 1.1 GHz and 0.77 dB at the high pair. Over the five corners it is 5.15 to 8.57 dB at the low
-pair, 1.73 to 3.81 dB in the middle and 0.42 to 0.97 dB at the high pair, so the held code never
+same -30 dBm tones and the held code. At tt the PD gain is 4.58 dB at the low pair, 3.76 dB at 1.0
+and 1.1 GHz and 0.79 dB at the high pair. Over the five corners it is 3.95 to 11.54 dB at the low
+pair, 2.40 to 4.29 dB in the middle and 0.50 to 0.95 dB at the high pair, so the held code never
 makes IIP3 worse at these tones. Near the top of the band the post-distortion adds less than 1 dB.
 
 .. figure:: datasheet_pdgain.png
@@ -246,10 +246,10 @@ gives the analysis.
 .. include:: datasheet_model.rst
 
 At tt the corrected model reads 1.49 dB low with pd_off and 2.36 dB low at the held code, so its
-PD gain is 2.94 dB against 3.81 dB from the two-tone run (signoff run, model fitted from the
-extracted core). At the other corners it reads low by 1.23 to 3.20 dB with pd_off. At the held code
-it reads low by 2.76 dB (ss_hot) and 2.37 dB (ss_cold) but high by 0.63 dB (ff_cold) and 0.11 dB
-(ff_hot), so it overstates the PD gain at the fast corners. Use the two-tone figures where the
+PD gain is 2.89 dB against 3.76 dB from the two-tone run (signoff run, model fitted from the
+extracted core). At the other corners it reads low by 1.22 to 3.20 dB with pd_off and by 1.03
+(ff_cold) to 2.39 dB (ss_hot) at the held code, so its PD gain is 1.17 dB low at ss_hot and 2.17 dB
+high at ff_cold. Use the two-tone figures where the
 linearity margin matters. The model's gain
 at 1 GHz agrees with an .ac of the same netlist within 0.008 dB at every corner.
 

@@ -315,7 +315,21 @@ re-fit (Ra 16 um, Rb ten units) lost 0.51 dB at ss_cold and put ss_hot's best tw
 15.7 um and Rb at ten units hold code 5, which is within one code of each corner's best and gives
 up at most 0.45 dB (ss_cold); its PD gain in the trim runs is at least 2.39 dB (ff_cold), against
 1.58 dB for code 6 on the old DAC (``make trim`` and ``signoff sim signoff/kobnc.toml trim --corner
-C`` at the other four corners, extracted core).
+C`` at the other four corners, extracted core). In the whole CI run that followed, the pd_gain row's
+least is 2.40 dB (ff_cold) on the extracted core and 1.30 dB (ff_cold) on the stress-aware
+schematic.
+
+The DAC's re-fit took half of the low pair's PD gain at tt
+---------------------------------------------------------
+
+In the same CI run the held code's PD gain at 0.4/0.5 GHz and tt is 4.58 dB, against 6.34 dB
+before the re-fit, so 53% of the pd_gain_low_tt row's margin (at least 3 dB) went, and the
+pd_gain_low row's least fell from 5.15 to 3.95 dB (ss_hot, 23% of its margin). The re-fit lowered
+V_pd at tt by about 10 mV (code 5 at 0.531 V against code 6 at 0.541 V), and the low pair, where
+Mpd's drive lags less, wants more Mpd current than 1.0/1.1 GHz does. The trim is at 1.0/1.1 GHz, as
+the specification sets it, and the re-fit is held: it raised the least PD gain over the corners at
+1.0/1.1 GHz from 1.73 to 2.40 dB and at 2.3/2.4 GHz from 0.42 to 0.50 dB, and both low-pair rows
+keep 1.58 dB or more of margin.
 
 The cascode took most of M1's headroom, and the bias rework some of the pair's
 -------------------------------------------------------------------------------

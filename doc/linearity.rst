@@ -178,10 +178,12 @@ below are the trim runs above at the held code 5 (extracted core).
 
 The balanced core gives up post-distortion gain at 1 GHz against the circuit before it (5.62 dB at
 tt), because the CG cascode and the drawn wiring turn outp's phase, which Mpd's drive follows
-(doc/failures.rst). In the whole CI sign-off run (extracted core) the held code gives 3.81 dB at tt and at least
-1.73 dB (ff_cold) at 1.0/1.1 GHz, 5.15 to 8.57 dB (6.34 dB at tt) at 0.4/0.5 GHz and 0.42 to
-0.97 dB at 2.3/2.4 GHz, which the rows pd_gain, pd_gain_low, pd_gain_low_tt and pd_gain_high
-hold. On the stress-aware schematic it gives 4.65 dB at tt and only 0.40 dB at ff_cold.
+(doc/failures.rst). In the whole CI sign-off run (extracted core) the held code gives 3.76 dB at tt and at least
+2.40 dB (ff_cold) at 1.0/1.1 GHz, 3.95 to 11.54 dB (4.58 dB at tt) at 0.4/0.5 GHz and 0.50 to
+0.95 dB at 2.3/2.4 GHz, which the rows pd_gain, pd_gain_low, pd_gain_low_tt and pd_gain_high
+hold. On the stress-aware schematic it gives 5.05 dB at tt and at least 1.30 dB (ff_cold).
+The held code 5 gives less at the low pair than code 6 did (4.58 against 6.34 dB at tt), because
+the DAC's re-fit lowered V_pd at tt by about 10 mV (doc/failures.rst).
 
 The mismatch spread (``make twotone-mismatch``) and the crossings (doc/crossings.rst) were last run
 on the circuit before the CG cascode (3.79 to 5.83 dB over 10 samples at tt, 3.40 to 6.88 dB at the

@@ -52,10 +52,10 @@ The figures below come from `signoff run signoff/kobnc.toml` on the whole macro 
 core (the bias, buffer and bus are schematic with estimated wire loads), at the corners tt (1.80 V,
 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V,
 -40 C, low) and ff_hot (1.71 V, 85 C, low). The supply-rejection row draws 10 mismatch samples at
-each corner. Worst is the worst over the corners where the row applies. The held V_pd code is 6.
+each corner. Worst is the worst over the corners where the row applies. The held V_pd code is 5.
 The run (the whole CI run on a clean clone) ended in SIGNOFF OPEN: every row is met except the
-model's PD gain at tt, 2.94 dB against 3 dB, which is listed in signoff/pending with its attempts
-(doc/failures.rst). The two-tone transistor run of the same netlist gives 3.81 dB there.
+model's PD gain at tt, 2.89 dB against 3 dB, which is listed in signoff/pending with its attempts
+(doc/failures.rst). The two-tone transistor run of the same netlist gives 3.76 dB there.
 doc/datasheet.rst gives every row at every corner. The stretch rows for NF at tt, balance and IIP2
 are missed; they are printed and gate nothing.
 
@@ -64,32 +64,32 @@ are missed; they are printed and gate nothing.
 | Gain from the pad, least over 0.3 to 2.5 GHz | at least 10 dB | 12.23 dB | ss_hot | met, extracted core |
 | NF over the band | at most 4.5 dB | 4.20 dB | ff_hot | met, extracted core |
 | S11 over the band | at most -8 dB | -8.56 dB | ss_hot | met, extracted core |
-| VDD to differential output, 1 MHz to 2.5 GHz, mismatch | at most -10 dB | -22.45 dB | ff_hot, sample 7 | met, extracted core |
+| VDD to differential output, 1 MHz to 2.5 GHz, mismatch | at most -10 dB | -22.78 dB | ff_hot, sample 5 | met, extracted core |
 | Supply current, buffer off | at most 13 mA | 10.73 mA | tt | met, extracted core |
 | Whole circuit, 1.0 GHz tone after a 10 us ramp | at least 10 dB | 16.21 dB | ss_hot | met, extracted core (16.88 dB at tt) |
 | Start-up settling from the ramp | at most 12 us | 8.69 us | ss_cold | met, extracted core |
-| Two-tone IIP3 gain of the held code over pd_off, tt | at least 3 dB | 3.81 dB | tt | met, extracted core |
-| Two-tone IIP3 gain of the held code over pd_off, every corner | at least 0 dB | 1.73 dB | ff_cold | met, extracted core |
-| The same at 0.4/0.5 GHz, every corner and tt (own rows) | at least 0 dB, 3 dB at tt | 5.15 dB, 6.34 dB at tt | ss_cold | met, extracted core |
-| The same at 2.3/2.4 GHz (own row) | at least 0 dB | 0.42 dB | ff_cold | met, extracted core |
-| IIP3, model, held code | at least -10 dBm | 6.14 dBm | ss_hot | met, model fitted from the extracted core (8.92 dBm at tt) |
-| IIP3 gain from post-distortion, model, tt | at least 3 dB | 2.94 dB | tt | missed, listed in signoff/pending |
+| Two-tone IIP3 gain of the held code over pd_off, tt | at least 3 dB | 3.76 dB | tt | met, extracted core |
+| Two-tone IIP3 gain of the held code over pd_off, every corner | at least 0 dB | 2.40 dB | ff_cold | met, extracted core |
+| The same at 0.4/0.5 GHz, every corner and tt (own rows) | at least 0 dB, 3 dB at tt | 3.95 dB, 4.58 dB at tt | ss_hot | met, extracted core |
+| The same at 2.3/2.4 GHz (own row) | at least 0 dB | 0.50 dB | ff_cold | met, extracted core |
+| IIP3, model, held code | at least -10 dBm | 6.26 dBm | ss_hot | met, model fitted from the extracted core (8.87 dBm at tt) |
+| IIP3 gain from post-distortion, model, tt | at least 3 dB | 2.89 dB | tt | missed, listed in signoff/pending |
 | Model gain at 1 GHz against the transistors' .ac | at most 1 dB | 0.008 dB | ss_hot | met, model against extracted core |
-| Balance of outp against -outn over the band (own rows) | at most 1 dB, 5 degrees | 0.93 dB, 3.97 degrees | ss_hot | met, extracted core |
-| Least Rollett K and mu, 10 MHz to 20 GHz (own rows) | above 1 | 35.6, 1.026 | ff_hot, ss_hot | met, extracted core |
-| IIP3 at tt, model (stretch) | at least -5 dBm | 8.92 dBm | tt | met, model fitted from the extracted core |
+| Balance of outp against -outn over the band (own rows) | at most 1 dB, 5 degrees | 0.92 dB, 3.95 degrees | ss_hot | met, extracted core |
+| Least Rollett K and mu, 10 MHz to 20 GHz (own rows) | above 1 | 35.7, 1.026 | ff_hot, ss_hot | met, extracted core |
+| IIP3 at tt, model (stretch) | at least -5 dBm | 8.87 dBm | tt | met, model fitted from the extracted core |
 | NF at tt (stretch) | at most 3.5 dB | 3.69 dB | tt | missed, extracted core |
-| Balance (stretch) | at most 0.3 dB, 2 degrees | 0.93 dB, 3.97 degrees | ss_hot | missed, extracted core |
-| IIP2 at 1.0/1.1 GHz (stretch) | at least +20 dBm | 8.84 dBm | ss_cold | missed, extracted core |
+| Balance (stretch) | at most 0.3 dB, 2 degrees | 0.92 dB, 3.95 degrees | ss_hot | missed, extracted core |
+| IIP2 at 1.0/1.1 GHz (stretch) | at least +20 dBm | 8.90 dBm | ss_cold | missed, extracted core |
 | Test buffer gain into 100 ohm | -12 to 0 dB | -7.73 dB | ss_hot | met, extracted core |
 | Buffer off, current into two 50 ohm loads to ground | at most 10 uA | 3.67 uA | ff_hot | met, extracted core |
-| Analog bus readings (V_pd, CG drain, CS copy) | 10 mV, 20 mV, 0.7 to 1.3 | 0.0013 mV, 0.70 mV, 1.10 | | met, extracted core |
-| Gain, S11 and NF over four DC conditions of the antenna side (own rows) | as the rows above | 12.20 dB, -8.54 dB, 4.20 dB | ss_hot, ss_hot, ff_hot | met, extracted core |
+| Analog bus readings (V_pd, CG drain, CS copy) | 10 mV, 20 mV, 0.7 to 1.3 | 0.0009 mV, 0.71 mV, 1.10 | | met, extracted core |
+| Gain, S11 and NF over four DC conditions of the antenna side (own rows) | as the rows above | 12.21 dB, -8.54 dB, 4.20 dB | ss_hot, ss_hot, ff_hot | met, extracted core |
 | CG branch current over those conditions against the 50 ohm path (own row) | at most 5% | 0.44% | ff_hot | met, extracted core |
 | Reference pair, Vds above Vdsat of its lesser device (own row) | at least 150 mV | 172 mV | ss_cold | met, schematic of the bias block |
 | Bias output mirrors and cascodes, Vds above Vdsat (own row) | at least 100 mV | 114 mV | ff_hot | met, schematic of the bias block |
 | M1 and M2, Vds above Vdsat (own rows) | at least 50 mV | 78 mV, 153 mV | ss_hot, ss_cold | met, extracted core |
-| I1/ib1 and I2/ib2 (own rows, the operating-point windows) | 6.8 to 12.6, 35.8 to 66.4 | 8.02 to 8.18, 50.43 to 52.75 | | met, extracted core |
+| I1/ib1 and I2/ib2 (own rows, the operating-point windows) | 6.8 to 12.6, 35.8 to 66.4 | 8.02 to 8.18, 50.41 to 52.75 | | met, extracted core |
 
 The four DC conditions of the antenna side are a 50 ohm path beside Lin (the benches' default), a
 series DC block, a 10 uH shunt of 3 ohm from rf_in to ground (a grounded antenna or a protection
@@ -97,8 +97,8 @@ coil), and Lin at a real coil's 2 ohm of DC resistance (bench/source.sp).
 
 `signoff run signoff/kobnc_stress.toml` runs the schematic of every block with each core device's
 drawn sa, sb and sd, which the capacitance extraction leaves out, on the rows that stress moves. It
-ended in SIGNOFF PASS in the same CI run: supply current 10.79 mA at tt, I1/ib1 7.93 to 8.07, I2/ib2 50.61 to 53.44,
-and a two-tone PD gain of 4.65 dB at tt and at least 0.40 dB (ff_cold) at every corner.
+ended in SIGNOFF PASS in the same CI run: supply current 10.79 mA at tt, I1/ib1 7.93 to 8.07, I2/ib2 50.60 to 53.44,
+and a two-tone PD gain of 5.05 dB at tt and at least 1.30 dB (ff_cold) at every corner.
 
 `signoff run signoff/kobnc_core.toml` passes DRC (Magic and KLayout), LVS (netgen) and extraction
 of the drawn core, which measures 250 by 167 um. The floorplan is symmetric about rf_in, with the
