@@ -223,3 +223,28 @@ puts [format "iip3_off_dbm = %.3f" $iip3_off]
 puts [format "iip3_dbm = %.3f" $iip3_held]
 puts [format "iip3_pd_gain_db = %.3f" [expr {$iip3_held - $iip3_off}]]
 puts [format "gain_error_db = %.3f" [expr {abs($model_gain - $ac_gain)}]]
+
+# Mpd's g3 at every V_pd code, against the held code
+source [file join $root model model_code.tcl]
+set code_run [file join $folder codes]
+if {[catch {code_deck $root $header $netlist} text]} {
+    fail $text
+}
+set handle [open $code_run.sp w]
+puts -nonewline $handle $text
+close $handle
+puts "model: V_pd of every code and Mpd's g3 at $corner"
+if {[catch {
+    run_side_by_side [list $code_run] 10
+    checked_log $code_run
+    set scales [code_scales $code_run.log $held_code]
+} message]} {
+    fail $message
+}
+puts [format "model: Mpd's slope factor %.4f" [dict get $scales slope_factor]]
+for {set code 0} {$code < 16} {incr code} {
+    set point [dict get $scales codes $code]
+    puts [format "pd_vpd_code%d = %.5f" $code [dict get $point vpd]]
+    puts [format "pd_ic_code%d = %.4f" $code [dict get $point ic]]
+    puts [format "pd_scale_code%d = %.5f" $code [dict get $point scale]]
+}
