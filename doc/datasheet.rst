@@ -210,48 +210,60 @@ lowest IM3 at 1.0 and 1.1 GHz.
 Real-number model
 -----------------
 
-model/kobnc.sv models the macro for system simulation. It is a memoryless power series on the pad
-voltage, y = a1*x + a2*x^2 + a3*x^3, with y the differential output, outp = VCM + y/2 and
-outn = VCM - y/2. The pd_off pin selects the pd_off coefficients or those of the held code. An
-input-referred noise voltage is added to the pad, a Gaussian sequence held for NOISE_STEP (10 ps by
-default) with a variance of (F - 1) k T0 Rs / (2 NOISE_STEP), from the NF at 1 GHz and a fixed
-SEED. The two-tone IIP3 in pad amplitude is sqrt(4/3 \|a1/a3\|) (Razavi, RF Microelectronics,
-chapter 2). The default coefficients are the tt fit in model/kobnc_coefficients.svh, which
+model/kobnc.sv models the macro for system simulation near 1 GHz. It is a power series on the pad
+voltage x, with y the differential output, outp = VCM + y/2 and outn = VCM - y/2:
+
+::
+
+    y = a1*x + a2*x^2 + a3*x_cs^3 + a3pd(code)*x_pd^3
+
+a3 is the CS path's third-order term, and a3pd(code) is Mpd's at the code on code[3:0]. Mpd's gate
+follows outp through Cpd, so its drive lags the CS path's. x_pd is x delayed by PD_DELAY (x_cs is x
+delayed by -PD_DELAY when that is negative), so each two-tone product turns by its own frequency,
+as in the circuit. With pd_off high, a3pd is zero, a1 and a2 take their pd_off values, and the code
+is not read. An unknown pd_off, or an unknown code while pd_off is low, drives NaN to both outputs.
+An input-referred noise voltage is added to the pad, a Gaussian sequence held for NOISE_STEP (10 ps
+by default) with a variance of PAD_RATIO^2 (F - 1) 4 k T0 Rs / (2 NOISE_STEP), from the NF at 1 GHz.
+Each instance draws its own seed from its hierarchical name unless you set SEED. With pd_off high,
+the two-tone IIP3 in pad amplitude is sqrt(4/3 \|a1/a3\|) (Razavi, RF Microelectronics, chapter 2),
+and PAD_RATIO, the pad's small-signal share of the source EMF, refers it to the available power of
+a 50 ohm source. The default coefficients are the tt fit in model/kobnc_coefficients.svh, which
 ``make model`` writes. To use the model, compile it with Icarus Verilog:
 
 ::
 
     iverilog -g2012 -I model -o sim.vvp model/kobnc.sv your_testbench.sv
 
-Override A1, A2, A3, A1_OFF, A2_OFF, A3_OFF and NF_DB with the fit of another corner from the table
-below, and set NOISE_ON to 0 where the noise would bury what you measure.
+Override the coefficients with the fit of another corner from the model bench's log, and set
+NOISE_ON to 0 where the noise would bury what you measure. model/model_check.sv is a self-checking
+testbench of the code input, pd_off and unknown inputs (tests/cases/model_check.tcl runs it).
 
-The model bench (model/model.tcl) fits the coefficients at each corner. It runs the extracted
-macro at pd_off and at the held code with a single 1.0 GHz tone at -35, -30 and -25 dBm, takes a1
-from the fundamental, a2 from the second harmonic and a3 from the third harmonic at -30 dBm, and
-refers the harmonics to the pad through the .ac response at 2 and 3 GHz. It reads the NF at 1 GHz
-from .noise. It then runs the model in Icarus with the two tones of the specification and reads
-IIP3 as Pin + (P1 - P3)/2 with the larger third-order product, as the transistor bench does.
-Over -35 to -25 dBm the third-harmonic IIP3 moves by at most 1.76 dB (ff_cold, figure
-harmonic_spread_db).
+The model bench (model/model.tcl) fits the coefficients at each corner from the extracted macro. It
+runs pd_off and the held code with a single 1.0 GHz tone at -35, -30 and -25 dBm for 15 ns. a1 and
+the CS path's a3 come from the fundamental's gain against the source EMF over the three levels
+(its small-signal value and its change with level), and a2 from the second harmonic at -30 dBm.
+Mpd's a3 at the held code and PD_DELAY come from the held code's compression less pd_off's: its
+size against the CS part, and its angle at 1 GHz as a delay. Mpd's a3 at every other code is the
+held code's, scaled by Mpd's g3 (the third derivative of its drain current over six) at that code's
+V_pd, from the corner's operating point of all 16 codes and a DC sweep of a copy of Mpd. The bench
+then runs the model's two-tone for pd_off and every code in Icarus and the transistors' two-tone of
+the same netlist for the same 17 states, and prints the model's error against them. No number in
+the model is fitted to a two-tone answer.
 
-The third harmonic reads the cancellation of M2 and Mpd poorly, because it carries three times the
-phase by which Mpd's gate lags M2's, where the two-tone products carry it once. Uncorrected, the
-model gives 7.72 dBm at the held code at tt against 12.48 dBm from the two-tone run. The fit
-therefore turns Mpd's part of the harmonic by 0.31 rad, an angle fitted once at tt to the two-tone
-IIP3 of all 16 codes of the earlier circuit (``make model-correction``, rms error 0.83 dB), and holds
-that angle at every corner. It was not fitted again for the present circuit. doc/design_review.rst
-gives the analysis.
+The compression is read against the source EMF, not against the pad voltage or from the third
+harmonic, because the pad carries a third-order part of its own. It adds to the output's two-tone
+products and its compression, but it weighs otherwise in the third harmonic at 3 GHz, which reads
+the CS path's a3 about 1.5 dB too high (doc/design_review.rst).
 
 .. include:: datasheet_model.rst
 
-At tt the corrected model reads 1.49 dB low with pd_off and 2.36 dB low at the held code, so its
-PD gain is 2.89 dB against 3.76 dB from the two-tone run (signoff run, model fitted from the
-extracted core). At the other corners it reads low by 1.22 to 3.20 dB with pd_off and by 1.03
-(ff_cold) to 2.39 dB (ss_hot) at the held code, so its PD gain is 1.17 dB low at ss_hot and 2.17 dB
-high at ff_cold. Use the two-tone figures where the
-linearity margin matters. The model's gain
-at 1 GHz agrees with an .ac of the same netlist within 0.008 dB at every corner.
+The rows model_iip3_off_error and model_iip3_error hold the model's IIP3 within 1 dB of the two-tone
+run with pd_off and at the held code at every corner, model_pd_gain_error holds its PD gain within
+0.5 dB, and model_codes_tt holds its IIP3 within 1.5 dB at each code from three below the held code
+to three above at tt. These are the comparisons that can fail. model_agreement, the specification's
+gain row, compares the model's gain at 1 GHz with an .ac of the same netlist, which the fit takes
+in, so it holds by construction. The model has no memory other than Mpd's delay and no frequency
+response, so its figures hold near 1 GHz only, not at the band edges.
 
 Layout
 ------

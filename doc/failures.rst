@@ -325,8 +325,9 @@ The DAC's re-fit took half of the low pair's PD gain at tt
 In the same CI run the held code's PD gain at 0.4/0.5 GHz and tt is 4.58 dB, against 6.34 dB
 before the re-fit, so 53% of the pd_gain_low_tt row's margin (at least 3 dB) went, and the
 pd_gain_low row's least fell from 5.15 to 3.95 dB (ss_hot, 23% of its margin). The re-fit lowered
-V_pd at tt by about 10 mV (code 5 at 0.531 V against code 6 at 0.541 V), and the low pair, where
-Mpd's drive lags less, wants more Mpd current than 1.0/1.1 GHz does. The trim is at 1.0/1.1 GHz, as
+V_pd at tt by about 9 mV (code 5 at 0.532 V against code 6 at 0.541 V in the schematic operating
+point), and the low pair, where Mpd's drive lags less, wants more Mpd current than 1.0/1.1 GHz
+does. The trim is at 1.0/1.1 GHz, as
 the specification sets it, and the re-fit is held: it raised the least PD gain over the corners at
 1.0/1.1 GHz from 1.73 to 2.40 dB and at 2.3/2.4 GHz from 0.42 to 0.50 dB, and both low-pair rows
 keep 1.58 dB or more of margin.
@@ -342,3 +343,43 @@ series DC block then takes ib1's output cascode under the check's 50 mV at ff_ho
 is held where both fit. The reference pair keeps 172 mV at ss_cold against 187 mV before (40% of
 the pair_margin row's 37 mV margin), from the rebalanced pfet cascode divider and the raised pfet
 gate that give every bias output 100 mV; the pair stays above its 150 mV at every corner.
+
+The model read the two-tone IIP3 low, and its PD gain rested on a fitted angle
+------------------------------------------------------------------------------
+
+With pd_off the model read 1.22 to 3.20 dB below the transistors' two-tone run in the whole CI run
+before this change, and its PD gain at tt was 2.89 dB against the transistors' 3.76 dB, under the
+iip3_pd_gain row's 3 dB. It took a3 from the third harmonic referred to the pad, and turned Mpd's
+part by 0.31 rad fitted once to an earlier circuit. The pad carries a third-order part of its own,
+which the output's two-tone products and compression carry but the 3 GHz harmonic weighs
+otherwise, so the harmonic reads the CS path's a3 about 1.5 dB too high. The angle also held three
+times the lag of Mpd's drive.
+
+Fix: a3 comes from the fundamental's compression against the source EMF over -35 to -25 dBm, and
+Mpd's part from the held code's compression less pd_off's, with its angle at 1 GHz applied as a
+delay of Mpd's drive. At tt the model now reads -0.02 dB with pd_off and at the held code, and its
+PD gain is 3.77 dB against 3.76 dB; at ss_cold -0.24 and -0.02 dB (``signoff sim
+signoff/kobnc.toml model --corner C``, extracted core).
+
+The model overstates the post-distortion at the fast corners
+------------------------------------------------------------
+
+At the held code the model reads the two-tone IIP3 1.04 dB high at ff_cold and 0.72 dB high at
+ff_hot, and its PD gain 1.30 and 0.72 dB high, where the rows model_iip3_error and
+model_pd_gain_error allow 1 and 0.5 dB (``signoff sim signoff/kobnc.toml model --corner C``,
+extracted core). With pd_off it stays within 0.28 dB at every corner. Near the optimum the model's
+residue is only the mismatch of Mpd's and the CS path's third-order parts in size and delay, and the
+transistors keep more. The same error shows at tt one and two codes above the held code (+1.03 and
++1.37 dB at codes 6 and 7), and the model's best code is one above the transistors' at four corners.
+Three attempts, each judged on the same runs:
+
+- a3 and Mpd's part from the compression against the source EMF, with Mpd's angle at 1 GHz as a
+  delay (the model as built): +1.04 dB at ff_cold, PD gain +1.30 and +0.72 dB at ff_cold and ff_hot.
+- The same with an x^5 term from the three levels: +1.12 dB at ff_cold.
+- Mpd's delay from the third harmonic's angle over three, its size from the compression: +4.07 dB
+  at ff_cold and +1.86 dB at ff_hot.
+
+Both rows stay in signoff/pending with these figures. The cause left to find is what limits the
+transistors' cancellation: the second-order products at the tone spacing, which the single tone's
+compression holds only at DC, and Mpd's mixing of outp's second harmonic are the candidates.
+

@@ -183,7 +183,7 @@ tt), because the CG cascode and the drawn wiring turn outp's phase, which Mpd's 
 0.95 dB at 2.3/2.4 GHz, which the rows pd_gain, pd_gain_low, pd_gain_low_tt and pd_gain_high
 hold. On the stress-aware schematic it gives 5.05 dB at tt and at least 1.30 dB (ff_cold).
 The held code 5 gives less at the low pair than code 6 did (4.58 against 6.34 dB at tt), because
-the DAC's re-fit lowered V_pd at tt by about 10 mV (doc/failures.rst).
+the DAC's re-fit lowered V_pd at tt by about 9 mV (doc/failures.rst).
 
 The mismatch spread (``make twotone-mismatch``) and the crossings (doc/crossings.rst) were last run
 on the circuit before the CG cascode (3.79 to 5.83 dB over 10 samples at tt, 3.40 to 6.88 dB at the

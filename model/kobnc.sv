@@ -2,9 +2,16 @@
 `timescale 1ps / 1fs
 `include "kobnc_coefficients.svh"
 
-// The model holds near 1 GHz only: its coefficients come from single-tone sweeps at 1.0 GHz and it
-// has no memory other than the post-distortion branch's delay. The datasheet gives its error
-// against the transistors' two-tone run at each corner.
+// The model holds near 1 GHz only: its coefficients come from single-tone runs at 1.0 GHz, and it
+// has no memory other than the post-distortion branch's delay. Its two-tone IIP3 (1.0 and 1.1 GHz,
+// -30 dBm each) less the transistors' on the extracted core, from the model bench at each corner:
+//
+//   corner    pd_off     held code   PD gain
+//   tt        -0.02 dB   -0.02 dB    +0.01 dB
+//   ss_hot    -0.28 dB   -0.46 dB    -0.19 dB
+//   ss_cold   -0.24 dB   -0.02 dB    +0.22 dB
+//   ff_cold   -0.27 dB   +1.04 dB    +1.30 dB
+//   ff_hot    -0.01 dB   +0.72 dB    +0.72 dB
 module kobnc #(
     parameter real A1 = `KOBNC_A1,
     parameter real A2 = `KOBNC_A2,

@@ -141,8 +141,11 @@ foreach state {off held} {
     lappend runs $name
 }
 set code_run [file join $folder codes]
+if {[catch {code_deck $root $header $netlist} text]} {
+    fail $text
+}
 set handle [open $code_run.sp w]
-puts -nonewline $handle [code_deck $root $header $netlist]
+puts -nonewline $handle $text
 close $handle
 puts "model: fitting pd_off and code $held_code, and reading V_pd at every code"
 if {[catch {run_side_by_side [concat $runs [list $code_run]] 30} message]} {
@@ -162,7 +165,7 @@ if {[catch {
     foreach each $levels {
         dict set fits $each [fit $off_log $held_log $levels $each $window $tone]
     }
-    set codes [code_scales $code_run.log $held_code]
+    set scales [code_scales $code_run.log $held_code]
 } message]} {
     fail $message
 }
@@ -186,12 +189,13 @@ puts [format "pd_delay_ps = %.2f" [expr {[dict get $fit held pd_delay] * 1e12}]]
 
 # scale Mpd's a3 to every code by its g3 at the code's V_pd
 set a3_pd [dict get $fit held a3_pd]
+puts [format "model: Mpd's slope factor %.4f" [dict get $scales slope_factor]]
 for {set code 0} {$code < 16} {incr code} {
-    set each [dict get $codes $code]
-    dict set fit held a3_pd_$code [expr {$a3_pd * [dict get $each scale]}]
-    puts [format "pd_vpd_code%d = %.4f" $code [dict get $each vpd]]
-    puts [format "pd_ic_code%d = %.3f" $code [dict get $each ic]]
-    puts [format "pd_scale_code%d = %.4f" $code [dict get $each scale]]
+    set point [dict get $scales codes $code]
+    dict set fit held a3_pd_$code [expr {$a3_pd * [dict get $point scale]}]
+    puts [format "pd_vpd_code%d = %.5f" $code [dict get $point vpd]]
+    puts [format "pd_ic_code%d = %.4f" $code [dict get $point ic]]
+    puts [format "pd_scale_code%d = %.5f" $code [dict get $point scale]]
 }
 
 # write the coefficients
@@ -282,28 +286,3 @@ puts [format "code_error_db = %.3f" $code_error]
 puts "model_best_code = [best_code $model]"
 puts "twotone_best_code = [best_code $transistors]"
 puts [format "gain_error_db = %.3f" [expr {abs($model_gain - $ac_gain)}]]
-
-# Mpd's g3 at every V_pd code, against the held code
-source [file join $root model model_code.tcl]
-set code_run [file join $folder codes]
-if {[catch {code_deck $root $header $netlist} text]} {
-    fail $text
-}
-set handle [open $code_run.sp w]
-puts -nonewline $handle $text
-close $handle
-puts "model: V_pd of every code and Mpd's g3 at $corner"
-if {[catch {
-    run_side_by_side [list $code_run] 10
-    checked_log $code_run
-    set scales [code_scales $code_run.log $held_code]
-} message]} {
-    fail $message
-}
-puts [format "model: Mpd's slope factor %.4f" [dict get $scales slope_factor]]
-for {set code 0} {$code < 16} {incr code} {
-    set point [dict get $scales codes $code]
-    puts [format "pd_vpd_code%d = %.5f" $code [dict get $point vpd]]
-    puts [format "pd_ic_code%d = %.4f" $code [dict get $point ic]]
-    puts [format "pd_scale_code%d = %.5f" $code [dict get $point scale]]
-}

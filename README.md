@@ -16,8 +16,9 @@ The circuit is hand-written SPICE for ngspice 45 on nfet_01v8, pfet_01v8, res_hi
 cap_mim_m3_1. The core (the balun, Mpd and the DAC) is drawn by one Magic script from the kit's
 device generators, and every sign-off row runs on its extracted netlist. The bias, buffer and bus
 stay schematic with estimated wire loads. A real-number SystemVerilog model (model/kobnc.sv) carries
-the gain, the noise figure and a third-order power series, fitted from the extracted core at each
-corner. doc/datasheet.rst is the datasheet.
+the gain, the noise figure, the CS path's third-order term and Mpd's, delayed and set by the code,
+fitted from single-tone runs of the extracted core at each corner and checked against the
+transistors' two-tone run. doc/datasheet.rst is the datasheet.
 
 ## Block diagram
 
@@ -110,11 +111,10 @@ layout/kobnc_core.tcl, for its re-tuning after extraction. M2's sources reach th
 row, 0.023 ohm from the sources to the pin by the hand figure in layout/kobnc_core.tcl, since the
 extraction sees capacitance only. Its own row, the core alone on ideal bias, gives
 at least 13.75 dB at 1 GHz (ff_hot). The planted layout fault (a mirror finger's gate on g2) is
-caught by LVS. In signoff/kobnc.toml two planted circuit faults are caught: an unconnected
-start-up device fails function_tt, and Cpd wired to outn instead of outp (in the schematic and the
-layout alike) fails pd_gain_tt, the two-tone PD gain at tt. It also takes the model's PD gain at tt
-to -1.83 dB (signoff run on the circuit before the CG cascode), but that row is listed as unmet
-now, so the fault is held to the two-tone row.
+caught by LVS. In signoff/kobnc.toml three planted circuit faults are caught: an unconnected
+start-up device fails function_tt, Cpd wired to outn instead of outp (in the schematic and the
+layout alike) fails pd_gain_tt, the two-tone PD gain at tt, and Mpd drawn with half its fingers
+(schematic and layout) fails both pd_gain_tt and the model's iip3_pd_gain.
 
 Note that S11 has the least margin: the drawn core adds about 160 fF of wiring at rf_in and at M2's
 gate, which cost about 1.2 dB of S11 at 2.5 GHz and ss_hot against the schematic.
@@ -155,7 +155,7 @@ clock and no synthesised logic, and there is no logic view or digital flow.
 | `make twotone-mismatch` | the same at tt over 10 mismatch samples (about 3 minutes) |
 | `make bias-loop` | forces the reference's pfet gate from 0 to vdd in the whole macro at every corner and counts its operating points, with the start-up held off and free (about 3 minutes a corner) |
 | `make crossings` | every bench at the crossings of bench/crossings.toml (about 4 minutes) |
-| `make model` | fits the real-number model at tt, runs its two-tone in Icarus and copies the fit into model/kobnc_coefficients.svh (under a minute) |
+| `make model` | fits the real-number model at tt, runs its two-tone and the transistors' for pd_off and every code, and copies the fit into model/kobnc_coefficients.svh (about 10 minutes) |
 | `make datasheet` | writes the datasheet's plots and tables in doc/ from the last `signoff run` (sets up build/venv with matplotlib from PyPI) |
 | `make a3` | single-tone sweep of pd_off and every code at tt, with the compression fit and the third-harmonic IIP3 (about 40 minutes on the extracted core) |
 
@@ -168,8 +168,9 @@ source.sp (gain, S11, NF and M1's current over four DC conditions of the antenna
 (the operating point's ratios and margins), bias_loop.sp (the reference's operating points, with the real blocks on its outputs),
 trim.tcl (the trim), a3.sp (the single-tone sweep of every code) and core.sp (the core alone, for
 its drawn configuration). The model's fit and its two-tone run sit beside the model in model/:
-model.tcl (the model bench), model_fit.tcl, model_code.tcl, model_im3.tcl, model_tb.sv and a3_fit.tcl (the
-a3 bench's fit). bench/common.tcl holds what the command benches and the fits share: the settings, the
+model.tcl (the model bench), model_fit.tcl, model_code.tcl, model_im3.tcl, model_tb.sv, model_check.sv
+(the model's self-checking testbench) and a3_fit.tcl (the a3 bench's fit). bench/twotone_states.tcl
+runs the transistors' two-tone for a list of pin states, for the trim and the model bench. bench/common.tcl holds what the command benches and the fits share: the settings, the
 side-by-side ngspice runs, their log checks and the number check. Each testbench prints its figures
 only when the operating point holds: the reference between
 25 and 90 uA, the start-up device under 1% of it, and the CG and CS branches on their mirror ratios
