@@ -246,8 +246,9 @@ Mpd's a3 at the held code and PD_DELAY come from the held code's compression les
 size against the CS part, and its angle at 1 GHz as a delay. Mpd's a3 at every other code is the
 held code's, scaled by Mpd's g3 (the third derivative of its drain current over six) at that code's
 V_pd, from the corner's operating point of all 16 codes and a DC sweep of a copy of Mpd. The bench
-then runs the model's two-tone for pd_off and every code in Icarus and the transistors' two-tone of
-the same netlist for the same 17 states, and prints the model's error against them. No number in
+then runs the model's two-tone for pd_off and every code in Icarus, and the transistors' two-tone of
+the same netlist for pd_off and the codes within one of the held code (three at tt), and prints the
+model's error against them and each side's best code. No number in
 the model is fitted to a two-tone answer.
 
 The compression is read against the source EMF, not against the pad voltage or from the third

@@ -709,7 +709,8 @@ def write_model_table(model, code, corners, path, run):
                      "Mpd delay (ps)", "a1, pd_off", "a2, pd_off (1/V)", "Pad ratio", "NF at 1 GHz (dB)"]]
     comparison = [["Corner", "IIP3, pd_off, model / two-tone (dBm)", "Error (dB)",
                    f"IIP3, code {code}, model / two-tone (dBm)", "Error (dB)",
-                   "PD gain, model / two-tone (dB)", "Error (dB)", "Best code, model / two-tone"]]
+                   "PD gain, model / two-tone (dB)", "Error (dB)",
+                   "Best code, model (all codes) / two-tone (held code +-1, +-3 at tt)"]]
     for corner in corners:
         fit = model[corner]
         coefficients.append([corner] + [f"{fit[name]:.4g}" for name in ["a1", "a2", "a3", f"a3_pd_{code}"]]

@@ -383,3 +383,13 @@ Both rows stay in signoff/pending with these figures. The cause left to find is 
 transistors' cancellation: the second-order products at the tone spacing, which the single tone's
 compression holds only at DC, and Mpd's mixing of outp's second harmonic are the candidates.
 
+The model bench's transistor sweep overloaded the CI run
+--------------------------------------------------------
+
+The first whole CI run with the model bench's transistor two-tone ran pd_off and all 16 codes in
+three ngspice runs at once at every corner, beside the fit. With every corner's bench running
+together, the kernel stopped two of them for memory (status 137, about 650 MB a run on the extracted
+macro) and the twotone bench at tt ran out of its time. The bench now runs two ngspice runs at a
+time, and sweeps the codes within one of the held code (three at tt, where the code row judges
+them), since the DAC puts every corner's best code within one of it.
+

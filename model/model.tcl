@@ -11,7 +11,7 @@ set levels {-35 -30 -25}
 set level -30
 set window 5e-9
 set tone 1e9
-set groups 3
+set groups 2
 
 proc fail {message} {
     puts "error: model: $message"
@@ -147,8 +147,12 @@ if {[catch {code_deck $root $header $netlist} text]} {
 set handle [open $code_run.sp w]
 puts -nonewline $handle $text
 close $handle
-puts "model: fitting pd_off and code $held_code, and reading V_pd at every code"
-if {[catch {run_side_by_side [concat $runs [list $code_run]] 30} message]} {
+# keep two ngspice runs at a time, since every corner runs this bench at once
+puts "model: fitting pd_off and code $held_code, then reading V_pd at every code"
+if {[catch {
+    run_side_by_side $runs 30
+    run_side_by_side [list $code_run] 10
+} message]} {
     fail $message
 }
 foreach name [concat $runs [list $code_run]] {
@@ -236,17 +240,25 @@ if {[catch {
     fail $message
 }
 
-# run the transistors' two-tone of the same netlist, pd_off and every code
-set states {off 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+# run the transistors' two-tone of the same netlist, pd_off and the codes near the held one
+# Three codes either side at tt, where the code row judges them, and one either side elsewhere,
+# where the DAC puts each corner's best code, hold the bench's cost down.
+set span [expr {$corner eq "tt" ? 3 : 1}]
+set first [expr {max(0, $held_code - $span)}]
+set last [expr {min(15, $held_code + $span)}]
+set states off
+for {set code $first} {$code <= $last} {incr code} {
+    lappend states $code
+}
 puts "model: transistor two-tone of [llength $states] states in $groups runs"
 if {[catch {twotone_states_run $root $header $netlist $folder twotone $states $groups} transistors]} {
     fail $transistors
 }
 
-# pick each side's best code
-proc best_code {iip3} {
-    set best 0
-    for {set code 1} {$code < 16} {incr code} {
+# pick the best code from the first to the last
+proc best_code {iip3 first last} {
+    set best $first
+    for {set code $first} {$code <= $last} {incr code} {
         if {[dict get $iip3 $code] > [dict get $iip3 $best]} {
             set best $code
         }
@@ -254,15 +266,13 @@ proc best_code {iip3} {
     return $best
 }
 
-# compare the model with the transistors
+# compare the model with the transistors over the swept codes
 set code_error 0
-for {set code 0} {$code < 16} {incr code} {
+for {set code $first} {$code <= $last} {incr code} {
     set difference [expr {[dict get $model $code] - [dict get $transistors $code]}]
     puts [format "code %2d: model %.2f dBm, transistors %.2f dBm, error %+.2f dB" \
               $code [dict get $model $code] [dict get $transistors $code] $difference]
-    if {abs($code - $held_code) <= 3} {
-        set code_error [expr {max($code_error, abs($difference))}]
-    }
+    set code_error [expr {max($code_error, abs($difference))}]
 }
 set off_error [expr {[dict get $model off] - [dict get $transistors off]}]
 set held_error [expr {[dict get $model $held_code] - [dict get $transistors $held_code]}]
@@ -283,6 +293,8 @@ puts [format "iip3_off_error_db = %.3f" $off_error]
 puts [format "iip3_error_db = %.3f" $held_error]
 puts [format "pd_gain_error_db = %.3f" [expr {$model_pd_gain - $transistor_pd_gain}]]
 puts [format "code_error_db = %.3f" $code_error]
-puts "model_best_code = [best_code $model]"
-puts "twotone_best_code = [best_code $transistors]"
+puts "model: best codes over codes $first to $last, and the model's over all 16"
+puts "model_best_code = [best_code $model 0 15]"
+puts "model_best_swept_code = [best_code $model $first $last]"
+puts "twotone_best_code = [best_code $transistors $first $last]"
 puts [format "gain_error_db = %.3f" [expr {abs($model_gain - $ac_gain)}]]

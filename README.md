@@ -155,7 +155,7 @@ clock and no synthesised logic, and there is no logic view or digital flow.
 | `make twotone-mismatch` | the same at tt over 10 mismatch samples (about 3 minutes) |
 | `make bias-loop` | forces the reference's pfet gate from 0 to vdd in the whole macro at every corner and counts its operating points, with the start-up held off and free (about 3 minutes a corner) |
 | `make crossings` | every bench at the crossings of bench/crossings.toml (about 4 minutes) |
-| `make model` | fits the real-number model at tt, runs its two-tone and the transistors' for pd_off and every code, and copies the fit into model/kobnc_coefficients.svh (about 10 minutes) |
+| `make model` | fits the real-number model at tt, runs its two-tone and the transistors' for pd_off and the codes within three of the held code, and copies the fit into model/kobnc_coefficients.svh (about 8 minutes) |
 | `make datasheet` | writes the datasheet's plots and tables in doc/ from the last `signoff run` (sets up build/venv with matplotlib from PyPI) |
 | `make a3` | single-tone sweep of pd_off and every code at tt, with the compression fit and the third-harmonic IIP3 (about 40 minutes on the extracted core) |
 
