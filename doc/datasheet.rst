@@ -102,14 +102,15 @@ Results
 -------
 
 Every figure below comes from one ``signoff run signoff/kobnc.toml``, which ended in SIGNOFF OPEN.
-Every row is met except iip3_pd_gain, the model's PD gain at tt (2.89 dB against 3 dB), which
-stands in signoff/pending because the model's post-distortion angle was fitted to an earlier
-circuit. The stretch rows nf_stretch (3.69 dB against 3.5 at tt), balance_amp_stretch,
-balance_phase_stretch and iip2_stretch are missed. They are printed and gate nothing.
+Every row is met except model_iip3_error (the model's IIP3 at the held code, 1.04 dB above the
+transistors' at ff_cold) and model_pd_gain_error (its PD gain, 1.30 dB above at ff_cold and 0.72 dB
+at ff_hot), which stand in signoff/pending with their attempts (doc/failures.rst). The stretch rows
+nf_stretch (3.69 dB against 3.5 at tt), balance_amp_stretch, balance_phase_stretch and iip2_stretch
+are missed. They are printed and gate nothing.
 It simulates the whole macro with the core extracted from its layout (capacitance only) and the
 bias, buffer and bus blocks as schematics with estimated wire loads. The rows iip3, iip3_pd_gain,
-model_agreement and iip3_stretch come from the real-number model, fitted in the same run from the
-extracted core at each corner. The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C, resistors and
+model_agreement, iip3_stretch and the model_ rows come from the real-number model, fitted in the
+same run from the extracted core at each corner. The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C, resistors and
 capacitors high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V, -40 C, low) and ff_hot (1.71 V,
 85 C, low). The psr row gives the worst of 10 mismatch samples at each corner, and n/a marks a
 corner where a row does not apply.
@@ -117,8 +118,9 @@ corner where a row does not apply.
 .. include:: datasheet_table.rst
 
 ``signoff run signoff/kobnc_core.toml`` passes DRC (Magic and KLayout), LVS and extraction of the
-drawn core. Two planted circuit faults are caught by the run: a start-up device left unconnected
-fails function_tt, and Cpd wired to outn instead of outp fails pd_gain_tt.
+drawn core. Three planted circuit faults are caught by the run: a start-up device left unconnected
+fails function_tt, Cpd wired to outn instead of outp fails pd_gain_tt, and Mpd drawn with half its
+fingers fails both pd_gain_tt (2.55 dB) and the model's iip3_pd_gain (2.45 dB).
 
 The own rows source_gain, source_s11, source_nf and source_cg_shift run the macro over four DC
 conditions of the antenna side: a 50 ohm path beside Lin, a series DC block, a 10 uH shunt of
@@ -261,7 +263,9 @@ the CS path's a3 about 1.5 dB too high (doc/design_review.rst).
 The rows model_iip3_off_error and model_iip3_error hold the model's IIP3 within 1 dB of the two-tone
 run with pd_off and at the held code at every corner, model_pd_gain_error holds its PD gain within
 0.5 dB, and model_codes_tt holds its IIP3 within 1.5 dB at each code from three below the held code
-to three above at tt. These are the comparisons that can fail. model_agreement, the specification's
+to three above at tt. These are the comparisons that can fail, and model_iip3_error and
+model_pd_gain_error are missed at the fast corners, where the model cancels Mpd's and the CS path's
+third-order parts more deeply than the transistors do (doc/failures.rst). model_agreement, the specification's
 gain row, compares the model's gain at 1 GHz with an .ac of the same netlist, which the fit takes
 in, so it holds by construction. The model has no memory other than Mpd's delay and no frequency
 response, so its figures hold near 1 GHz only, not at the band edges.

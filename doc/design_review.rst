@@ -421,7 +421,8 @@ says otherwise.
 
 Two rows lost more than a third of their margin to the balance, and doc/failures.rst keeps both:
 the least gain over the band at ss_hot (13.47 to 12.23 dB) and the two-tone PD gain at tt (5.62 to
-3.81 dB), with the model's PD gain at tt now 2.94 dB, which is listed in signoff/pending. The DAC's
+3.81 dB), with the model's PD gain at tt then 2.94 dB, which was listed in signoff/pending until the
+review of the model below. The DAC's
 re-fit for finding 36 took 53% of the pd_gain_low_tt row's margin (6.34 to 4.58 dB), also kept there. A stability
 bench gives Rollett K and mu from 10 MHz to 20 GHz, with rows K > 1 and mu > 1, and the two-tone
 bench prints IIP2 from both second-order products (stretch row +20 dBm).
@@ -505,6 +506,9 @@ compared with ``make twotone`` and corrected where they differ by more than 1 dB
 
 The model's third-order term
 ----------------------------
+
+This section describes the model as it was before the review of the model below, which removed the
+fitted angle and its script.
 
 The model bench (model/model.tcl) fits a3 from the third harmonic at -30 dBm and refers IIP3 to the
 available power of the 50 ohm source through the pad's share of the source EMF, which the same

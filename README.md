@@ -54,9 +54,10 @@ core (the bias, buffer and bus are schematic with estimated wire loads), at the 
 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V,
 -40 C, low) and ff_hot (1.71 V, 85 C, low). The supply-rejection row draws 10 mismatch samples at
 each corner. Worst is the worst over the corners where the row applies. The held V_pd code is 5.
-The run (the whole CI run on a clean clone) ended in SIGNOFF OPEN: every row is met except the
-model's PD gain at tt, 2.89 dB against 3 dB, which is listed in signoff/pending with its attempts
-(doc/failures.rst). The two-tone transistor run of the same netlist gives 3.76 dB there.
+The run (the whole CI run on a clean clone) ended in SIGNOFF OPEN: every row is met except two
+own rows that hold the model to the transistors' two-tone run at the held code. At ff_cold the model
+reads 1.04 dB high and its PD gain 1.30 dB high (0.72 dB at ff_hot), against 1 and 0.5 dB. Both
+rows are listed in signoff/pending with their attempts (doc/failures.rst).
 doc/datasheet.rst gives every row at every corner. The stretch rows for NF at tt, balance and IIP2
 are missed; they are printed and gate nothing.
 
@@ -73,12 +74,16 @@ are missed; they are printed and gate nothing.
 | Two-tone IIP3 gain of the held code over pd_off, every corner | at least 0 dB | 2.40 dB | ff_cold | met, extracted core |
 | The same at 0.4/0.5 GHz, every corner and tt (own rows) | at least 0 dB, 3 dB at tt | 3.95 dB, 4.58 dB at tt | ss_hot | met, extracted core |
 | The same at 2.3/2.4 GHz (own row) | at least 0 dB | 0.50 dB | ff_cold | met, extracted core |
-| IIP3, model, held code | at least -10 dBm | 6.26 dBm | ss_hot | met, model fitted from the extracted core (8.87 dBm at tt) |
-| IIP3 gain from post-distortion, model, tt | at least 3 dB | 2.89 dB | tt | missed, listed in signoff/pending |
-| Model gain at 1 GHz against the transistors' .ac | at most 1 dB | 0.008 dB | ss_hot | met, model against extracted core |
+| IIP3, model, held code | at least -10 dBm | 8.19 dBm | ss_hot | met, model fitted from the extracted core (11.22 dBm at tt) |
+| IIP3 gain from post-distortion, model, tt | at least 3 dB | 3.77 dB | tt | met, model fitted from the extracted core (3.76 dB from the transistors) |
+| Model gain at 1 GHz against the transistors' .ac | at most 1 dB | 0.004 dB | ss_hot | met, model against extracted core |
+| Model IIP3 less the transistors' two-tone, pd_off (own row) | within 1 dB | -0.28 dB | ss_hot | met, model against extracted core |
+| The same at the held code (own row) | within 1 dB | +1.04 dB | ff_cold | missed, listed in signoff/pending |
+| Model PD gain less the transistors' (own row) | within 0.5 dB | +1.30 dB, +0.72 dB | ff_cold, ff_hot | missed, listed in signoff/pending |
+| Model IIP3 less the transistors' at the held code and three codes either side, tt (own row) | at most 1.5 dB | 1.37 dB | tt, code 7 | met, model against extracted core |
 | Balance of outp against -outn over the band (own rows) | at most 1 dB, 5 degrees | 0.92 dB, 3.95 degrees | ss_hot | met, extracted core |
 | Least Rollett K and mu, 10 MHz to 20 GHz (own rows) | above 1 | 35.7, 1.026 | ff_hot, ss_hot | met, extracted core |
-| IIP3 at tt, model (stretch) | at least -5 dBm | 8.87 dBm | tt | met, model fitted from the extracted core |
+| IIP3 at tt, model (stretch) | at least -5 dBm | 11.22 dBm | tt | met, model fitted from the extracted core |
 | NF at tt (stretch) | at most 3.5 dB | 3.69 dB | tt | missed, extracted core |
 | Balance (stretch) | at most 0.3 dB, 2 degrees | 0.92 dB, 3.95 degrees | ss_hot | missed, extracted core |
 | IIP2 at 1.0/1.1 GHz (stretch) | at least +20 dBm | 8.90 dBm | ss_cold | missed, extracted core |
