@@ -76,3 +76,69 @@ proc checked_log {name} {
     }
     return $log
 }
+
+# solve a small linear system by Gaussian elimination with pivoting
+proc linear_solve {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "a singular system"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $column]
+            lset matrix $column [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $column]
+            lset vector $column [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# least-squares coefficients of values against rows of basis functions, by the normal equations
+proc least_squares {bases values} {
+    set size [llength [lindex $bases 0]]
+    set normal [lrepeat $size [lrepeat $size 0.0]]
+    set right [lrepeat $size 0.0]
+    foreach basis $bases value $values {
+        for {set i 0} {$i < $size} {incr i} {
+            lset right $i [expr {[lindex $right $i] + [lindex $basis $i] * $value}]
+            for {set k 0} {$k < $size} {incr k} {
+                lset normal $i $k [expr {[lindex $normal $i $k] + [lindex $basis $i] * [lindex $basis $k]}]
+            }
+        }
+    }
+    return [linear_solve $normal $right]
+}
+
+# include lines for the whole macro on its fixture, with the run's header and netlist
+proc macro_includes {root header netlist {extra {}}} {
+    set text ""
+    foreach file [concat [list $header $netlist $root/spice/coil.spice $root/spice/kobnc.spice \
+                              $root/bench/fixture.spice $root/bench/pins_static.spice] $extra] {
+        append text ".include $file\n"
+    }
+    return $text
+}

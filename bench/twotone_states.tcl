@@ -5,10 +5,7 @@ source [file join [file dirname [info script]] common.tcl]
 # write one deck for a group of states, each "off" or a code
 proc twotone_states_deck {root header netlist states} {
     set text "kobnc two-tone IIP3, states $states\n"
-    foreach file [list $header $netlist $root/spice/coil.spice $root/spice/kobnc.spice \
-                      $root/bench/fixture.spice $root/bench/pins_static.spice $root/bench/twotone_source.spice] {
-        append text ".include $file\n"
-    }
+    append text [macro_includes $root $header $netlist [list $root/bench/twotone_source.spice]]
     append text ".include $root/bench/operating_point.ctl\n"
     append text {.control
 if $?meas_error

@@ -3,67 +3,26 @@
 
 source [file join [file dirname [info script]] .. bench common.tcl]
 
-# solve a small linear system by Gaussian elimination with pivoting
-proc solve {matrix vector} {
-    set n [llength $vector]
-    for {set col 0} {$col < $n} {incr col} {
-        set pivot $col
-        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
-            if {abs([lindex $matrix $row $col]) > abs([lindex $matrix $pivot $col])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix $pivot $col]) < 1e-300} {
-            error "a3_fit: the sweep cannot separate the coefficients"
-        }
-        if {$pivot != $col} {
-            set swap [lindex $matrix $col]
-            lset matrix $col [lindex $matrix $pivot]
-            lset matrix $pivot $swap
-            set swap [lindex $vector $col]
-            lset vector $col [lindex $vector $pivot]
-            lset vector $pivot $swap
-        }
-        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
-            set factor [expr {[lindex $matrix $row $col] / [lindex $matrix $col $col]}]
-            for {set k $col} {$k < $n} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $col $k]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $col]}]
-        }
-    }
-    set result [lrepeat $n 0.0]
-    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
-        }
-        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $result
-}
-
 # fit gain = a1 + 3/4 a3 X^2 + 5/8 a5 X^4 to complex gains at pad amplitudes X
 # Real regressors let the real and imaginary parts be fitted apart.
 proc fit_series {amplitudes gains} {
     if {[llength $amplitudes] < 3 || [llength $amplitudes] != [llength $gains]} {
         error "a3_fit: a fit needs at least three levels"
     }
+    set bases {}
+    foreach x $amplitudes {
+        lappend bases [list 1.0 [expr {0.75 * $x ** 2}] [expr {0.625 * $x ** 4}]]
+    }
     set coefficients {}
     foreach part {0 1} {
-        set normal [lrepeat 3 [lrepeat 3 0.0]]
-        set right [lrepeat 3 0.0]
-        foreach x $amplitudes gain $gains {
-            set basis [list 1.0 [expr {0.75 * $x ** 2}] [expr {0.625 * $x ** 4}]]
-            set y [lindex $gain $part]
-            for {set i 0} {$i < 3} {incr i} {
-                lset right $i [expr {[lindex $right $i] + [lindex $basis $i] * $y}]
-                for {set k 0} {$k < 3} {incr k} {
-                    lset normal $i $k [expr {[lindex $normal $i $k] + [lindex $basis $i] * [lindex $basis $k]}]
-                }
-            }
+        set values {}
+        foreach gain $gains {
+            lappend values [lindex $gain $part]
         }
-        lappend coefficients [solve $normal $right]
+        if {[catch {least_squares $bases $values} solved]} {
+            error "a3_fit: the sweep cannot separate the coefficients"
+        }
+        lappend coefficients $solved
     }
     # return a1, a3 and a5 as {re im} pairs
     set result {}

@@ -42,10 +42,7 @@ puts "model: held code $held_code at $corner"
 proc deck {state} {
     global root header netlist levels held_code
     set text "kobnc model fit, $state\n"
-    foreach file [list $header $netlist $root/spice/coil.spice $root/spice/kobnc.spice \
-                      $root/bench/fixture.spice $root/bench/pins_static.spice] {
-        append text ".include $file\n"
-    }
+    append text [macro_includes $root $header $netlist]
     append text {
 * tester on the buffer, 100 ohm differential
 rtester bufp bufn 100
@@ -165,9 +162,12 @@ foreach name [concat $runs [list $code_run]] {
 if {[catch {
     set off_log [read_fit_log [lindex $runs 0].log]
     set held_log [read_fit_log [lindex $runs 1].log]
-    set fits [dict create]
-    foreach each $levels {
-        dict set fits $each [fit $off_log $held_log $levels $each $window $tone]
+    set fit [fit $off_log $held_log $levels $level $window $tone]
+    set harmonic [dict create]
+    foreach state {off held} log [list $off_log $held_log] {
+        foreach each $levels {
+            dict set harmonic $state $each [harmonic_iip3_dbm $log $each $window]
+        }
     }
     set scales [code_scales $code_run.log $held_code]
 } message]} {
@@ -175,14 +175,12 @@ if {[catch {
 }
 set spread 0
 foreach state {off held} {
-    set values {}
+    set values [dict values [dict get $harmonic $state]]
     foreach each $levels {
-        lappend values [dict get $fits $each $state harmonic_dbm]
-        puts [format "model: %s at %d dBm, third-harmonic IIP3 %.2f dBm" $state $each [lindex $values end]]
+        puts [format "model: %s at %d dBm, third-harmonic IIP3 %.2f dBm" $state $each [dict get $harmonic $state $each]]
     }
     set spread [expr {max($spread, [tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values])}]
 }
-set fit [dict get $fits $level]
 puts [format "harmonic_off_dbm = %.3f" [dict get $fit off harmonic_dbm]]
 puts [format "harmonic_held_dbm = %.3f" [dict get $fit held harmonic_dbm]]
 puts [format "harmonic_spread_db = %.3f" $spread]

@@ -51,10 +51,7 @@ proc code_deck {root header netlist} {
     set points [expr {round(($stop - $start) / $step) + 1}]
 
     set text "kobnc V_pd codes and the post-distortion device\n"
-    foreach file [list $header $netlist $root/spice/coil.spice $root/spice/kobnc.spice \
-                      $root/bench/fixture.spice $root/bench/pins_static.spice] {
-        append text ".include $file\n"
-    }
+    append text [macro_includes $root $header $netlist]
     append text {
 * tester on the buffer, 100 ohm differential
 rtester bufp bufn 100
@@ -134,77 +131,34 @@ end
     return $text
 }
 
-# solve a small linear system by Gaussian elimination with pivoting
-proc linear_solve {matrix vector} {
-    set size [llength $vector]
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
-            error "model_code: a singular fit"
-        }
-        if {$pivot != $column} {
-            set swap [lindex $matrix $column]
-            lset matrix $column [lindex $matrix $pivot]
-            lset matrix $pivot $swap
-            set swap [lindex $vector $column]
-            lset vector $column [lindex $vector $pivot]
-            lset vector $pivot $swap
-        }
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
-            for {set k $column} {$k < $size} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
-        }
-    }
-    set result [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
-        }
-        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $result
-}
-
 # Taylor coefficients of Id about center, from a least-squares polynomial over center +- half_width
 proc polynomial_fit {gates currents center half_width order} {
     set size [expr {$order + 1}]
-    set normal [lrepeat $size [lrepeat $size 0.0]]
-    set right [lrepeat $size 0.0]
-    set used 0
+    set bases {}
+    set values {}
     foreach gate $gates current $currents {
         set u [expr {($gate - $center) / $half_width}]
         if {abs($u) > 1.0 + 1e-9} {
             continue
         }
-        incr used
         set powers {}
         set power 1.0
         for {set i 0} {$i < $size} {incr i} {
             lappend powers $power
             set power [expr {$power * $u}]
         }
-        for {set i 0} {$i < $size} {incr i} {
-            lset right $i [expr {[lindex $right $i] + [lindex $powers $i] * $current}]
-            for {set j 0} {$j < $size} {incr j} {
-                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $powers $i] * [lindex $powers $j]}]
-            }
-        }
+        lappend bases $powers
+        lappend values $current
     }
-    if {$used < $size + 2} {
+    if {[llength $values] < $size + 2} {
         error "model_code: too few sweep points around [format %.4f $center] V"
+    }
+    if {[catch {least_squares $bases $values} solved]} {
+        error "model_code: a singular fit"
     }
     set coefficients {}
     set scale 1.0
-    foreach value [linear_solve $normal $right] {
+    foreach value $solved {
         lappend coefficients [expr {$value / $scale}]
         set scale [expr {$scale * $half_width}]
     }

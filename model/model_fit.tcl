@@ -200,44 +200,39 @@ proc iip3_available_dbm {ratio pad_ratio} {
     return [expr {10 * log10($power / 1e-3)}]
 }
 
+# third-harmonic IIP3 of one state at one level, for comparison with the compression
+proc harmonic_iip3_dbm {log level window} {
+    set state [harmonics $log $level $window]
+    set ratio [third_ratio [dict get $state third] [dict get $log response] [dict get $state pad]]
+    return [iip3_available_dbm $ratio [dict get $state ratio]]
+}
+
 # fit both coefficient sets
 # a1 is the small-signal gain from the levels, a2 comes from the second harmonic at the level, and
-# the CS path's a3 from pd_off's compression over the levels. Mpd's part is the held code's compression less pd_off's: its
-# size against the CS part gives Mpd's a3 at the held code, and its angle the lag of Mpd's drive,
-# which the model applies as a delay. An angle psi at the tone frequency f is a delay of
-# -psi / (2 pi f), which turns each two-tone product by its own frequency, as the circuit does.
+# the CS path's a3 from pd_off's compression over the levels. Mpd's part is the held code's
+# compression less pd_off's: its size against the CS part gives Mpd's a3 at the held code, and its
+# angle the lag of Mpd's drive, which the model applies as a delay. An angle psi at the tone
+# frequency f is a delay of -psi / (2 pi f), which turns each two-tone product by its own
+# frequency, as the circuit does.
 proc fit {off_log held_log levels level window frequency} {
-    set off [harmonics $off_log $level $window]
-    set held [harmonics $held_log $level $window]
-    set off_response [dict get $off_log response]
-    set held_response [dict get $held_log response]
-    lassign [compression_ratio $off_log $levels $window] b3 ratio a1
-    lassign [compression_ratio $held_log $levels $window] b3_held ratio_held a1_held
     set result [dict create]
-
-    # pd_off
-    set b2 [second_ratio [dict get $off second] $off_response [dict get $off pad]]
-    dict set result off a1 $a1
-    dict set result off a2 [expr {$a1 * [signed $b2]}]
-    dict set result off a3 [expr {$a1 * [signed $b3]}]
-    dict set result off pad_ratio $ratio
-    dict set result off iip3_dbm [iip3_available_dbm $b3 $ratio]
-    dict set result off harmonic_dbm [iip3_available_dbm \
-        [third_ratio [dict get $off third] $off_response [dict get $off pad]] [dict get $off ratio]]
-    dict set result off nf_db [dict get $off_log nf_db]
-
-    # held code
-    set b2_held [second_ratio [dict get $held second] $held_response [dict get $held pad]]
-    dict set result held a1 $a1_held
-    dict set result held a2 [expr {$a1_held * [signed $b2_held]}]
-    dict set result held pad_ratio $ratio_held
-    dict set result held iip3_dbm [iip3_available_dbm $b3_held $ratio_held]
-    dict set result held harmonic_dbm [iip3_available_dbm \
-        [third_ratio [dict get $held third] $held_response [dict get $held pad]] [dict get $held ratio]]
-    dict set result held nf_db [dict get $held_log nf_db]
+    foreach state {off held} log [list $off_log $held_log] {
+        lassign [compression_ratio $log $levels $window] b3 ratio a1
+        set tone [harmonics $log $level $window]
+        set b2 [second_ratio [dict get $tone second] [dict get $log response] [dict get $tone pad]]
+        dict set result $state a1 $a1
+        dict set result $state a2 [expr {$a1 * [signed $b2]}]
+        dict set result $state pad_ratio $ratio
+        dict set result $state iip3_dbm [iip3_available_dbm $b3 $ratio]
+        dict set result $state harmonic_dbm [harmonic_iip3_dbm $log $level $window]
+        dict set result $state nf_db [dict get $log nf_db]
+        dict set ratios $state $b3
+    }
+    set b3 [dict get $ratios off]
+    dict set result off a3 [expr {[dict get $result off a1] * [signed $b3]}]
 
     # Mpd's part against the CS part
-    set part [cadd $b3_held [cscale $b3 -1.0]]
+    set part [cadd [dict get $ratios held] [cscale $b3 -1.0]]
     set size [expr {[cabs $part] / [cabs $b3]}]
     if {$size <= 1e-6} {
         error "model_fit: the held code adds no third-order part"

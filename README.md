@@ -175,8 +175,8 @@ trim.tcl (the trim), a3.sp (the single-tone sweep of every code) and core.sp (th
 its drawn configuration). The model's fit and its two-tone run sit beside the model in model/:
 model.tcl (the model bench), model_fit.tcl, model_code.tcl, model_im3.tcl, model_tb.sv, model_check.sv
 (the model's self-checking testbench) and a3_fit.tcl (the a3 bench's fit). bench/twotone_states.tcl
-runs the transistors' two-tone for a list of pin states, for the trim and the model bench. bench/common.tcl holds what the command benches and the fits share: the settings, the
-side-by-side ngspice runs, their log checks and the number check. Each testbench prints its figures
+runs the transistors' two-tone for a list of pin states, for the trim and the model bench. bench/common.tcl holds what the command benches and the fits share: the settings, the macro's include
+lines, the side-by-side ngspice runs, their log checks, the number check and a least-squares solve. Each testbench prints its figures
 only when the operating point holds: the reference between
 25 and 90 uA, the start-up device under 1% of it, and the CG and CS branches on their mirror ratios
 (I1/ib1 within 6.8 to 12.6, I2/ib2 within 35.8 to 66.4), with each reference pair device, M1, M2
