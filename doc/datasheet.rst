@@ -60,7 +60,7 @@ Ports
      - Analog test bus, high impedance when bus_sel is 00
    * - code[3:0]
      - in
-     - V_pd DAC code, 1.8 V logic, held at 6 in operation
+     - V_pd DAC code, 1.8 V logic, held at 5 in operation
    * - pd_off
      - in
      - Post-distortion off when high (Mpd's gate pulled to 0 V)
@@ -69,8 +69,8 @@ Ports
      - Test buffer on when high
    * - bus_sel[1:0]
      - in
-     - 00 off, 01 V_pd, 10 CG drain bias, 11 CS bias current copy (1/50 of the CS branch, into
-       abus held near 0.9 V)
+     - 00 off, 01 V_pd, 10 CG drain bias through 100 kohm (the bus_sense figure holds for abus with
+       no DC load), 11 CS bias current copy (1/50 of the CS branch, into abus held near 0.9 V)
    * - vdd, vss
      - supply
      - 1.71 to 1.89 V

@@ -620,3 +620,22 @@ fit reads too high. Both held for the measures as they were taken then, against 
 Against the source EMF, the compression agrees with the two-tone run within 0.28 dB with pd_off at
 every corner (model bench), and the third harmonic reads 1.5 to 3.2 dB low.
 
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 44
+     - Ports tables held code 6, the crossings predated the redrawn core, and the bus reading
+       at 10 stated no load.
+     - minor
+     - Code 5 and the 100 kohm at 10 in both tables; crossings run again.
+     - ``make crossings``

@@ -185,9 +185,9 @@ hold. On the stress-aware schematic it gives 5.05 dB at tt and at least 1.30 dB 
 The held code 5 gives less at the low pair than code 6 did (4.58 against 6.34 dB at tt), because
 the DAC's re-fit lowered V_pd at tt by about 9 mV (doc/failures.rst).
 
-The mismatch spread (``make twotone-mismatch``) and the crossings (doc/crossings.rst) were last run
-on the circuit before the CG cascode (3.79 to 5.83 dB over 10 samples at tt, 3.40 to 6.88 dB at the
-crossings) and have not been run on the balanced core.
+The mismatch spread (``make twotone-mismatch``) was last run on the circuit before the CG cascode
+(3.79 to 5.83 dB over 10 samples at tt) and has not been run on the balanced core. At the crossings
+(doc/crossings.rst) the held code gives 2.55 to 5.06 dB, with fs_hot_low withheld.
 
 Note that the optimum moves with what surrounds M2, not only with the DAC. Decoupling the
 cascode's gate bias vcas with about 4.4 pF moved the best code at tt from 8 to 6 and took the PD gain of

@@ -137,8 +137,8 @@ doc/failures.rst the design failures met on the way.
 | outp, outn | out | differential output to the mixer (outp is the CG drain, in phase with rf_in), 300 fF load each |
 | bufp, bufn | out | test buffer output into the tester's 100 ohm differential |
 | abus | inout | analog test bus, high impedance when bus_sel = 00 |
-| code[3:0] | in | V_pd DAC code, 1.8 V logic (code 6 is the held trim, from bench/trim_code.spice) |
-| bus_sel[1:0] | in | 00 off, 01 V_pd, 10 CG drain bias, 11 CS bias current (1/50 of the CS branch, with abus held near 0.9 V) |
+| code[3:0] | in | V_pd DAC code, 1.8 V logic (code 5 is the held trim, from bench/trim_code.spice) |
+| bus_sel[1:0] | in | 00 off, 01 V_pd, 10 CG drain bias through 100 kohm (the bus_sense figure holds for abus with no DC load), 11 CS bias current (1/50 of the CS branch, with abus held near 0.9 V) |
 | buf_en | in | test buffer on when high; off draws no buffer current into any load |
 | pd_off | in | post-distortion off when high (Mpd gate pulled to 0 V) |
 | vdd, vss | supply | 1.71 to 1.89 V |
@@ -159,7 +159,7 @@ clock and no synthesised logic, and there is no logic view or digital flow.
 | `make twotone` | two-tone IIP3 with pd_off and the held code at every corner |
 | `make twotone-mismatch` | the same at tt over 10 mismatch samples (about 3 minutes) |
 | `make bias-loop` | forces the reference's pfet gate from 0 to vdd in the whole macro at every corner and counts its operating points, with the start-up held off and free (about 3 minutes a corner) |
-| `make crossings` | every bench at the crossings of bench/crossings.toml (about 4 minutes) |
+| `make crossings` | every bench at the crossings of bench/crossings.toml (about 10 minutes; it stops at the first bench with a row not measured) |
 | `make model` | fits the real-number model at tt, runs its two-tone and the transistors' for pd_off and the codes within three of the held code, and copies the fit into model/kobnc_coefficients.svh (about 8 minutes) |
 | `make datasheet` | writes the datasheet's plots and tables in doc/ from the last `signoff run` (sets up build/venv with matplotlib from PyPI) |
 | `make a3` | single-tone sweep of pd_off and every code at tt, with the compression fit and the third-harmonic IIP3 (about 40 minutes on the extracted core) |
