@@ -620,7 +620,6 @@ fit reads too high. Both held for the measures as they were taken then, against 
 Against the source EMF, the compression agrees with the two-tone run within 0.28 dB with pd_off at
 every corner (model bench), and the third harmonic reads 1.5 to 3.2 dB low.
 
-
 Review of the documents
 -----------------------
 

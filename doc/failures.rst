@@ -393,3 +393,19 @@ macro) and the twotone bench at tt ran out of its time. The bench now runs two n
 time, and sweeps the codes within one of the held code (three at tt, where the code row judges
 them), since the DAC puts every corner's best code within one of it.
 
+The twotone bench ran out of its time under the whole CI run
+------------------------------------------------------------
+
+A whole CI run stopped the twotone bench at tt after its 10 minutes, and ss_cold finished 12 s short
+of them. Each corner runs two transients, about 3 minutes each alone (``signoff sim
+signoff/kobnc.toml twotone --corner tt`` took 5 min 45 s) and over 6 minutes beside the rest of the
+run. The bench now has 20 minutes a corner, and its corners took 10 to 14 minutes in the next whole
+run.
+
+A bias cascode leaves saturation at fs, 1.71 V, 85 C with low resistors
+-------------------------------------------------------------------------
+
+At this crossing the bias block's XMcasccas, which feeds vcas, has 7.9 mV of Vds over Vdsat
+(``make crossings``, ac bench's operating point), so every bench withholds its figures there. At
+the same crossing with high resistors it has 110 mV. The low resistors raise the constant-gm
+reference from 47.1 to 69.4 uA. It is not mended yet and stands in signoff/pending.
